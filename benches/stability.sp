@@ -36,7 +36,7 @@ va_rstfb ARSTFB 0 0
 va_rsts  ARSTS 0 0
 va_rstsb ARSTSB 0 0
 
-ra_sen   ASEN  0 1meg
+ra_sen   ASEN  0 10meg
 ca_sen   ASEN  0 10p
 ia_sen   0     ASEN dc 0
 va_in    ASEN  AIN  0
@@ -65,26 +65,30 @@ ib_ap3  0     AAP3I dc 0 ac 0
 vb_ap4  AAP4I AAP4  dc 0 ac 0
 ib_ap4  0     AAP4I dc 0 ac 0
 
-* Charge pins: each floating node of the copy is held through 1 MOhm to its
-* driving plate less the voltage that its capacitor stored in the follower
-epin_gn  PEGN  0 AGX  0 1
-vpin_gn  PEGN  PGN  dc 0
-rpin_gn  AGN   PGN  1meg
-epin_gp  PEGP  0 AGX  0 1
-vpin_gp  PEGP  PGP  dc 0
-rpin_gp  AGP   PGP  1meg
-epin_fn3 PEFN3 0 ASN3 0 1
-vpin_fn3 PEFN3 PFN3 dc 0
-rpin_fn3 AFN3  PFN3 1meg
-epin_fn4 PEFN4 0 ASN4 0 1
-vpin_fn4 PEFN4 PFN4 dc 0
-rpin_fn4 AFN4  PFN4 1meg
-epin_fp3 PEFP3 0 ASP3 0 1
-vpin_fp3 PEFP3 PFP3 dc 0
-rpin_fp3 AFP3  PFP3 1meg
-epin_fp4 PEFP4 0 ASP4 0 1
-vpin_fp4 PEFP4 PFP4 dc 0
-rpin_fp4 AFP4  PFP4 1meg
+* Charge pins: each floating node of the copy is fed through 1 GH from a
+* source that follows its driving plate with the node's own capacitive ratio,
+* which is read at 1 MHz where the pins are open. The operating point then
+* keeps the charge that the transient stored, and the pins carry no current
+* at the frequencies of the loops. A pin that follows its plate with gain 1
+* reads false lag near crossover.
+epin_gn  PEGN   0 AGX  0 1
+vpin_gn  PEGN   PGN   dc 0
+lpin_gn  AGN   PGN   1e9
+epin_gp  PEGP   0 AGX  0 1
+vpin_gp  PEGP   PGP   dc 0
+lpin_gp  AGP   PGP   1e9
+epin_fn3 PEFN3  0 ASN3 0 1
+vpin_fn3 PEFN3  PFN3  dc 0
+lpin_fn3 AFN3  PFN3  1e9
+epin_fn4 PEFN4  0 ASN4 0 1
+vpin_fn4 PEFN4  PFN4  dc 0
+lpin_fn4 AFN4  PFN4  1e9
+epin_fp3 PEFP3  0 ASP3 0 1
+vpin_fp3 PEFP3  PFP3  dc 0
+lpin_fp3 AFP3  PFP3  1e9
+epin_fp4 PEFP4  0 ASP4 0 1
+vpin_fp4 PEFP4  PFP4  dc 0
+lpin_fp4 AFP4  PFP4  1e9
 
 .control
 set wr_singlescale
@@ -93,13 +97,19 @@ tran 5n 10.5u 0 5n uic
 set tranplot = $curplot
 let supply = v(vdd)[length(v(vdd)) - 1]
 
-* Stored plate voltages, bias lines and node voltages of the follower
-let s_gn  = v(xdut.gx) - v(xdut.gn)
-let s_gp  = v(xdut.gx) - v(xdut.gp)
-let s_fn3 = v(xdut.xnhalf.sp3) - v(xdut.xnhalf.fn3)
-let s_fn4 = v(xdut.xnhalf.sp4) - v(xdut.xnhalf.fn4)
-let s_fp3 = v(xdut.xphalf.sp3) - v(xdut.xphalf.fp3)
-let s_fp4 = v(xdut.xphalf.sp4) - v(xdut.xphalf.fp4)
+* Floating nodes, bias lines and node voltages of the follower
+let s_gn  = v(xdut.gn)
+let s_gp  = v(xdut.gp)
+let s_fn3 = v(xdut.xnhalf.fn3)
+let s_fn4 = v(xdut.xnhalf.fn4)
+let s_fp3 = v(xdut.xphalf.fp3)
+let s_fp4 = v(xdut.xphalf.fp4)
+let p_gn  = v(xdut.gx)
+let p_gp  = v(xdut.gx)
+let p_fn3 = v(xdut.xnhalf.sp3)
+let p_fn4 = v(xdut.xnhalf.sp4)
+let p_fp3 = v(xdut.xphalf.sp3)
+let p_fp4 = v(xdut.xphalf.sp4)
 let n_gx  = v(xdut.gx)
 let n_in  = v(in)
 let n_out = v(out)
@@ -124,6 +134,7 @@ foreach case zero plus minus
   end
   foreach node gn gp fn3 fn4 fp3 fp4
     meas tran s_{$node}_{$case} find s_{$node} at=$at
+    meas tran p_{$node}_{$case} find p_{$node} at=$at
   end
   foreach line vbn vbnc vbp vbpc vb vdtn vdtp vnq vpq eni enib rstf rstfb rsts rstsb
     meas tran b_{$line}_{$case} find v(xdut.{$line}) at=$at
@@ -157,8 +168,26 @@ foreach case zero plus minus
     alter va_{$line} dc = $&value
   end
   foreach node gn gp fn3 fn4 fp3 fp4
-    let value = {$tranplot}.s_{$node}_{$case}
+    let value = {$tranplot}.p_{$node}_{$case} - {$tranplot}.s_{$node}_{$case}
+    alter @epin_{$node}[gain] = 1
     alter vpin_{$node} dc = $&value
+  end
+  alter ib_gx acmag = 1
+  ac lin 1 1meg 1meg
+  set acplot = $curplot
+  alter ib_gx acmag = 0
+  let k_gn  = real(v(agn)/ v(agx))
+  let k_gp  = real(v(agp)/ v(agx))
+  let k_fn3 = real(v(afn3)/ v(asn3))
+  let k_fn4 = real(v(afn4)/ v(asn4))
+  let k_fp3 = real(v(afp3)/ v(asp3))
+  let k_fp4 = real(v(afp4)/ v(asp4))
+  foreach node gn gp fn3 fn4 fp3 fp4
+    let ratio = {$acplot}.k_{$node}
+    let value = ratio * {$tranplot}.p_{$node}_{$case} - {$tranplot}.s_{$node}_{$case}
+    alter @epin_{$node}[gain] = $&ratio
+    alter vpin_{$node} dc = $&value
+    echo "ratio $case $node $&ratio $&value" >> stability_ratios.txt
   end
   op
   foreach node gx in out dn1 dp1 an3 ap3 gn gp

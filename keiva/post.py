@@ -50,6 +50,7 @@ STARTUP_TOL      = 0.05        # of the final bias current
 
 STABILITY_LOOPS = ("gx", "an3", "an4", "ap3", "ap4")
 STABILITY_CASES = ("zero", "plus", "minus")
+T0_FREQUENCY = 100e3
 
 
 # ----------------------------------------------------------------------------
@@ -290,9 +291,23 @@ def pin_error(table):
     return worst
 
 
+def gain_at_db(freq, loop_gain, at):
+    """|T| in dB at one frequency, interpolated in log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
+    if freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("gain_at_db: frequencies must rise")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"gain_at_db: {at:g} Hz outside {freq[0]:g} to {freq[-1]:g} Hz")
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("gain_at_db: loop gain must be finite and non-zero")
+    return float(np.interp(np.log10(at), np.log10(freq), 20 * np.log10(magnitude)))
+
+
 def stability(folder):
     folder = Path(folder)
     margins = {}
+    gains = {}
     for loop in STABILITY_LOOPS:
         for case in STABILITY_CASES:
             freq, vx_v, ix_v = _injection(folder / f"stability_{loop}_{case}_v.txt")
@@ -301,8 +316,11 @@ def stability(folder):
                 raise MeasureError(f"stability: {loop} {case} runs differ in frequency")
             loop_gain = tian_loop_gain(vx_v, ix_v, vx_i, ix_i)
             margins[f"pm_{loop}_{case}_deg"] = phase_margin_deg(freq, loop_gain.real, loop_gain.imag)
-    figures = {"pm_min_deg": min(margins.values())}
+            if loop == "gx":
+                gains[f"t_gx_{case}_db"] = gain_at_db(freq, loop_gain, T0_FREQUENCY)
+    figures = {"pm_min_deg": min(margins.values()), "t0_db": gains["t_gx_zero_db"]}
     figures.update(margins)
+    figures.update(gains)
     figures["pin_error_mv"] = 1e3 * pin_error(read_node_table(folder / "stability_nodes.txt"))
     return figures, None
 

@@ -348,3 +348,24 @@ def test_stability_takes_the_least_margin(tmp_path, weak):
               if name.startswith("pm_") and name not in ("pm_min_deg", f"pm_{weak[0]}_{weak[1]}_deg")]
     assert weak_margin < min(others) - 5
     assert figures["pin_error_mv"] == pytest.approx(0.0)
+
+
+def test_loop_gain_at_100_khz_of_one_pole_loop():
+    freq = np.logspace(3, 9, 241)
+    loop_gain = 1000.0 / (1 + 1j * freq / 1e4)
+    expected = 20 * np.log10(1000.0 / np.sqrt(1 + 100.0))
+    assert post.gain_at_db(freq, loop_gain, 1e5) == pytest.approx(expected, abs=0.05)
+    assert post.gain_at_db(freq, 2 * loop_gain, 1e5) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("freq, at", [(np.logspace(3, 9, 61), 10.0), (np.logspace(9, 3, 61), 1e5)])
+def test_loop_gain_refuses_bad_frequencies(freq, at):
+    with pytest.raises(MeasureError):
+        post.gain_at_db(freq, np.ones(freq.size), at)
+
+
+def test_stability_reports_input_loop_gain(tmp_path):
+    stability_record(tmp_path, "gx", "zero")
+    figures, _ = post.stability(tmp_path)
+    assert figures["t0_db"] == pytest.approx(figures["t_gx_zero_db"])
+    assert 30 < figures["t0_db"] < 60
