@@ -1,4 +1,4 @@
-* stability.sp -- loop gain of the input loop and the four cascode loops
+* stability.sp -- loop gain of the input loop, the cascode loops and the sink regulator
 * ----------------------------------------------------------------------------
 
 .include harness.inc
@@ -45,7 +45,7 @@ ra_load  ALOAD AMID 5k
 ca_load  ALOAD 0 2p
 ea_mid   AMID  0 AVDD 0 0.5
 
-xainloop AVDD 0 AIN AGXI AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB keiva_inloop
+xainloop AVDD 0 AIN AGXI AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG keiva_inloop
 xancore  0 AGX AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
 xancas   AVDD 0 AIN AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
 xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
@@ -64,6 +64,8 @@ vb_ap3  AAP3I AAP3  dc 0 ac 0
 ib_ap3  0     AAP3I dc 0 ac 0
 vb_ap4  AAP4I AAP4  dc 0 ac 0
 ib_ap4  0     AAP4I dc 0 ac 0
+vb_sa   ASAI  ASG   dc 0 ac 0
+ib_sa   0     ASAI  dc 0 ac 0
 
 * Charge pins: each floating node of the copy is fed through 1 GH from a
 * source that follows its driving plate with the node's own capacitive ratio,
@@ -89,6 +91,9 @@ lpin_fp3 AFP3  PFP3  1e9
 epin_fp4 PEFP4  0 ASP4 0 1
 vpin_fp4 PEFP4  PFP4  dc 0
 lpin_fp4 AFP4  PFP4  1e9
+epin_fs  PEFS   0 xainloop.sps 0 1
+vpin_fs  PEFS   PFS   dc 0
+lpin_fs  xainloop.fs PFS 1e9
 
 .control
 set wr_singlescale
@@ -104,12 +109,14 @@ let s_fn3 = v(xdut.xnhalf.fn3)
 let s_fn4 = v(xdut.xnhalf.fn4)
 let s_fp3 = v(xdut.xphalf.fp3)
 let s_fp4 = v(xdut.xphalf.fp4)
+let s_fs  = v(xdut.xinloop.fs)
 let p_gn  = v(xdut.gx)
 let p_gp  = v(xdut.gx)
 let p_fn3 = v(xdut.xnhalf.sp3)
 let p_fn4 = v(xdut.xnhalf.sp4)
 let p_fp3 = v(xdut.xphalf.sp3)
 let p_fp4 = v(xdut.xphalf.sp4)
+let p_fs  = v(xdut.xinloop.sps)
 let n_gx  = v(xdut.gx)
 let n_in  = v(in)
 let n_out = v(out)
@@ -132,7 +139,7 @@ foreach case zero plus minus
   if $other = 0
     set at = 10.4u
   end
-  foreach node gn gp fn3 fn4 fp3 fp4
+  foreach node gn gp fn3 fn4 fp3 fp4 fs
     meas tran s_{$node}_{$case} find s_{$node} at=$at
     meas tran p_{$node}_{$case} find p_{$node} at=$at
   end
@@ -167,7 +174,7 @@ foreach case zero plus minus
     let value = {$tranplot}.b_{$line}_{$case}
     alter va_{$line} dc = $&value
   end
-  foreach node gn gp fn3 fn4 fp3 fp4
+  foreach node gn gp fn3 fn4 fp3 fp4 fs
     let value = {$tranplot}.p_{$node}_{$case} - {$tranplot}.s_{$node}_{$case}
     alter @epin_{$node}[gain] = 1
     alter vpin_{$node} dc = $&value
@@ -182,7 +189,8 @@ foreach case zero plus minus
   let k_fn4 = real(v(afn4)/ v(asn4))
   let k_fp3 = real(v(afp3)/ v(asp3))
   let k_fp4 = real(v(afp4)/ v(asp4))
-  foreach node gn gp fn3 fn4 fp3 fp4
+  let k_fs  = real(v(xainloop.fs)/ v(xainloop.sps))
+  foreach node gn gp fn3 fn4 fp3 fp4 fs
     let ratio = {$acplot}.k_{$node}
     let value = ratio * {$tranplot}.p_{$node}_{$case} - {$tranplot}.s_{$node}_{$case}
     alter @epin_{$node}[gain] = $&ratio
@@ -194,7 +202,7 @@ foreach case zero plus minus
     let value = v(a{$node})
     echo "op $case $node $&value" >> stability_nodes.txt
   end
-  foreach loop gx an3 an4 ap3 ap4
+  foreach loop gx an3 an4 ap3 ap4 sa
     alter vb_{$loop} acmag = 1
     ac dec 40 1k 1g
     wrdata stability_{$loop}_{$case}_v.txt v(a{$loop}i) i(vb_{$loop})

@@ -48,7 +48,7 @@ STARTUP_FINAL    = (18e-6, 20e-6)
 STARTUP_COPY     = (24e-6, 25e-6)
 STARTUP_TOL      = 0.05        # of the final bias current
 
-STABILITY_LOOPS = ("gx", "an3", "an4", "ap3", "ap4")
+STABILITY_LOOPS = ("gx", "an3", "an4", "ap3", "ap4", "sa")
 STABILITY_CASES = ("zero", "plus", "minus")
 T0_FREQUENCY = 100e3
 

@@ -21,8 +21,8 @@ C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6
 C {lab_pin.sym} -320 -150 0 0 {name=l5 lab=GX}
 C {lab_pin.sym} -320 -90 0 0 {name=l6 lab=VSS}
 T {GX sink} 0 -470 0 0 0.3 0.3 {}
-T {12 bias units
-low-voltage cascode} 80 -400 0 0 0.2 0.2 {}
+T {12 bias units; the cascode gate
+is driven by the sink regulator} 80 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -360 0 0 {name=M9 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -390 0 1 {name=l7 lab=GX}
 C {lab_pin.sym} 20 -360 0 0 {name=l8 lab=NCAS}
@@ -52,7 +52,7 @@ so the GX reset draws no current} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 40 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 10 0 1 {name=l23 lab=NCAS}
 C {lab_pin.sym} 20 40 0 0 {name=l24 lab=RSTSB}
-C {lab_pin.sym} 60 70 0 1 {name=l25 lab=VBNC}
+C {lab_pin.sym} 60 70 0 1 {name=l25 lab=SG}
 C {lab_pin.sym} 60 40 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 160 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 130 0 1 {name=l27 lab=NCAS}
@@ -101,10 +101,13 @@ C {iopin.sym} -560 -140 0 1 {name=p9 lab=VBPC}
 C {iopin.sym} -560 -120 0 1 {name=p10 lab=ENIB}
 C {iopin.sym} -560 -100 0 1 {name=p11 lab=RSTS}
 C {iopin.sym} -560 -80 0 1 {name=p12 lab=RSTSB}
+C {iopin.sym} -560 -60 0 1 {name=p13 lab=RSTF}
+C {iopin.sym} -560 -40 0 1 {name=p14 lab=SA}
+C {iopin.sym} -560 -20 0 1 {name=p15 lab=SG}
 T {transmission gates: a single device
 stays off near 0.3 V at -40 C} 160 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 40 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 10 0 1 {name=l51 lab=VBNC}
+C {lab_pin.sym} 200 10 0 1 {name=l51 lab=SG}
 C {lab_pin.sym} 160 40 0 0 {name=l52 lab=RSTS}
 C {lab_pin.sym} 200 70 0 1 {name=l53 lab=NCAS}
 C {lab_pin.sym} 200 40 0 1 {name=l54 lab=VDD}
@@ -132,3 +135,65 @@ C {lab_pin.sym} 1100 130 0 0 {name=l68 lab=VXR}
 C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 190 0 0 {name=l69 lab=VXR}
 C {lab_pin.sym} 1100 250 0 0 {name=l70 lab=VSS}
+T {Sink regulator} 1300 -470 0 0 0.3 0.3 {}
+T {Holds SINK at the bias unit's own drain level, so
+the sink current stays within 0.1 uA over the GX swing.
+A plain cascode lost 0.5 uA to 1.2 uA there.
+Reset as the mirror regulators: the aux device is
+diode-connected while RSTF is high, its sense plate
+on SREF while RSTS is high} 1300 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -260 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -290 0 1 {name=l101 lab=SA}
+C {lab_pin.sym} 1320 -260 0 0 {name=l102 lab=FS}
+C {lab_pin.sym} 1360 -230 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1360 -260 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -260 0 0 {name=M23 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -290 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1480 -260 0 0 {name=l106 lab=VBP}
+C {lab_pin.sym} 1520 -230 0 1 {name=l107 lab=SA}
+C {lab_pin.sym} 1520 -260 0 1 {name=l108 lab=VDD}
+T {one bias unit} 1560 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1660 -260 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1660 -290 0 0 {name=l109 lab=FS}
+C {lab_pin.sym} 1660 -230 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1760 -260 0 0 {name=C3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -290 0 0 {name=l111 lab=FS}
+C {lab_pin.sym} 1760 -230 0 0 {name=l112 lab=SPS}
+C {sg13g2_pr/cap_cmim.sym} 1860 -260 0 0 {name=C4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 -290 0 0 {name=l113 lab=SA}
+C {lab_pin.sym} 1860 -230 0 0 {name=l114 lab=VSS}
+T {slows the regulator
+well below the SINK pole} 1900 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -60 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -90 0 1 {name=l115 lab=FS}
+C {lab_pin.sym} 1320 -60 0 0 {name=l116 lab=RSTF}
+C {lab_pin.sym} 1360 -30 0 1 {name=l117 lab=SA}
+C {lab_pin.sym} 1360 -60 0 1 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -60 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -90 0 1 {name=l119 lab=SPS}
+C {lab_pin.sym} 1480 -60 0 0 {name=l120 lab=RSTS}
+C {lab_pin.sym} 1520 -30 0 1 {name=l121 lab=SREF}
+C {lab_pin.sym} 1520 -60 0 1 {name=l122 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -60 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -90 0 1 {name=l123 lab=SPS}
+C {lab_pin.sym} 1640 -60 0 0 {name=l124 lab=RSTSB}
+C {lab_pin.sym} 1680 -30 0 1 {name=l125 lab=SINK}
+C {lab_pin.sym} 1680 -60 0 1 {name=l126 lab=VSS}
+T {Drain-level replica} 1300 60 0 0 0.3 0.3 {}
+T {one unit under one cascode, as in the bias
+reference; the PMOS switch cuts it in power-down} 1300 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 300 0 0 {name=M27 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 270 0 1 {name=l127 lab=SREF}
+C {lab_pin.sym} 1320 300 0 0 {name=l128 lab=VBN}
+C {lab_pin.sym} 1360 330 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 1360 300 0 1 {name=l130 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 0 {name=M28 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 170 0 1 {name=l131 lab=RTOP}
+C {lab_pin.sym} 1320 200 0 0 {name=l132 lab=VBNC}
+C {lab_pin.sym} 1360 230 0 1 {name=l133 lab=SREF}
+C {lab_pin.sym} 1360 200 0 1 {name=l134 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M29 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=ENIB}
+C {lab_pin.sym} 1520 230 0 1 {name=l137 lab=RTOP}
+C {lab_pin.sym} 1520 200 0 1 {name=l138 lab=VDD}
