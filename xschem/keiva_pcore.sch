@@ -30,30 +30,55 @@ C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} -140 -170 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -140 -200 0 1 {name=l16 lab=VDD}
 T {Floating-gate regulators} 40 -560 0 0 0.3 0.3 {}
-T {C2 0.22 pF from the sense plate, C1 0.1 pF to VDD,
+T {C2 four and C1 two 6 um MIM units, 0.22 pF
+from the sense plate and 0.11 pF to VDD.
 sized as in the N core} 40 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 80 -400 0 0 {name=l18 lab=FP3}
 C {lab_pin.sym} 120 -370 0 1 {name=l19 lab=AP3}
 C {lab_pin.sym} 120 -400 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 240 -400 0 0 {name=C13 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 240 -430 0 0 {name=l21 lab=FP3}
-C {lab_pin.sym} 240 -370 0 0 {name=l22 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 340 -400 0 0 {name=C23 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 -430 0 0 {name=l23 lab=FP3}
-C {lab_pin.sym} 340 -370 0 0 {name=l24 lab=SP3}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C13A model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -430 0 0 {name=l201 lab=FP3}
+C {lab_pin.sym} 200 -370 0 0 {name=l202 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 240 -400 0 0 {name=C13B model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -430 0 0 {name=l203 lab=FP3}
+C {lab_pin.sym} 240 -370 0 0 {name=l204 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C23A model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -430 0 0 {name=l205 lab=FP3}
+C {lab_pin.sym} 300 -370 0 0 {name=l206 lab=SP3}
+C {sg13g2_pr/cap_cmim.sym} 340 -400 0 0 {name=C23B model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 -430 0 0 {name=l207 lab=FP3}
+C {lab_pin.sym} 340 -370 0 0 {name=l208 lab=SP3}
+C {sg13g2_pr/cap_cmim.sym} 380 -400 0 0 {name=C23C model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 -430 0 0 {name=l209 lab=FP3}
+C {lab_pin.sym} 380 -370 0 0 {name=l210 lab=SP3}
+C {sg13g2_pr/cap_cmim.sym} 420 -400 0 0 {name=C23D model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l211 lab=FP3}
+C {lab_pin.sym} 420 -370 0 0 {name=l212 lab=SP3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 80 -200 0 0 {name=l26 lab=FP4}
 C {lab_pin.sym} 120 -170 0 1 {name=l27 lab=AP4}
 C {lab_pin.sym} 120 -200 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 240 -200 0 0 {name=C14 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 240 -230 0 0 {name=l29 lab=FP4}
-C {lab_pin.sym} 240 -170 0 0 {name=l30 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 340 -200 0 0 {name=C24 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 -230 0 0 {name=l31 lab=FP4}
-C {lab_pin.sym} 340 -170 0 0 {name=l32 lab=SP4}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C14A model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -230 0 0 {name=l213 lab=FP4}
+C {lab_pin.sym} 200 -170 0 0 {name=l214 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 240 -200 0 0 {name=C14B model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -230 0 0 {name=l215 lab=FP4}
+C {lab_pin.sym} 240 -170 0 0 {name=l216 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C24A model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -230 0 0 {name=l217 lab=FP4}
+C {lab_pin.sym} 300 -170 0 0 {name=l218 lab=SP4}
+C {sg13g2_pr/cap_cmim.sym} 340 -200 0 0 {name=C24B model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 -230 0 0 {name=l219 lab=FP4}
+C {lab_pin.sym} 340 -170 0 0 {name=l220 lab=SP4}
+C {sg13g2_pr/cap_cmim.sym} 380 -200 0 0 {name=C24C model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 -230 0 0 {name=l221 lab=FP4}
+C {lab_pin.sym} 380 -170 0 0 {name=l222 lab=SP4}
+C {sg13g2_pr/cap_cmim.sym} 420 -200 0 0 {name=C24D model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l223 lab=FP4}
+C {lab_pin.sym} 420 -170 0 0 {name=l224 lab=SP4}
 T {Gate resets} 500 -560 0 0 0.3 0.3 {}
 T {GP switch 2 um: it must follow VPQ
 into 5 pF within 0.1 us at -40 C} 500 -520 0 0 0.2 0.2 {}
@@ -121,16 +146,6 @@ C {lab_pin.sym} 1000 70 0 1 {name=l75 lab=VPQ}
 C {lab_pin.sym} 960 100 0 0 {name=l76 lab=PR3}
 C {lab_pin.sym} 1000 130 0 1 {name=l77 lab=PR3}
 C {lab_pin.sym} 1000 100 0 1 {name=l78 lab=VDD}
-T {wire load estimate} -380 -60 0 0 0.2 0.2 {}
-C {capa.sym} -320 40 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -320 10 0 0 {name=l79 lab=GP}
-C {lab_pin.sym} -320 70 0 0 {name=l80 lab=VDD}
-C {capa.sym} -220 40 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -220 10 0 0 {name=l81 lab=DP1}
-C {lab_pin.sym} -220 70 0 0 {name=l82 lab=VDD}
-C {capa.sym} -120 40 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -120 10 0 0 {name=l83 lab=DP2}
-C {lab_pin.sym} -120 70 0 0 {name=l84 lab=VDD}
 C {iopin.sym} -600 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -600 -80 0 1 {name=p17 lab=VSS}
 C {iopin.sym} -600 -380 0 1 {name=p2 lab=GX}
@@ -166,3 +181,70 @@ C {lab_pin.sym} 700 -190 0 1 {name=l93 lab=GP}
 C {lab_pin.sym} 660 -160 0 0 {name=l94 lab=RSTF}
 C {lab_pin.sym} 700 -130 0 1 {name=l95 lab=VPQ}
 C {lab_pin.sym} 700 -160 0 1 {name=l96 lab=VSS}
+T {Layout dummies} -380 220 0 0 0.3 0.3 {}
+T {MD3/MD4 flank P3/P4; the MIM units ring the
+C1/C2 array, both plates on VDD} -380 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 360 0 0 {name=MD3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 330 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} -340 360 0 0 {name=l226 lab=VDD}
+C {lab_pin.sym} -300 390 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} -300 360 0 1 {name=l228 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 360 0 0 {name=MD4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 330 0 1 {name=l229 lab=VDD}
+C {lab_pin.sym} -180 360 0 0 {name=l230 lab=VDD}
+C {lab_pin.sym} -140 390 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} -140 360 0 1 {name=l232 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 40 360 0 0 {name=CD1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 330 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 40 390 0 0 {name=l234 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 100 360 0 0 {name=CD2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 330 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} 100 390 0 0 {name=l236 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 160 360 0 0 {name=CD3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 330 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} 160 390 0 0 {name=l238 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 220 360 0 0 {name=CD4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 330 0 0 {name=l239 lab=VDD}
+C {lab_pin.sym} 220 390 0 0 {name=l240 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 280 360 0 0 {name=CD5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 280 330 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 280 390 0 0 {name=l242 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 340 360 0 0 {name=CD6 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 330 0 0 {name=l243 lab=VDD}
+C {lab_pin.sym} 340 390 0 0 {name=l244 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 400 360 0 0 {name=CD7 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 330 0 0 {name=l245 lab=VDD}
+C {lab_pin.sym} 400 390 0 0 {name=l246 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 460 360 0 0 {name=CD8 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 330 0 0 {name=l247 lab=VDD}
+C {lab_pin.sym} 460 390 0 0 {name=l248 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 520 360 0 0 {name=CD9 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 330 0 0 {name=l249 lab=VDD}
+C {lab_pin.sym} 520 390 0 0 {name=l250 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 40 480 0 0 {name=CD10 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 450 0 0 {name=l251 lab=VDD}
+C {lab_pin.sym} 40 510 0 0 {name=l252 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=CD11 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 450 0 0 {name=l253 lab=VDD}
+C {lab_pin.sym} 100 510 0 0 {name=l254 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 160 480 0 0 {name=CD12 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 450 0 0 {name=l255 lab=VDD}
+C {lab_pin.sym} 160 510 0 0 {name=l256 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 220 480 0 0 {name=CD13 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 450 0 0 {name=l257 lab=VDD}
+C {lab_pin.sym} 220 510 0 0 {name=l258 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 280 480 0 0 {name=CD14 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 280 450 0 0 {name=l259 lab=VDD}
+C {lab_pin.sym} 280 510 0 0 {name=l260 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 340 480 0 0 {name=CD15 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 450 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} 340 510 0 0 {name=l262 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 400 480 0 0 {name=CD16 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 450 0 0 {name=l263 lab=VDD}
+C {lab_pin.sym} 400 510 0 0 {name=l264 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 460 480 0 0 {name=CD17 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 450 0 0 {name=l265 lab=VDD}
+C {lab_pin.sym} 460 510 0 0 {name=l266 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=CD18 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 450 0 0 {name=l267 lab=VDD}
+C {lab_pin.sym} 520 510 0 0 {name=l268 lab=VDD}

@@ -1,0 +1,548 @@
+# ----------------------------------------------------------------------------
+# keiva_core.tcl -- layout of the KEIVA mirror core cells
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Device sizes (um), equal to xschem/keiva_ncore.sch and xschem/keiva_pcore.sch
+# ============================================================================
+#  device   w      l      ng
+array set size {
+    n,M1    {80    2      8}
+    n,MD1   {10    2      1}
+    n,M3    {4     1      1}
+    n,MD3   {4     1      1}
+    n,M5    {0.3   0.13   1}
+    n,M7    {1     0.13   1}
+    n,M8    {1     0.13   1}
+    n,M9    {2     0.13   1}
+    n,M12   {0.3   2      1}
+    p,M1    {160   1      16}
+    p,MD1   {10    1      1}
+    p,M3    {8     1      1}
+    p,MD3   {8     1      1}
+    p,M5    {0.3   0.13   1}
+    p,M7    {2     0.13   1}
+    p,M8    {1     0.13   1}
+    p,M9    {2     0.13   1}
+    p,M12   {0.3   2      1}
+    p,M16   {0.3   0.13   1}
+    p,M18   {2     0.13   1}
+}
+# MIM unit (C1, C2 and their dummies) and battery, side in um
+set unit_side     6.0
+set c1_units      2
+set c2_units      4
+set battery_side  50.0
+
+# ============================================================================
+# Drawing primitives
+# ============================================================================
+proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x y} {
+    square $layer $x $y 0.1
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    select area label
+    port make
+}
+
+# via1 from metal1 to metal2, with end-cap margins on both metals
+proc via12 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    square m2 $x $y 0.15
+    square via1 $x $y 0.1
+}
+
+# stacked via4, via3 and via2 from a metal4 line down to a metal2 track
+proc via42 {x y} {
+    square m4 $x $y 0.15
+    square m3 $x $y 0.2
+    square m2 $x $y 0.15
+    square via3 $x $y 0.1
+    square via2 $x $y 0.1
+}
+
+proc via54 {x y} {
+    square m5 $x $y 0.2
+    square m4 $x $y 0.15
+    square via4 $x $y 0.1
+}
+
+# TopVia1 with its TopMetal1 landing
+proc topvia {x y} {
+    square m5 $x $y 0.31
+    square m6 $x $y 0.82
+    square via5 $x $y 0.31
+}
+
+# ============================================================================
+# Finger row
+# ============================================================================
+# Fingers share diffusion. regions holds one net a diffusion strip, gates one
+# entry a gate: t (contact on top), b (contact below). Returns the x of every
+# contact column and gate. Columns are metal1 from y to y + w only.
+proc finger_row {pol x y w l gates {gap 0.11}} {
+    set diff [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$pol eq "n" ? "ndc" : "pdc"}]
+    set pitch [expr {$l + 2 * $gap + 0.16}]
+    set count [llength $gates]
+    set x0 [expr {$x + 0.07 + 0.08}]
+    set columns {}
+    set centres {}
+    for {set i 0} {$i <= $count} {incr i} { lappend columns [expr {$x0 + $i * $pitch}] }
+    rect $diff $x $y [expr {[lindex $columns end] + 0.15}] [expr {$y + $w}]
+    foreach cx $columns {
+        rect $cont [expr {$cx - 0.08}] [expr {$y + 0.07}] [expr {$cx + 0.08}] [expr {$y + $w - 0.07}]
+        rect m1 [expr {$cx - 0.13}] [expr {$y + 0.07}] [expr {$cx + 0.13}] [expr {$y + $w - 0.07}]
+    }
+
+    # poly contacts: 0.16 cut, widened head for short gates
+    set head [expr {$l < 0.3 ? 0.15 : $l / 2.0}]
+    set cut [expr {$l < 0.3 ? 0.08 : $l / 2.0 - 0.07}]
+    for {set i 0} {$i < $count} {incr i} {
+        set gx [expr {$x0 + ($i + 0.5) * $pitch}]
+        lappend centres $gx
+        set hl [expr {$l / 2.0}]
+        rect poly [expr {$gx - $hl}] [expr {$y - 0.18}] [expr {$gx + $hl}] [expr {$y + $w + 0.18}]
+        if {[lindex $gates $i] eq "t"} {
+            set cy [expr {$y + $w + 0.14}]
+            rect poly [expr {$gx - $hl}] $y [expr {$gx + $hl}] [expr {$cy + 0.23}]
+            rect poly [expr {$gx - $head}] [expr {$y + $w + 0.07}] [expr {$gx + $head}] [expr {$cy + 0.23}]
+            rect pc [expr {$gx - $cut}] $cy [expr {$gx + $cut}] [expr {$cy + 0.16}]
+            rect m1 [expr {$gx - $cut - 0.05}] $cy [expr {$gx + $cut + 0.05}] [expr {$cy + 0.16}]
+        } else {
+            set cy [expr {$y - 0.30}]
+            rect poly [expr {$gx - $hl}] [expr {$cy - 0.07}] [expr {$gx + $hl}] $y
+            rect poly [expr {$gx - $head}] [expr {$cy - 0.07}] [expr {$gx + $head}] [expr {$y - 0.07}]
+            rect pc [expr {$gx - $cut}] $cy [expr {$gx + $cut}] [expr {$cy + 0.16}]
+            rect m1 [expr {$gx - $cut - 0.05}] $cy [expr {$gx + $cut + 0.05}] [expr {$cy + 0.16}]
+        }
+    }
+    return [list $columns $centres [expr {[lindex $columns end] + 0.15}]]
+}
+
+# ============================================================================
+# Unit capacitor array
+# ============================================================================
+proc make_mim {name side} {
+    load $name -silent
+    tech unlock *
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
+    save $name
+}
+
+proc place_mim {name x y half} {
+    box values [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um \
+        [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um
+    getcell $name
+}
+
+# Floating-gate plates. Columns are A B B A (A = first gate), each column a
+# stack of C2, C1, C2 units, all inside one ring of dummies on the rail.
+# Returns {net x y} for every metal4 line to be dropped to the channel.
+proc unit_array {x0 y0 gates senses rail} {
+    global unit_side c1_units c2_units
+    set u $unit_side
+    set half [expr {$u / 2.0 + 0.6}]
+    set pitch [expr {$u + 2.0}]
+    set below 3.8
+    set above 4.8
+
+    # column stack: half of C2 below and above the C1 units
+    set c1 [expr {$c1_units / 2}]
+    set c2 [expr {$c2_units / 2}]
+    set stack {}
+    for {set i 0} {$i < $c2 / 2} {incr i} { lappend stack c2 }
+    for {set i 0} {$i < $c1} {incr i} { lappend stack c1 }
+    for {set i [expr {$c2 / 2}]} {$i < $c2} {incr i} { lappend stack c2 }
+    set rows [llength $stack]
+
+    set xs {}
+    for {set i 0} {$i < 6} {incr i} { lappend xs [expr {$x0 + $half + $i * $pitch}] }
+    set bottom [expr {$y0 + $half}]
+    set first [expr {$bottom + $u + $below}]
+    set ys {}
+    for {set r 0} {$r < $rows} {incr r} { lappend ys [expr {$first + $r * $pitch}] }
+    set last [lindex $ys end]
+    set top [expr {$last + $u + $above}]
+
+    # units
+    foreach x $xs { place_mim keiva_mim_unit $x $bottom $half; place_mim keiva_mim_unit $x $top $half }
+    foreach y $ys {
+        foreach x $xs { place_mim keiva_mim_unit $x $y $half }
+    }
+
+    # rail: dummy ring and C1 rows on metal5, dummy top plates on TopMetal1
+    set xl [lindex $xs 0]
+    set xr [lindex $xs end]
+    set t [expr {$u / 2.0 - 0.2}]
+    foreach y [list $bottom $top] {
+        rect m5 [expr {$xl - $half}] [expr {$y - $half}] [expr {$xr + $half}] [expr {$y + $half}]
+        rect m6 [expr {$xl - $t}] [expr {$y - $t}] [expr {$xr + $t}] [expr {$y + $t}]
+    }
+    foreach x [list $xl $xr] {
+        rect m5 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        rect m6 [expr {$x - $t}] $bottom [expr {$x + $t}] $top
+    }
+    foreach y $ys kind $stack {
+        if {$kind eq "c1"} {
+            rect m5 [expr {$xl - $half}] [expr {$y - $half}] [expr {$xr + $half}] [expr {$y + $half}]
+        }
+    }
+    set flap [expr {$xr + $u / 2.0}]
+    rect m5 [expr {$flap + 0.5}] [expr {$bottom - $half}] [expr {$flap + 2.6}] [expr {$top + $half}]
+    rect m6 [expr {$flap - 0.2}] [expr {$bottom - $t}] [expr {$flap + 2.6}] [expr {$top + $t}]
+    for {set y [expr {$bottom}]} {$y < $top} {set y [expr {$y + 3.0}]} {
+        topvia [expr {$flap + 1.6}] $y
+    }
+
+    # floating gates: A in the outer columns, B in the inner pair
+    lassign $gates gate_a gate_b
+    lassign $senses sense_a sense_b
+    set xa0 [lindex $xs 1]
+    set xb0 [lindex $xs 2]
+    set xb1 [lindex $xs 3]
+    set xa1 [lindex $xs 4]
+    set yf [lindex $ys 0]
+    set bar_low [expr {$last + $u / 2.0 + 1.6}]
+    set bar_high [expr {$bar_low + 1.64}]
+    foreach x [list $xa0 $xa1] {
+        rect m6 [expr {$x - $t}] [expr {$yf - $t}] [expr {$x + $t}] $bar_high
+    }
+    rect m6 [expr {$xa0 - $t}] $bar_low [expr {$xa1 + $t}] $bar_high
+    set via_a [expr {($bar_low + $bar_high) / 2.0}]
+    topvia $xa0 $via_a
+    via54 $xa0 $via_a
+    set via_b [expr {$yf - $u / 2.0 - 1.3}]
+    rect m6 [expr {$xb0 - $t}] [expr {$via_b - 0.82}] [expr {$xb1 + $t}] [expr {$last + $t}]
+    topvia $xb0 $via_b
+    via54 $xb0 $via_b
+    set drops [list [list $gate_a $xa0 $via_a] [list $gate_b $xb0 $via_b]]
+
+    # sense plates: A outer columns, B joined across the inner gap. Via4 must
+    # stay 0.81 um clear of any MIM, so it sits on a metal5 tab in the gap.
+    set outer [expr {$u / 2.0 + 0.95}]
+    set inner [expr {$u / 2.0 + 1.0}]
+    set sense_top {}
+    foreach y $ys kind $stack {
+        if {$kind ne "c2"} continue
+        rect m5 $xb0 [expr {$y - $half}] $xb1 [expr {$y + $half}]
+        rect m5 [expr {$xa0 - $outer - 0.15}] [expr {$y - 0.5}] $xa0 [expr {$y + 0.5}]
+        rect m5 $xa1 [expr {$y - 0.5}] [expr {$xa1 + $outer + 0.15}] [expr {$y + 0.5}]
+        via54 [expr {$xa0 - $outer}] $y
+        via54 [expr {$xb0 + $inner}] $y
+        via54 [expr {$xa1 + $outer}] $y
+        set sense_top $y
+    }
+    lappend drops [list $sense_a [expr {$xa0 - $outer}] $sense_top]
+    lappend drops [list $sense_b [expr {$xb0 + $inner}] $sense_top]
+    lappend drops [list $sense_a [expr {$xa1 + $outer}] $sense_top]
+
+    via54 [expr {$flap + 1.0}] $bottom
+    lappend drops [list $rail [expr {$flap + 1.0}] $bottom]
+    return [list $drops [expr {$xr + $half + 2.0}] [expr {$top + $half}]]
+}
+
+# ============================================================================
+# Tap ring and tap strips
+# ============================================================================
+proc tap_strip {pol x1 y1 x2 y2} {
+    set diff [expr {$pol eq "n" ? "psd" : "nsd"}]
+    set cont [expr {$pol eq "n" ? "psc" : "nsc"}]
+    rect $diff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set cy [expr {($y1 + $y2) / 2.0}]
+        rect $cont [expr {$x1 + 0.1}] [expr {$cy - 0.08}] [expr {$x2 - 0.1}] [expr {$cy + 0.08}]
+    } else {
+        set cx [expr {($x1 + $x2) / 2.0}]
+        rect $cont [expr {$cx - 0.08}] [expr {$y1 + 0.1}] [expr {$cx + 0.08}] [expr {$y2 - 0.1}]
+    }
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+proc tap_ring {x1 y1 x2 y2} {
+    set width 0.6
+    tap_strip n $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap_strip n $x1 [expr {$y2 - $width}] $x2 $y2
+    tap_strip n $x1 $y1 [expr {$x1 + $width}] $y2
+    tap_strip n [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# ============================================================================
+# One core cell
+# ============================================================================
+# Devices in the strip, left to right. Each single device is
+# {name size-key pol S G D}; a mirror row, a gap or the rail riser stand alone.
+set strip(n) {
+    {dev M12 M12 n GN PR1 PR1}
+    {dev M13 M12 n PR2 PR1 PR1}
+    {dev M14 M12 n PR2 PR3 PR3}
+    {dev M15 M12 n VNQ PR3 PR3}
+    {dev M7 M7 n VNQ RSTF GN}
+    {gap 1.5}
+    {mirror}
+    {gap 1.5}
+    {rail}
+    {gap 1.0}
+    {dev MD3 MD3 n VSS VSS VSS}
+    {dev M3 M3 n VSS FN3 AN3}
+    {dev M4 M3 n VSS FN4 AN4}
+    {dev MD4 MD3 n VSS VSS VSS}
+    {gap 1.0}
+    {dev M5 M5 n AN3 RSTF FN3}
+    {dev M6 M5 n AN4 RSTF FN4}
+    {dev M8 M8 n VDTN RSTS SP3}
+    {dev M9 M9 n DN1 RSTSB SP3}
+    {dev M10 M8 n VDTN RSTS SP4}
+    {dev M11 M9 n DN2 RSTSB SP4}
+}
+set strip(p) {
+    {dev M18 M18 n VPQ RSTF GP}
+    {well}
+    {dev M12 M12 p PR1 PR1 GP}
+    {dev M13 M12 p PR1 PR1 PR2}
+    {dev M14 M12 p PR3 PR3 PR2}
+    {dev M15 M12 p PR3 PR3 VPQ}
+    {dev M7 M7 p GP RSTFB VPQ}
+    {gap 1.5}
+    {mirror}
+    {gap 1.5}
+    {rail}
+    {gap 1.0}
+    {dev MD3 MD3 p VDD VDD VDD}
+    {dev M3 M3 p VDD FP3 AP3}
+    {dev M4 M3 p VDD FP4 AP4}
+    {dev MD4 MD3 p VDD VDD VDD}
+    {gap 1.0}
+    {dev M5 M5 p AP3 RSTFB FP3}
+    {dev M6 M5 p AP4 RSTFB FP4}
+    {dev M8 M8 p VDTP RSTSB SP3}
+    {dev M9 M9 p DP1 RSTS SP3}
+    {dev M10 M8 p VDTP RSTSB SP4}
+    {dev M11 M9 p DP2 RSTS SP4}
+    {well}
+    {dev M16 M16 n AP3 RSTF FP3}
+    {dev M17 M16 n AP4 RSTF FP4}
+}
+
+# Channel tracks, bottom to top. Reset lines sit far from the floating gates.
+set tracks(n) {RSTF RSTS RSTSB VDTN VNQ PR1 PR2 PR3 AN3 AN4 DN1 DN2 SP3 SP4 FN3 FN4 VSS GN}
+set tracks(p) {RSTF RSTFB RSTS RSTSB VDTP VPQ PR1 PR2 PR3 AP3 AP4 DP1 DP2 SP3 SP4 FP3 FP4 VDD GP}
+
+set ports(n) {VSS GX GN DN1 DN2 AN3 AN4 FN3 FN4 SP3 SP4 VNQ VDTN RSTF RSTS RSTSB}
+set ports(p) {VDD VSS GX GP DP1 DP2 AP3 AP4 FP3 FP4 SP3 SP4 VPQ VDTP RSTF RSTFB RSTS RSTSB}
+
+proc core_cell {pol} {
+    global size strip tracks ports battery_side
+    set cell [expr {$pol eq "n" ? "keiva_ncore" : "keiva_pcore"}]
+    set rail [expr {$pol eq "n" ? "VSS" : "VDD"}]
+    set gate [expr {$pol eq "n" ? "GN" : "GP"}]
+    set drains [expr {$pol eq "n" ? {DN1 DN2} : {DP1 DP2}}]
+    set fgs [expr {$pol eq "n" ? {FN3 FN4} : {FP3 FP4}}]
+    load $cell -silent
+    tech unlock *
+
+    # vertical plan
+    set left 0.0
+    if {$pol eq "n"} {
+        set tap_low 0.0
+        set tap_high 0.6
+        set ydev 1.6
+    } else {
+        set tap_low 1.6
+        set tap_high 2.2
+        set ydev 3.4
+    }
+    lassign $size($pol,M1) mw ml mng
+    set finger [expr {double($mw) / $mng}]
+    set chan [expr {$ydev + $finger + 1.6}]
+    set pitch 0.8
+    set track_y {}
+    foreach net $tracks($pol) {
+        dict set track_y $net [expr {$chan + 0.4 + [llength [dict keys $track_y]] * $pitch}]
+    }
+    set band [expr {$chan + [llength $tracks($pol)] * $pitch + 1.2}]
+
+    # bottom pins {net x ybottom} rise on metal1; top drops {net x ytop} on metal4
+    set risers {}
+    set drops {}
+    set wells {}
+    set x 2.0
+    foreach item $strip($pol) {
+        switch [lindex $item 0] {
+            gap { set x [expr {$x + [lindex $item 1]}] }
+            well { lappend wells $x; set x [expr {$x + 2.0}] }
+            rail {
+                rect m1 [expr {$x - 0.13}] $tap_low [expr {$x + 0.13}] $ydev
+                lappend risers [list $rail $x $ydev]
+                set x [expr {$x + 1.0}]
+            }
+            mirror {
+                # D ABBA BAAB ... D, each letter a finger pair around its drain
+                set letters [expr {$mng / 2}]
+                set pattern [string range [string repeat ABBABAAB [expr {$letters / 4 + 1}]] 0 [expr {2 * $letters - 1}]]
+                set gates [list b]
+                set nets [list $rail $rail]
+                foreach letter [split $pattern ""] {
+                    lappend gates t t
+                    lappend nets [expr {$letter eq "A" ? [lindex $drains 0] : [lindex $drains 1]}] $rail
+                }
+                lappend gates b
+                lappend nets $rail
+                lassign [finger_row $pol $x $ydev $finger $ml $gates] columns centres right
+                set strap_low [expr {$ydev - 0.30}]
+                rect m1 $x $tap_low $right [expr {$ydev - 0.14}]
+                set ya [expr {$ydev + $finger * 0.68}]
+                set yb [expr {$ydev + $finger * 0.32}]
+                set exit [expr {$right + 0.8}]
+                rect m2 [lindex $columns 1] [expr {$ya - 0.5}] [expr {$exit + 0.15}] [expr {$ya + 0.5}]
+                rect m2 [lindex $columns 1] [expr {$yb - 0.5}] [expr {$exit + 1.05}] [expr {$yb + 0.5}]
+                foreach cx $columns net $nets {
+                    if {$net eq $rail} {
+                        rect m1 [expr {$cx - 0.13}] [expr {$ydev - 0.2}] [expr {$cx + 0.13}] [expr {$ydev + 0.2}]
+                        continue
+                    }
+                    set yt [expr {$net eq [lindex $drains 0] ? $ya : $yb}]
+                    via12 $cx [expr {$yt - 0.21}]
+                    via12 $cx [expr {$yt + 0.21}]
+                }
+                set gy [expr {$ydev + $finger + 0.14}]
+                rect m1 [lindex $centres 1] $gy [lindex $centres end-1] [expr {$gy + 0.36}]
+                set mid [expr {([lindex $centres 1] + [lindex $centres end-1]) / 2.0}]
+                lappend risers [list $gate $mid $gy]
+                via12 $exit $ya
+                lappend risers [list [lindex $drains 0] $exit $ya]
+                via12 [expr {$exit + 0.9}] $yb
+                lappend risers [list [lindex $drains 1] [expr {$exit + 0.9}] $yb]
+                set x [expr {$exit + 1.8}]
+            }
+            dev {
+                lassign $item - name key dpol source gatenet drain
+                lassign $size($pol,$key) w l
+                set g [expr {$source eq $rail && $gatenet eq $rail ? "b" : "t"}]
+                lassign [finger_row $dpol $x $ydev $w $l [list $g] 0.30] columns centres right
+                lassign $columns xs xd
+                set gx [lindex $centres 0]
+                if {$g eq "b"} {
+                    rect m1 [expr {$xs - 0.13}] $tap_low [expr {$xd + 0.13}] [expr {$ydev - 0.14}]
+                    foreach cx $columns {
+                        rect m1 [expr {$cx - 0.13}] [expr {$ydev - 0.2}] [expr {$cx + 0.13}] [expr {$ydev + 0.2}]
+                    }
+                } else {
+                    foreach net [list $source $drain] cx $columns {
+                        if {$net eq $rail} {
+                            rect m1 [expr {$cx - 0.13}] $tap_low [expr {$cx + 0.13}] [expr {$ydev + 0.2}]
+                        } else {
+                            lappend risers [list $net $cx [expr {$ydev + 0.07}]]
+                        }
+                    }
+                    lappend risers [list $gatenet $gx [expr {$ydev + $w + 0.14}]]
+                }
+                set x [expr {$right + 0.45}]
+            }
+        }
+    }
+    set strip_end [expr {$x + 1.0}]
+
+    # rail tap under the strip
+    if {$pol eq "n"} {
+        set nwell_box {}
+    } else {
+        lassign $wells w0 w1
+        rect nwell $w0 1.2 $w1 [expr {$chan - 0.2}]
+        tap_strip p [expr {$w0 + 0.4}] $tap_low [expr {$w1 - 0.4}] $tap_high
+    }
+
+    # top band: battery over the left part, unit array over the right
+    set top0 [expr {$band + 0.6}]
+    set bhalf [expr {$battery_side / 2.0 + 0.6}]
+    set bx [expr {2.0 + $bhalf}]
+    set by [expr {$top0 + $bhalf}]
+    place_mim keiva_mim_battery $bx $by $bhalf
+    set tab [expr {$bx + $bhalf - 3.0}]
+    set pad [expr {$top0 - 0.6 - 0.31}]
+    rect m6 [expr {$tab - 1.0}] [expr {$pad - 0.82}] [expr {$tab + 1.0}] [expr {$by - $bhalf + 1.2}]
+    topvia $tab $pad
+    via54 $tab $pad
+    lappend drops [list $gate $tab $pad]
+    rect m5 [expr {$bx - 1.0}] [expr {$by - 1.0}] [expr {$bx + 1.0}] [expr {$by + 1.0}]
+    pin GX m5 $bx $by
+
+    set ax [expr {$bx + $bhalf + 2.0}]
+    lassign [unit_array $ax $top0 $fgs {SP3 SP4} $rail] unit_drops array_right array_top
+    set drops [concat $drops $unit_drops]
+
+    # channel: a metal2 track a net, risers on metal1, drops on metal4
+    set spans {}
+    foreach item [concat $risers $drops] {
+        lassign $item net xp
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $xp)}] [expr {max($hi, $xp)}]]
+        } else {
+            dict set spans $net [list $xp $xp]
+        }
+    }
+    foreach item $risers {
+        lassign $item net xp yp
+        set ty [dict get $track_y $net]
+        rect m1 [expr {$xp - 0.13}] $yp [expr {$xp + 0.13}] [expr {$ty + 0.15}]
+        via12 $xp $ty
+    }
+    foreach item $drops {
+        lassign $item net xp yp
+        set ty [dict get $track_y $net]
+        rect m4 [expr {$xp - 0.15}] [expr {$ty - 0.15}] [expr {$xp + 0.15}] $yp
+        via42 $xp $ty
+    }
+    set right [expr {max($strip_end, $array_right) + 1.0}]
+    dict for {net span} $spans {
+        lassign $span lo hi
+        set ty [dict get $track_y $net]
+        rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
+        if {$net in $ports($pol)} { pin $net m2 $lo $ty }
+    }
+
+    # substrate ring
+    set ring_top [expr {max($array_top, $by + $bhalf) + 1.0}]
+    tap_ring -0.6 0.0 $right $ring_top
+    if {"VSS" ni [dict keys $spans]} { pin VSS m1 -0.3 [expr {$ring_top / 2.0}] }
+
+    save $cell
+}
+
+# ============================================================================
+# Both cells into build/layout
+# ============================================================================
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag] { file delete $old }
+make_mim keiva_mim_unit $unit_side
+make_mim keiva_mim_battery $battery_side
+foreach pol {n p} {
+    core_cell $pol
+    set cell [expr {$pol eq "n" ? "keiva_ncore" : "keiva_pcore"}]
+    load $cell
+    select top cell
+    expand
+    drc check
+    drc catchup
+    puts "LAYOUT $cell magic drc: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+    }
+    gds write $cell.gds
+}
+quit -noprompt
