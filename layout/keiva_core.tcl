@@ -157,7 +157,8 @@ proc unit_array {x0 y0 gates senses rail} {
     set half [expr {$u / 2.0 + 0.6}]
     set pitch [expr {$u + 2.0}]
     set below 3.8
-    set above 4.8
+    set outer_gap 1.0
+    set above 2.0
 
     # column stack: half of C2 below and above the C1 units
     set c1 [expr {$c1_units / 2}]
@@ -168,8 +169,11 @@ proc unit_array {x0 y0 gates senses rail} {
     for {set i [expr {$c2 / 2}]} {$i < $c2} {incr i} { lappend stack c2 }
     set rows [llength $stack]
 
+    # the outer gap keeps the A columns' coupling to the rail near B's to A
     set xs {}
-    for {set i 0} {$i < 6} {incr i} { lappend xs [expr {$x0 + $half + $i * $pitch}] }
+    for {set i 0} {$i < 6} {incr i} {
+        lappend xs [expr {$x0 + $half + $i * $pitch + ($i > 0) * $outer_gap + ($i > 4) * $outer_gap}]
+    }
     set bottom [expr {$y0 + $half}]
     set first [expr {$bottom + $u + $below}]
     set ys {}
@@ -207,7 +211,8 @@ proc unit_array {x0 y0 gates senses rail} {
         topvia [expr {$flap + 1.6}] $y
     }
 
-    # floating gates: A in the outer columns, B in the inner pair
+    # floating gates: A in the outer columns, B in the inner pair. Every
+    # column drops on its own from the gap below, so A and B see alike wiring.
     lassign $gates gate_a gate_b
     lassign $senses sense_a sense_b
     set xa0 [lindex $xs 1]
@@ -215,29 +220,23 @@ proc unit_array {x0 y0 gates senses rail} {
     set xb1 [lindex $xs 3]
     set xa1 [lindex $xs 4]
     set yf [lindex $ys 0]
-    set bar_low [expr {$last + $u / 2.0 + 1.6}]
-    set bar_high [expr {$bar_low + 1.64}]
-    foreach x [list $xa0 $xa1] {
-        rect m6 [expr {$x - $t}] [expr {$yf - $t}] [expr {$x + $t}] $bar_high
+    set via_y [expr {$yf - $u / 2.0 - 1.3}]
+    set drops {}
+    foreach x [list $xa0 $xb0 $xb1 $xa1] net [list $gate_a $gate_b $gate_b $gate_a] {
+        rect m6 [expr {$x - $t}] [expr {$via_y - 0.82}] [expr {$x + $t}] [expr {$last + $t}]
+        topvia $x $via_y
+        via54 $x $via_y
+        lappend drops [list $net $x $via_y]
     }
-    rect m6 [expr {$xa0 - $t}] $bar_low [expr {$xa1 + $t}] $bar_high
-    set via_a [expr {($bar_low + $bar_high) / 2.0}]
-    topvia $xa0 $via_a
-    via54 $xa0 $via_a
-    set via_b [expr {$yf - $u / 2.0 - 1.3}]
-    rect m6 [expr {$xb0 - $t}] [expr {$via_b - 0.82}] [expr {$xb1 + $t}] [expr {$last + $t}]
-    topvia $xb0 $via_b
-    via54 $xb0 $via_b
-    set drops [list [list $gate_a $xa0 $via_a] [list $gate_b $xb0 $via_b]]
 
-    # sense plates: A outer columns, B joined across the inner gap. Via4 must
-    # stay 0.81 um clear of any MIM, so it sits on a metal5 tab in the gap.
+    # sense plates: A on tabs beside the outer columns, B on one tab across the
+    # inner gap. Via4 must stay 0.81 um clear of any MIM, hence the tabs.
     set outer [expr {$u / 2.0 + 0.95}]
     set inner [expr {$u / 2.0 + 1.0}]
     set sense_top {}
     foreach y $ys kind $stack {
         if {$kind ne "c2"} continue
-        rect m5 $xb0 [expr {$y - $half}] $xb1 [expr {$y + $half}]
+        rect m5 $xb0 [expr {$y - 0.5}] $xb1 [expr {$y + 0.5}]
         rect m5 [expr {$xa0 - $outer - 0.15}] [expr {$y - 0.5}] $xa0 [expr {$y + 0.5}]
         rect m5 $xa1 [expr {$y - 0.5}] [expr {$xa1 + $outer + 0.15}] [expr {$y + 0.5}]
         via54 [expr {$xa0 - $outer}] $y
@@ -301,7 +300,7 @@ set strip(n) {
     {dev MD4 MD3 n VSS VSS VSS}
     {gap 1.0}
     {dev M5 M5 n AN3 RSTF FN3}
-    {dev M6 M5 n AN4 RSTF FN4}
+    {dev M6 M5 n FN4 RSTF AN4}
     {dev M8 M8 n VDTN RSTS SP3}
     {dev M9 M9 n DN1 RSTSB SP3}
     {dev M10 M8 n VDTN RSTS SP4}
@@ -326,19 +325,20 @@ set strip(p) {
     {dev MD4 MD3 p VDD VDD VDD}
     {gap 1.0}
     {dev M5 M5 p AP3 RSTFB FP3}
-    {dev M6 M5 p AP4 RSTFB FP4}
+    {dev M6 M5 p FP4 RSTFB AP4}
     {dev M8 M8 p VDTP RSTSB SP3}
     {dev M9 M9 p DP1 RSTS SP3}
     {dev M10 M8 p VDTP RSTSB SP4}
     {dev M11 M9 p DP2 RSTS SP4}
     {well}
     {dev M16 M16 n AP3 RSTF FP3}
-    {dev M17 M16 n AP4 RSTF FP4}
+    {dev M17 M16 n FP4 RSTF AP4}
 }
 
-# Channel tracks, bottom to top. Reset lines sit far from the floating gates.
-set tracks(n) {RSTF RSTS RSTSB VDTN VNQ PR1 PR2 PR3 AN3 AN4 DN1 DN2 SP3 SP4 FN3 FN4 VSS GN}
-set tracks(p) {RSTF RSTFB RSTS RSTSB VDTP VPQ PR1 PR2 PR3 AP3 AP4 DP1 DP2 SP3 SP4 FP3 FP4 VDD GP}
+# Channel tracks, bottom to top. Reset lines sit far from the floating gates,
+# and each floating gate runs between two rail tracks.
+set tracks(n) {RSTF RSTS RSTSB VDTN VNQ PR1 PR2 PR3 AN3 AN4 DN1 DN2 SP3 SP4 VSS FN3 VSS FN4 VSS GN}
+set tracks(p) {RSTF RSTFB RSTS RSTSB VDTP VPQ PR1 PR2 PR3 AP3 AP4 DP1 DP2 SP3 SP4 VDD FP3 VDD FP4 VDD GP}
 
 set ports(n) {VSS GX GN DN1 DN2 AN3 AN4 FN3 FN4 SP3 SP4 VNQ VDTN RSTF RSTS RSTSB}
 set ports(p) {VDD VSS GX GP DP1 DP2 AP3 AP4 FP3 FP4 SP3 SP4 VPQ VDTP RSTF RSTFB RSTS RSTSB}
@@ -369,8 +369,13 @@ proc core_cell {pol} {
     set chan [expr {$ydev + $finger + 1.6}]
     set pitch 0.8
     set track_y {}
+    set shields {}
+    set slot 0
     foreach net $tracks($pol) {
-        dict set track_y $net [expr {$chan + 0.4 + [llength [dict keys $track_y]] * $pitch}]
+        set ty [expr {$chan + 0.4 + $slot * $pitch}]
+        if {[dict exists $track_y $net]} { lappend shields [dict get $track_y $net] }
+        dict set track_y $net $ty
+        incr slot
     }
     set band [expr {$chan + [llength $tracks($pol)] * $pitch + 1.2}]
 
@@ -386,6 +391,7 @@ proc core_cell {pol} {
             rail {
                 rect m1 [expr {$x - 0.13}] $tap_low [expr {$x + 0.13}] $ydev
                 lappend risers [list $rail $x $ydev]
+                set rail_x $x
                 set x [expr {$x + 1.0}]
             }
             mirror {
@@ -494,6 +500,15 @@ proc core_cell {pol} {
             dict set spans $net [list $xp $xp]
         }
     }
+    # the two floating gates, and the two sense plates, get tracks of equal span
+    foreach pair [list $fgs {SP3 SP4}] {
+        lassign $pair one two
+        lassign [dict get $spans $one] lo1 hi1
+        lassign [dict get $spans $two] lo2 hi2
+        set union [list [expr {min($lo1, $lo2)}] [expr {max($hi1, $hi2)}]]
+        dict set spans $one $union
+        dict set spans $two $union
+    }
     foreach item $risers {
         lassign $item net xp yp
         set ty [dict get $track_y $net]
@@ -512,6 +527,11 @@ proc core_cell {pol} {
         set ty [dict get $track_y $net]
         rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
         if {$net in $ports($pol)} { pin $net m2 $lo $ty }
+    }
+    lassign [dict get $spans $rail] lo hi
+    foreach ty $shields {
+        rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
+        via12 $rail_x $ty
     }
 
     # substrate ring
