@@ -4,11 +4,13 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist test run signoff blocks clean
+.PHONY: all netlist layout test run signoff blocks clean
 
 all: netlist
 
@@ -24,6 +26,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
 $(BUILD)/xschem:
 	mkdir -p $@
 
+# Mirror core cells from the Magic script
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/keiva_core.tcl
+	rm -f $(LAYOUTS)
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/keiva_core.tcl < /dev/null
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+
 $(HOME)/.xschem:
 	mkdir -p $@
 
@@ -38,7 +48,7 @@ run: netlist
 	done
 
 # Every check of every configuration
-signoff: netlist
+signoff: netlist layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
