@@ -6,7 +6,8 @@
 * ============================================================================
 * Ideal stand-ins for the bias, the cascodes and the input loop. The mirror
 * drains and auxiliary drains are held by sources, so each floating gate
-* sees only its own plates and devices.
+* sees only its own plates and devices. The run starts from zero (uic), and
+* the 1 us of reset settles every node before the first step.
 vsup    VDDB  0     {vdd}
 irep    VDDB  VNQ   5u
 xrep    VNQ   VNQ   0     0     sg13_lv_nmos w=80u l=2u ng=8
@@ -27,7 +28,7 @@ vgx     GX    0     pwl(0 0.48 4u 0.48 4.01u 0.53)
 xdut 0 GX GN DN1 DN2 AN3 AN4 FN3 FN4 SP3 SP4 VNQ VDTN RSTF RSTS RSTSB keiva_ncore
 
 .control
-tran 1n 4.6u 0 2n
+tran 1n 4.6u 0 2n uic
 meas tran fn3_0 find v(FN3) at=1.9u
 meas tran fn3_1 find v(FN3) at=2.5u
 meas tran fn4_0 find v(FN4) at=2.9u

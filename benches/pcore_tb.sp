@@ -6,7 +6,8 @@
 * ============================================================================
 * Ideal stand-ins for the bias, the cascodes and the input loop. The mirror
 * drains and auxiliary drains are held by sources, so each floating gate
-* sees only its own plates and devices.
+* sees only its own plates and devices. The run starts from zero (uic), and
+* the 1 us of reset settles every node before the first step.
 vsup    VDD   0     {vdd}
 xrep    VPQ   VPQ   VDD   VDD   sg13_lv_pmos w=160u l=1u ng=16
 irep    VPQ   0     5u
@@ -28,7 +29,7 @@ vgx     GX    0     pwl(0 0.48 4u 0.48 4.01u 0.53)
 xdut VDD 0 GX GP DP1 DP2 AP3 AP4 FP3 FP4 SP3 SP4 VPQ VDTP RSTF RSTFB RSTS RSTSB keiva_pcore
 
 .control
-tran 1n 4.6u 0 2n
+tran 1n 4.6u 0 2n uic
 meas tran fp3_0 find v(FP3) at=1.9u
 meas tran fp3_1 find v(FP3) at=2.5u
 meas tran fp4_0 find v(FP4) at=2.9u
