@@ -5,10 +5,11 @@
 # ============================================================================
 # Device sizes (um), equal to xschem/keiva_ncore.sch and xschem/keiva_pcore.sch
 # ============================================================================
+# One row for each matched group (M3 stands for M3/M4, M8 for M8/M10, M12 for
+# M12 to M15). The mirror dummies MD1/MD2 are one finger of M1 each.
 #  device   w      l      ng
 array set size {
     n,M1    {80    2      8}
-    n,MD1   {10    2      1}
     n,M3    {4     1      1}
     n,MD3   {4     1      1}
     n,M5    {0.3   0.13   1}
@@ -17,7 +18,6 @@ array set size {
     n,M9    {2     0.13   1}
     n,M12   {0.3   2      1}
     p,M1    {160   1      16}
-    p,MD1   {10    1      1}
     p,M3    {8     1      1}
     p,MD3   {8     1      1}
     p,M5    {0.3   0.13   1}
@@ -88,9 +88,9 @@ proc topvia {x y} {
 # ============================================================================
 # Finger row
 # ============================================================================
-# Fingers share diffusion. regions holds one net a diffusion strip, gates one
-# entry a gate: t (contact on top), b (contact below). Returns the x of every
-# contact column and gate. Columns are metal1 from y to y + w only.
+# Neighbouring fingers share diffusion. gates holds one entry a gate, t for a
+# contact above the row or b for one below. Returns the x of every contact
+# column and gate, and the right edge. Columns are metal1 from y to y + w only.
 proc finger_row {pol x y w l gates {gap 0.11}} {
     set diff [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$pol eq "n" ? "ndc" : "pdc"}]
@@ -169,7 +169,8 @@ proc unit_array {x0 y0 gates senses rail} {
     for {set i [expr {$c2 / 2}]} {$i < $c2} {incr i} { lappend stack c2 }
     set rows [llength $stack]
 
-    # the outer gap keeps the A columns' coupling to the rail near B's to A
+    # an extra gap to the dummy columns trims the A columns' coupling to the
+    # rail, which the inner B columns do not have
     set xs {}
     for {set i 0} {$i < 6} {incr i} {
         lappend xs [expr {$x0 + $half + $i * $pitch + ($i > 0) * $outer_gap + ($i > 4) * $outer_gap}]
@@ -354,7 +355,6 @@ proc core_cell {pol} {
     tech unlock *
 
     # vertical plan
-    set left 0.0
     if {$pol eq "n"} {
         set tap_low 0.0
         set tap_high 0.6
@@ -407,7 +407,6 @@ proc core_cell {pol} {
                 lappend gates b
                 lappend nets $rail
                 lassign [finger_row $pol $x $ydev $finger $ml $gates] columns centres right
-                set strap_low [expr {$ydev - 0.30}]
                 rect m1 $x $tap_low $right [expr {$ydev - 0.14}]
                 set ya [expr {$ydev + $finger * 0.68}]
                 set yb [expr {$ydev + $finger * 0.32}]
@@ -462,9 +461,7 @@ proc core_cell {pol} {
     set strip_end [expr {$x + 1.0}]
 
     # rail tap under the strip
-    if {$pol eq "n"} {
-        set nwell_box {}
-    } else {
+    if {$pol eq "p"} {
         lassign $wells w0 w1
         rect nwell $w0 1.2 $w1 [expr {$chan - 0.2}]
         tap_strip p [expr {$w0 + 0.4}] $tap_low [expr {$w1 - 0.4}] $tap_high
@@ -526,7 +523,7 @@ proc core_cell {pol} {
         lassign $span lo hi
         set ty [dict get $track_y $net]
         rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
-        if {$net in $ports($pol)} { pin $net m2 $lo $ty }
+        if {$net in $ports($pol)} { pin $net m2 [expr {$lo - 0.15}] $ty }
     }
     lassign [dict get $spans $rail] lo hi
     foreach ty $shields {

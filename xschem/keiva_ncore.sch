@@ -170,8 +170,8 @@ C {iopin.sym} -600 -140 0 1 {name=p14 lab=RSTF}
 C {iopin.sym} -600 -120 0 1 {name=p15 lab=RSTS}
 C {iopin.sym} -600 -100 0 1 {name=p16 lab=RSTSB}
 T {Layout dummies} -380 220 0 0 0.3 0.3 {}
-T {MD3/MD4 flank N3/N4; the MIM units ring the
-C1/C2 array, both plates on VSS} -380 260 0 0 0.2 0.2 {}
+T {MD3 and MD4 flank M3 and M4. The MIM units
+ring the C1/C2 array with both plates on VSS} -380 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 360 0 0 {name=MD3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 330 0 1 {name=l225 lab=VSS}
 C {lab_pin.sym} -340 360 0 0 {name=l226 lab=VSS}

@@ -31,8 +31,8 @@ C {lab_pin.sym} -140 -170 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -140 -200 0 1 {name=l16 lab=VDD}
 T {Floating-gate regulators} 40 -560 0 0 0.3 0.3 {}
 T {C2 four and C1 two 6 um MIM units, 0.22 pF
-from the sense plate and 0.11 pF to VDD.
-sized as in the N core} 40 -520 0 0 0.2 0.2 {}
+from the sense plate and 0.11 pF to VDD,
+as in the N core} 40 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 80 -400 0 0 {name=l18 lab=FP3}
@@ -182,8 +182,8 @@ C {lab_pin.sym} 660 -160 0 0 {name=l94 lab=RSTF}
 C {lab_pin.sym} 700 -130 0 1 {name=l95 lab=VPQ}
 C {lab_pin.sym} 700 -160 0 1 {name=l96 lab=VSS}
 T {Layout dummies} -380 220 0 0 0.3 0.3 {}
-T {MD3/MD4 flank P3/P4; the MIM units ring the
-C1/C2 array, both plates on VDD} -380 260 0 0 0.2 0.2 {}
+T {MD3 and MD4 flank M3 and M4. The MIM units
+ring the C1/C2 array with both plates on VDD} -380 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 360 0 0 {name=MD3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 330 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} -340 360 0 0 {name=l226 lab=VDD}
