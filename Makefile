@@ -10,7 +10,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist layout test run signoff blocks clean
+.PHONY: all netlist layout rules test run signoff blocks clean
 
 all: netlist
 
@@ -36,6 +36,10 @@ $(LAYOUTS) &: layout/keiva_core.tcl
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+# LU.b and wide-metal spacing on the built cells, which must exist
+rules:
+	python3 -m keiva.kitrules $(LAYOUTS)
 
 # Unit tests of the measurement code
 test: netlist
