@@ -11,7 +11,8 @@ vmid    MID   0     pwl(0 0 1u {vdd/2})
 
 * Sensor: current source with 10 MOhm and 10 pF, pin current through vin_pin
 rsensor SEN   0     10meg
-csensor SEN   0     10p
+.param csen = 10p
+csensor SEN   0     {csen}
 vin_pin SEN   IN    0
 
 * Digital pins through 1 kOhm

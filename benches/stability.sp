@@ -37,7 +37,7 @@ va_rsts  ARSTS 0 0
 va_rstsb ARSTSB 0 0
 
 ra_sen   ASEN  0 10meg
-ca_sen   ASEN  0 10p
+ca_sen   ASEN  0 {csen}
 ia_sen   0     ASEN dc 0
 va_in    ASEN  AIN  0
 va_out   AOUT  ALOAD 0

@@ -48,6 +48,9 @@ STARTUP_FINAL    = (18e-6, 20e-6)
 STARTUP_COPY     = (24e-6, 25e-6)
 STARTUP_TOL      = 0.05        # of the final bias current
 
+WINDOW_EARLY = (5.0e-6, 6.0e-6)
+WINDOW_LATE  = (1.001e-3, 1.003e-3)
+
 STABILITY_LOOPS = ("gx", "an3", "an4", "ap3", "ap4", "sa")
 STABILITY_CASES = ("zero", "plus", "minus")
 T0_FREQUENCY = 100e3
@@ -177,6 +180,20 @@ def supply(folder):
         "centre_n_ua": 1e6 * window_mean(t, data["imn1"], *SUPPLY_ON),
         "ipd_na": 1e9 * window_mean(t, data["isupply"], *SUPPLY_OFF),
     }, None
+
+
+def window(folder):
+    data = record(Path(folder) / "window.txt")
+    t = data["time"]
+    if t[-1] < WINDOW_LATE[1]:
+        raise MeasureError(f"window: record ends at {t[-1]:g} s, before the end of the window")
+    figures = {}
+    for label, span in (("early", WINDOW_EARLY), ("late", WINDOW_LATE)):
+        applied = window_mean(t, data["iin"], *span)
+        copied = window_mean(t, data["iout"], *span)
+        figures[f"copy_err_{label}_pct"] = 100.0 * abs(copied - applied) / FULL_SCALE
+    figures["copy_err_pct"] = figures.pop("copy_err_late_pct")
+    return figures, None
 
 
 def first_within(t, y, t0, final, tol):
@@ -339,6 +356,7 @@ BENCHES = {
     "supply": lambda folder, vdd: supply(folder),
     "stability": lambda folder, vdd: stability(folder),
     "startup": startup,
+    "window": lambda folder, vdd: window(folder),
 }
 
 
