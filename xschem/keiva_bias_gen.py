@@ -11,9 +11,10 @@ from pathlib import Path
 # Parameters
 # ============================================================================
 PARAMS = dict(
-    K=4,            # beta-multiplier ratio
-    RS_L=39,        # RS length (um)
-    RB_L=168,       # RB length (um)
+    K=4,            # PTAT core ratio
+    RS_L=76,        # RS length (um), PTAT term
+    RV_L=197,       # RV length (um), VSG/R term
+    RB_L=156,       # RB length (um)
     RK_L=650,       # RK length (um)
     CMP_UNITS=2,    # comparator N units sharing RK
     CAS_SERIES=2,   # cascodes in series in the VBNC and VBPC stacks
@@ -100,22 +101,47 @@ def inverter(suffix, out, inp, wp="0.5u", wn="0.3u"):
 K = P["K"]
 NCAS = P["CAS_SERIES"]
 
-group("Beta multiplier", ["IB = 5 uA at tt, set by RS",
-      "Both references are low-voltage cascoded so every unit sees the same drain"])
-pmos("MPL", "npl", "VBP", "VDD", **UNIT_P)
-pmos("MPLC", "VBN", "VBPC", "npl", **CAS_P)
-nmos("MNLC", "VBN", "VBNC", "nl", **CAS_N)
-nmos("MNL", "nl", "VBN", "VSS", **UNIT_N)
-pmos("MPR", "npr", "VBP", "VDD", **UNIT_P)
-pmos("MPRC", "VBP", "VBPC", "npr", **CAS_P)
-nmos("MNR", "VBP", "VBN", "nrs", w=f"{2 * K}u", l="2u", ng=K, note=f"K = {K} units")
-res("RS", "nrs", "nrsw", P["RS_L"], note="about 20 kOhm, sets IB")
+CORE_N = dict(w="8u", l="2u")
+CORE_NC = dict(w="8u", l="0.5u")
+CORE_P = dict(w="2u", l="4u")
+CORE_PC = dict(w="2u", l="0.5u")
+
+group("PTAT core", ["Beta multiplier in weak inversion, I1 = n UT ln(K) / RS, about 1.1 uA at tt",
+      "Low-voltage cascodes on VBNC and VBPC keep I1 independent of VDD"])
+pmos("MPA", "npa", "vbp1", "VDD", **CORE_P)
+pmos("MPAC", "vbn1", "VBPC", "npa", **CORE_PC)
+nmos("MNAC", "vbn1", "VBNC", "nna", **CORE_NC)
+nmos("MNA", "nna", "vbn1", "VSS", **CORE_N)
+pmos("MPB", "npb", "vbp1", "VDD", **CORE_P)
+pmos("MPBC", "vbp1", "VBPC", "npb", **CORE_PC)
+nmos("MNBC", "vbp1", "VBNC", "nnb", w=f"{8 * K}u", l="0.5u", ng=K)
+nmos("MNB", "nnb", "vbn1", "nrs", w=f"{8 * K}u", l="2u", ng=K, note=f"K = {K}")
+res("RS", "nrs", "nrsw", P["RS_L"], note="about 45 kOhm")
 nmos("MNRS", "nrsw", "ENI", "VSS", w="2u", l="0.13u", note="opens the path in power-down")
 
-group("Start-up", ["Feeds VBN until the comparator latches.",
+group("VSG/R branch", ["I2 = VSG(MV1) / RV falls with temperature and cancels the rise of I1",
+      "MV1 runs at I1 from MNV; MV2 closes the loop and feeds I2 into VBN"])
+res("RV", "VDD", "nrv", P["RV_L"], note="about 100 kOhm")
+pmos("MV1", "nvg", "nrv", "VDD", w="20u", l="2u", ng=2)
+nmos("MNV", "nvs", "vbn1", "VSS", **CORE_N)
+nmos("MNVS", "nvg", "ENI", "nvs", w="1u", l="0.13u")
+pmos("MV2", "VBN", "nvg", "nrv", w="20u", l="0.5u", ng=2)
+
+group("Unit references", ["VBN carries I1 + I2 = IB; both references are low-voltage cascoded",
+      "so every unit sees the same drain"])
+pmos("MPL", "npl", "vbp1", "VDD", **CORE_P)
+pmos("MPLC", "VBN", "VBPC", "npl", **CORE_PC)
+nmos("MNLC", "VBN", "VBNC", "nl", **CAS_N)
+nmos("MNL", "nl", "VBN", "VSS", **UNIT_N)
+nmos("MNR", "nr", "VBN", "VSS", **UNIT_N)
+nmos("MNRC", "VBP", "VBNC", "nr", **CAS_N)
+pmos("MPRC", "VBP", "VBPC", "npr", **CAS_P)
+pmos("MPR", "npr", "VBP", "VDD", **UNIT_P)
+
+group("Start-up", ["Feeds vbn1 while the comparator reads a low IB.",
       "VBPC is held low and VBNC high meanwhile, else VBP runs away before the cascode biases exist"])
 pmos("MST1", "nst", "startb", "VDD", w="0.3u", l="0.13u")
-pmos("MST2", "VBN", "startb", "nst", w="0.3u", l=P["STL"], note="long, limits the kick")
+pmos("MST2", "vbn1", "startb", "nst", w="0.3u", l=P["STL"], note="long, limits the kick")
 pmos("MSTP1", "startb", "okb", "VDD", **SWITCH)
 pmos("MSTP2", "startb", "ENI", "VDD", **SWITCH)
 nmos("MSTN1", "startb", "okb", "nsn", **SWITCH)
@@ -126,7 +152,8 @@ inverter("S", "start", "startb")
 wire("CW4", "startb", value="8f")
 
 group("Current comparator", ["Two N units over RK against IB/4. The N side wins at low current, so ok stays low at zero bias",
-      "Once ok is high the keeper holds it until ENIB rises, so start-up ends exactly once",
+      "ok has no keeper. Start-up fades as ok rises, which is negative feedback, and the trip",
+      "point sits far below IB, so ok crosses once per wake-up",
       "COK holds ok low while VDD ramps with ENI tied high"])
 pchain("mpk", 4, "VBP", "VDD", "npkc", UNIT_P)
 pmos("MPKC", "ok", "VBPC", "npkc", **CAS_P)
@@ -134,15 +161,11 @@ nmos("MNK", "ok", "VBN", "nkr", w=f"{2 * P['CMP_UNITS']}u", l="2u", ng=P["CMP_UN
 res("RK", "nkr", "VSS", P["RK_L"])
 nmos("MNOKD", "ok", "ENIB", "VSS", **SWITCH)
 mim("COK", "ok", "VSS", 8, 8, note="about 100 fF")
-pmos("MPKL1", "nkl", "okb", "VDD", w="0.3u", l="1u", note="weak keeper, softens the snap")
-pmos("MPKL2", "ok", "ENIB", "nkl", w="0.3u", l="0.13u")
 inverter("1", "okb", "ok")
 
-group("IBOK timer", ["RT charges CT once ok is latched. IBOK rises when tmr",
-      "crosses the inverter threshold. The charge is monotonic while ok stays",
-      "latched, so no keeper is needed; a regenerative keeper on tmr stopped",
-      "ngspice at the IBOK edge. An RC delay varies less over the corners",
-      "than a copy of IB would"])
+group("IBOK timer", ["RT charges CT while ok is high, and IBOK rises when tmr crosses the",
+      "inverter threshold. tmr has no keeper, because a regenerative keeper there stopped",
+      "ngspice at the IBOK edge. An RC delay varies less over the corners than a copy of IB would"])
 pmos("MPTS", "ntc", "okb", "VDD", w="0.3u", l="0.5u", note="long, cuts leakage in power-down")
 res("RT", "ntc", "tmr", P["RT_L"], note="about 350 kOhm")
 nmos("MNTR", "tmr", "okb", "VSS", **SWITCH)
@@ -150,12 +173,15 @@ mim("CT", "tmr", "VSS", P["CT_SIDE"], P["CT_SIDE"], note="about 2 pF")
 inverter("2", "tmrb", "tmr")
 inverter("3", "IBOK", "tmrb", wp="1u", wn="0.5u")
 
-group("VB replica of MP7", ["IB/2 in w=4u matches MP7 density (7.5 uA per 12u finger)",
-      "V(IN) = VB + VSG, IB*RB is PTAT and VSG is CTAT"])
-pchain("mpb", 2, "VBP", "VDD", "vir", UNIT_P)
+group("VB replica of MP7", ["2 I1 in w=4u matches MP7 density (7.5 uA per 12u finger) at tt",
+      "V(IN) = VB + VSG. VB = 2 I1 RB is PTAT and VSG is CTAT, as before"])
+pmos("MPB1", "npb1", "vbp1", "VDD", **CORE_P)
+pmos("MPB2", "npb1", "vbp1", "VDD", **CORE_P)
+pmos("MPB1C", "vir", "VBPC", "npb1", **CORE_PC)
+pmos("MPB2C", "vir", "VBPC", "npb1", **CORE_PC)
 pmos("MPBR", "VB", "VB", "vir", w="4u", l="0.5u")
 wire("CW1", "vir")
-res("RB", "VB", "nrb", P["RB_L"], note="0.22 V at IB/2")
+res("RB", "VB", "nrb", P["RB_L"], note="about 0.22 V at tt")
 nmos("MNBS", "nrb", "ENI", "VSS", w="2u", l="0.13u")
 
 group("VBNC low-voltage cascode bias", [f"{NCAS} cascodes and {P['KC']} units in series at IB/{NCAS} act as",
@@ -208,9 +234,9 @@ pmos("MPQBS", "VPQ", "startb", "npqb2", w="2u", l="0.13u")
 pmos("MPQB", "npqb2", "VPQ", "VDD", w="320u", l="1u", ng=32)
 
 group("Power-down")
-for net in ["VBN", "VBNC", "VNQ", "VDTN", "gtn"]:
+for net in ["VBN", "VBNC", "VNQ", "VDTN", "gtn", "vbn1"]:
     nmos(f"MNPD_{net}", net, "ENIB", "VSS", **SWITCH)
-for net in ["VBP", "VBPC", "VB", "VPQ", "VDTP", "gtp"]:
+for net in ["VBP", "VBPC", "VB", "VPQ", "VDTP", "gtp", "vbp1", "nvg"]:
     pmos(f"MPPD_{net}", net, "ENI", "VDD", **SWITCH)
 
 # ============================================================================

@@ -17,7 +17,7 @@
 .param vdd=1.2
 
 .include ../../build/xschem/keiva_bias.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e12 vntol=1e-5
 
 * ============================================================================
 * Block woken at 2 us, put down at 8 us and woken again at 11 us
@@ -186,6 +186,17 @@ foreach level 0.1 0.5 0.9
   end
   print edges_$level
 end
+
+* The comparator node ok must cross VDD/2 once per wake-up and once per put-down
+let ok_edges = 0
+foreach k 1 2 3 4 5 6 7 8
+  let t_cross = sentinel
+  meas tran t_cross when v(xdut.ok)=half cross=$k
+  if t_cross > 0
+    let ok_edges = $k
+  end
+end
+print ok_edges
 
 * IB and every output at each IBOK edge against its settled value. The limit
 * is 2 % of the level from its own rail, or 3 mV if that is larger.
