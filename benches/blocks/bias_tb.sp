@@ -87,6 +87,7 @@ set num_threads=1
 save v(vdd) v(ibok) v(xdut.ok) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vb) v(vdtn) v(vdtp) v(vnq) v(vpq)
 + v(in) v(ibok2) v(vdd2) v(nx_fix) v(px_fix) i(vsup) i(vnfix) i(vpfix) i(vnsw) i(vpsw) i(vgn)
 + @n.xdut.xmnl.nsg13_lv_nmos[ids] @n.xdut2.xmnl.nsg13_lv_nmos[ids]
++ @n.xdut.xmna.nsg13_lv_nmos[ids] @n.xdut.xmv2.nsg13_lv_pmos[ids]
 + @n.xmn1.nsg13_lv_nmos[vdss] @n.xmp1.nsg13_lv_pmos[vdss]
 tran 2n 16u 0 10n
 
@@ -102,11 +103,15 @@ meas tran ib_ua      find ib at=7.9u
 meas tran idd_on_ua  find i(vsup) at=7.9u
 meas tran idd_pd_na  find i(vsup) at=1.9u
 meas tran idd_pd2_na find i(vsup) at=10.9u
+meas tran i1_ua      find @n.xdut.xmna.nsg13_lv_nmos[ids] at=7.9u
+meas tran i2_ua      find @n.xdut.xmv2.nsg13_lv_pmos[ids] at=7.9u
 let ib_ua = ib_ua*1e6
+let i1_ua = i1_ua*1e6
+let i2_ua = i2_ua*1e6
 let idd_on_ua = -idd_on_ua*1e6
 let idd_pd_na = -idd_pd_na*1e9
 let idd_pd2_na = -idd_pd2_na*1e9
-print ib_ua idd_on_ua idd_pd_na idd_pd2_na
+print ib_ua i1_ua i2_ua idd_on_ua idd_pd_na idd_pd2_na
 
 * power-down levels, before the first wake-up and after the first put-down
 foreach node ibok vbn vbnc vbp vbpc vb vdtn vdtp vnq vpq
