@@ -106,7 +106,7 @@ CORE_NC = dict(w="8u", l="0.5u")
 CORE_P = dict(w="2u", l="4u")
 CORE_PC = dict(w="2u", l="0.5u")
 
-group("PTAT core", ["Beta multiplier in weak inversion, I1 = n UT ln(K) / RS, about 1.1 uA at tt",
+group("PTAT core", ["Beta multiplier in weak inversion, I1 = n UT ln(K) / RS, about 1.3 uA at tt",
       "Low-voltage cascodes on VBNC and VBPC keep I1 independent of VDD"])
 pmos("MPA", "npa", "vbp1", "VDD", **CORE_P)
 pmos("MPAC", "vbn1", "VBPC", "npa", **CORE_PC)
@@ -120,7 +120,7 @@ res("RS", "nrs", "nrsw", P["RS_L"], note="about 40 kOhm")
 nmos("MNSS", "nrsw", "ENI", "VSS", w="2u", l="0.13u", note="opens the path in power-down")
 
 group("VSG/R branch", ["I2 = VSG(MV1) / RV falls with temperature and cancels the rise of I1",
-      "MV1 runs at I1 from MNV; MV2 closes the loop and feeds I2 into VBN"])
+      "MV1 runs at I1 from MNV. MV2 closes the loop and feeds I2 into VBN"])
 res("RV", "VDD", "nrv", P["RV_L"], note="about 100 kOhm")
 pmos("MV1", "nvg", "nrv", "VDD", w="20u", l="2u", ng=2)
 nmos("MNV", "nvs", "vbn1", "VSS", **CORE_N)
@@ -128,7 +128,7 @@ nmos("MNVS", "nvg", "ENI", "nvs", **SWITCH)
 pmos("MPVS", "nv2", "ENIB", "nrv", w="4u", l="0.13u", note="stacks with MV2 to cut leakage in power-down")
 pmos("MV2", "VBN", "nvg", "nv2", w="20u", l="0.5u", ng=2)
 
-group("Unit references", ["VBN carries I1 + I2 = IB; both references are low-voltage cascoded",
+group("Unit references", ["VBN carries I1 + I2 = IB. Both references are low-voltage cascoded,",
       "so every unit sees the same drain"])
 pmos("MPL", "npl", "vbp1", "VDD", **CORE_P)
 pmos("MPLC", "VBN", "VBPC", "npl", **CORE_PC)
@@ -155,7 +155,7 @@ wire("CW4", "startb", value="8f")
 
 group("Current comparator", ["Two N units over RK against IB/4. The N side wins at low current, so ok stays low at zero bias",
       "ok has no keeper. Start-up fades as ok rises, which is negative feedback, and the trip",
-      "point sits far below IB, so ok crosses once per wake-up",
+      "point sits below IB, so ok crosses once per wake-up",
       "COK holds ok low while VDD ramps with ENI tied high"])
 pchain("mpk", 4, "VBP", "VDD", "npkc", UNIT_P)
 pmos("MPKC", "ok", "VBPC", "npkc", **CAS_P)
@@ -183,7 +183,7 @@ pmos("MPB1C", "vir", "VBPC", "npb1", **CORE_PC)
 pmos("MPB2C", "vir", "VBPC", "npb1", **CORE_PC)
 pmos("MPBR", "VB", "VB", "vir", w="4u", l="0.5u")
 wire("CW1", "vir")
-res("RB", "VB", "nrb", P["RB_L"], note="about 0.22 V at tt")
+res("RB", "VB", "nrb", P["RB_L"], note="about 0.20 V at tt")
 nmos("MNBS", "nrb", "ENI", "VSS", w="2u", l="0.13u")
 
 group("VBNC low-voltage cascode bias", [f"{NCAS} cascodes and {P['KC']} units in series at IB/{NCAS} act as",
