@@ -27,15 +27,17 @@ rrload  RLOAD RMID  5k
 crload  RLOAD 0     2p
 xramp RVDD 0 RIN ROUT REN RTEN RTSGN RRDY keiva
 
+* I(MP1) and I(MN1) are read in their cascodes MP5 and MN5, which carry the
+* same current, because extraction renumbers the devices of the drawn core
 .control
 set wr_singlescale
 set wr_vecnames
 save all @n.xdut.xbias.xmnl.nsg13_lv_nmos[ids] @n.xramp.xbias.xmnl.nsg13_lv_nmos[ids]
-+ @n.xramp.xphalf.xcore.xm1.nsg13_lv_pmos[ids]
++ @n.xramp.xphalf.xcas.xm5.nsg13_lv_pmos[ids]
 tran 5n 27u 0 5n uic
 let ibias  = abs(@n.xdut.xbias.xmnl.nsg13_lv_nmos[ids])
 let ibiasr = abs(@n.xramp.xbias.xmnl.nsg13_lv_nmos[ids])
-let imp1r  = abs(@n.xramp.xphalf.xcore.xm1.nsg13_lv_pmos[ids])
+let imp1r  = abs(@n.xramp.xphalf.xcas.xm5.nsg13_lv_pmos[ids])
 let iinr   = i(vrin)
 let ioutr  = -i(vrout)
 wrdata startup.txt ibias ibiasr imp1r iinr ioutr v(ens)

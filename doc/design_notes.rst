@@ -115,13 +115,88 @@ their own notes under doc/blocks.
      - None in the circuit. The fault is kept for the model's mirror-drain
        figure and listed as not caught.
      - compliance at ss_cold and function at tt with the fault patch.
-   * - The startup bench gives no value at ss_cold and ff_hot: ngspice stops
-       with 'timestep too small'.
-     - The comparator latch in keiva_bias (keeper on ok) flips while its
-       input crosses the threshold slowly.
-     - Open. The regenerative keeper on the IBOK timer node, which caused the
-       same stop in the function and input benches, was removed. A keeper on
-       ok of half the strength let the startup bench run at every corner but
-       moved the stop to 3 of 30 gain samples and to compliance at ss_cold, so
-       the keeper stays as it is.
+   * - The startup bench gave no value at ss_cold and ff_hot: ngspice
+       stopped with 'timestep too small'.
+     - The comparator latch in keiva_bias (keeper on ok) flipped while its
+       input crossed the threshold slowly.
+     - The keeper is removed. As ok rises the start-up current fades, which
+       is negative feedback, so no regenerative latch remains. The solver
+       tolerance is reltol=1e-4 for every bench.
      - startup bench at ss_cold (2.94 us) and ff_hot (15.0 us).
+   * - IB ran from 3.4 uA (ss_cold) to 7.2 uA (ff_hot), so the injector gave
+       33.5 uA to 71.2 uA.
+     - The beta multiplier in moderate inversion rose with temperature and
+       with 1/R squared.
+     - IB is a weak-inversion PTAT current plus a VSG/R current (see the
+       keiva_bias notes).
+     - bias_tb over its crossing loop; function at ss_cold and ff_hot.
+   * - IB fell to 3.1 uA at ss, passives bcs, -40 C, 1.08 V.
+     - A 0.13 um NMOS switch in series with the VSG/R branch was starved
+       (source at VBN).
+     - PMOS switch gated by ENIB.
+     - bias_tb at that crossing.
+   * - Power-down current of the bias 35 nA at ff_hot.
+     - The PMOS reference had no 0.13 um switch, and the VSG/R device leaked
+       into VBN.
+     - A 0.13 um switch under the PMOS reference cascode and the PMOS switch
+       above.
+     - bias_tb at ff_hot with device currents in power-down.
+   * - Untrimmed gain error -0.66 % at tt and -1.57 % at ff_hot without
+       mismatch, against 0.5 % asked for the systematic part.
+     - The cascoded 12 IB sink under MP7 changed its current by 0.58 uA over
+       the 0.3 V swing of GX (about 0.6 MOhm), and lost 1.2 uA more at
+       ff_hot where GX falls to 0.33 V. That current goes into the mirror
+       input. The N mirror at the edge of triode cost only 0.07 uA.
+     - The sink cascode is driven by a floating-gate regulator that holds
+       the sink drain at a replica of the bias unit's own drain level, reset
+       like the mirror regulators. The sink now moves by 0.1 uA at most
+       between 0.3 V and 0.6 V at every corner, and the systematic gain
+       error is -0.13 % at tt, -0.14 % at ss_cold and -0.39 % at ff_hot.
+     - A copy of the gain bench saving the currents of MP7, the sink, the
+       source and MN5/MP5, at tt, ss_cold and ff_hot; a sink testbench over
+       the GX swing.
+   * - Stability copy with pins that feed each floating node its transient
+       voltage and carry no AC current: the copy's GX settled at 0.27 V
+       against 0.45 V in the transient.
+     - With GN and GP held at fixed voltages the input loop has no DC path
+       from GX, so GX floats to wherever the sink and MP7 balance.
+     - Each pin's source follows its driving plate with the node's own
+       capacitive ratio, read at 1 MHz where the 1 GH pins are open, so the
+       operating point keeps the stored charge and the loops see each
+       node's own divider. Pin error is now below 0.03 mV.
+     - stability at tt.
+   * - The supply and startup benches read I(MP1) and I(MN1) from device
+       vectors that do not exist once the drawn core is extracted.
+     - Extraction renumbers the devices of the drawn cells.
+     - Both currents are read in their cascodes MP5 and MN5.
+     - supply at tt with the extracted core.
+   * - Plate coupling mismatch of 1.84 % between FN3 and FN4 on the first
+       extracted N core.
+     - FN3 was joined by a long metal run under its own column while FN4 was
+       short, and the channel tracks had unequal spans.
+     - Every column drops on its own from the gap below the array, each
+       floating-gate track runs between rail shield tracks, and the tracks
+       of a pair have equal spans. 0.58 % at tt.
+     - signoff sim signoff/keiva_ncore.toml ncore_tb --corner tt.
+   * - Magic flagged Via4 within 0.81 um of a MIM and Vmim within 1.17 um of
+       TopVia1.
+     - Via placement too close to the MIM edge.
+     - Via4 sits on Metal5 tabs in 2 um gaps, TopVia1 1.3 um from the MIM.
+     - make layout.
+   * - Re-running the layout script placed every instance twice.
+     - Magic loaded the previous .mag files.
+     - The script deletes the old .mag files first.
+     - make layout.
+   * - -50 uA held for 1 ms at ff_hot: the copy error reached 12.5 % of
+       50 uA (0.64 % after wake-up).
+     - Gate tunnelling of MP1 and MP2 (about 0.33 nA each at VSG = 0.33 V,
+       ff, 85 C) charges GP. The loop holds the P current by moving GX at
+       I/Cbat, about 170 mV/ms, until the GX sink leaves compliance. The N
+       pseudo-resistor (1.4 nA at ff, 85 C) adds to it.
+     - Open after two attempts. A PMOS pseudo-resistor on the N side (well
+       on VNQ) cut the GN drift from 97 mV to 33 mV but left 19.6 %, so it
+       was not kept. A battery of 7.3 pF gave 8.6 % at ff_hot but the reset
+       no longer settled GX at ss_cold (0.17 V at zero input), so it was
+       not kept either.
+     - window at ff_hot; a copy of it saving GX, GN, GP and the floating
+       gates; a gate-current testbench of MP1 and MN1.
