@@ -66,5 +66,9 @@ blocks: netlist
 	  (cd $(BUILD)/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || exit 1; \
 	done
 
+# Sweeps outside CI, each written to doc/sweeps/TARGET.rst
+crossings mismatch sourcecap powerdown centre: netlist layout
+	python3 -m keiva.sweep $@
+
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_sweep.py -- sweep tables from run folders of known figures
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from keiva import sweep
+
+
+def run_folder(root, bench, case, lines, post=None):
+    folder = root / "spec" / bench / case
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    if post is not None:
+        (folder / "post.log").write_text("\n".join(post) + "\n")
+    return folder
+
+
+def test_run_figures_reads_deck_and_post_lines(tmp_path):
+    folder = run_folder(tmp_path, "function", "tt", ["Doing analysis", "ipd_1ms_na = 83.4", "x = nan"],
+                        post=["copy_err_pct = 0.34", "# note"])
+    figures = sweep.run_figures(folder)
+    assert figures == {"ipd_1ms_na": 83.4, "copy_err_pct": 0.34}
+
+
+def test_run_figures_needs_a_run_log(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.run_figures(tmp_path)
+
+
+@pytest.mark.parametrize("values", [[0.3, 1.9, 0.7], [1.9, 0.7, 0.3]])
+def test_worst_in_either_order(values):
+    assert sweep.worst(values, "max") == 1.9
+    assert sweep.worst(values, "min") == 0.3
+
+
+def test_worst_refuses_empty_or_unknown():
+    with pytest.raises(sweep.SweepError):
+        sweep.worst([], "max")
+    with pytest.raises(sweep.SweepError):
+        sweep.worst([1.0], "range")
+
+
+def test_crossing_table_marks_misses_and_missing_values(tmp_path):
+    run_folder(tmp_path, "function", "ss_hot_lv", ["copy_err_pct = 2.5", "inject_plus_ua = 50", "inject_minus_ua = -50"])
+    run_folder(tmp_path, "function", "tt_hot_lv", ["copy_err_pct = 0.5", "inject_plus_ua = 50", "inject_minus_ua = -50"])
+    run_folder(tmp_path, "stability", "ss_hot_lv", ["pm_min_deg = 50", "t0_db = 35"])
+    run_folder(tmp_path, "stability", "tt_hot_lv", ["pm_min_deg = 44", "t0_db = 35"])
+    run_folder(tmp_path, "startup", "ss_hot_lv", ["t_bias_us = 0.2"])
+    run_folder(tmp_path, "startup", "tt_hot_lv", ["t_bias_us = 0.2"])
+    title, lines = sweep.table("crossings", tmp_path)
+    rows = {line[0]: line[2:] for line in lines}
+    assert rows["copy error, % of 50 uA"] == ["2.5 (miss)", "0.5"]
+    assert rows["least phase margin, deg"] == ["50", "44 (miss)"]
+    assert rows["centre after ramp, uA"] == ["no value", "no value"]
+
+
+def test_table_fails_when_a_bench_did_not_run(tmp_path):
+    run_folder(tmp_path, "function", "tt", ["copy_err_pct = 0.5"])
+    with pytest.raises(sweep.SweepError):
+        sweep.table("crossings", tmp_path)
+
+
+def test_mismatch_table_needs_every_sample(tmp_path):
+    for index in range(3):
+        run_folder(tmp_path, "function", f"tt_{index}", ["copy_err_pct = 0.5"])
+        run_folder(tmp_path, "supply", f"tt_{index}", ["centre_ua = 5"])
+        run_folder(tmp_path, "stability", f"tt_{index}", ["pm_min_deg = 50"])
+    with pytest.raises(sweep.SweepError):
+        sweep.table("mismatch", tmp_path)
+
+
+def test_mismatch_table_gives_mean_and_worst(tmp_path):
+    values = [0.2 + 0.05 * index for index in range(30)]
+    for index, value in enumerate(values):
+        run_folder(tmp_path, "function", f"tt_{index}", [f"copy_err_pct = {value}"])
+        run_folder(tmp_path, "supply", f"tt_{index}", [f"centre_ua = {4 + 0.1 * index}"])
+        run_folder(tmp_path, "stability", f"tt_{index}", [f"pm_min_deg = {55 - 0.1 * index}"])
+    title, lines = sweep.table("mismatch", tmp_path)
+    rows = {line[0]: line for line in lines}
+    copy = rows["copy error, % of 50 uA"]
+    assert copy[1] == "30"
+    assert float(copy[2]) == pytest.approx(sum(values) / 30, rel=1e-3)
+    assert float(copy[3]) == pytest.approx(max(values))
+    assert rows["least phase margin, deg"][3] == "52.1"
+    assert rows["class-AB centre I(MP1), uA"][3] == "6.9 / 4"
