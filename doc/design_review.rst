@@ -74,8 +74,9 @@ marked open has no covering run yet.
      - MPR re-centres in milliseconds at ff_hot and the output walks off.
      - function (long windows)
      - MPR is two back-to-back pairs in series.
-     - Open: no bench holds -50 uA for a long window at ff_hot yet. The
-       stability bench showed the pseudo-resistors conducting at 85 C.
+     - window bench at ff_hot (row window_copy). Still open: the drift at
+       ff_hot comes mostly from gate tunnelling of MP1/MP2, not from MPR
+       (doc/design_notes.rst, listed in signoff/pending).
    * - DR9
      - The reset cancels C1/C2 errors and release-order slips, so those
        planted faults would pass.
@@ -86,7 +87,8 @@ marked open has no covering run yet.
      - An electrode of 1.6 nF puts the input-loop pole near 38 kHz.
      - limit of use
      - Benches use 10 pF; the datasheet states the range.
-     - Open: the source-capacitance sweep is not built yet.
+     - make sourcecap (doc/sweeps/sourcecap.rst): stability and thd at tt and
+       ss_cold with 2, 5, 10 and 20 pF.
 
 2. Cases of the second review
 -----------------------------
@@ -115,8 +117,9 @@ that held, with their status.
    * - R2
      - The active window ignores leakage of the fully floating gates.
      - function (long windows)
-     - None yet.
-     - Open: listed in signoff/pending.
+     - The regulator gates hold within 7 mV over 1 ms at ff_hot. The mirror
+       gates do not (see DR8).
+     - window bench at ff_hot (row window_copy), listed in signoff/pending.
    * - R3
      - Power-up with EN high stores the wrong class-AB centre.
      - iq, function
@@ -130,19 +133,20 @@ that held, with their status.
      - 1 TOhm pins cannot hold the operating point, so stability is measured
        in the wrong state.
      - stability
-     - Pins of 1 MOhm, each referred to the node's driving plate so that a
-       battery stays a battery at DC, on a powered copy of the core. The
-       bench prints the largest difference to the transient.
+     - Pins of 1 GH on a powered copy of the core, fed from sources that
+       follow each node's driving plate with the node's own capacitive
+       ratio (see P4). The bench prints the largest difference to the
+       transient.
      - stability, row stability_pins.
    * - R5
      - No bench switches the transistor-level injector on.
      - function
      - The function bench raises TEN with both TSGN values at every corner.
-     - rows inject_plus and inject_minus. Sign and copy are right at every
-       corner; the size follows IB and misses 40-60 uA at ss_cold and ff_hot
-       (listed).
+     - rows inject_plus and inject_minus, met at every corner since IB was
+       brought within 4.7 uA to 5.2 uA (see E4).
    * - R6
      - The THD row could be met on schematics.
      - thd_50u
      - The THD row stays pending until the core is drawn and extracted.
-     - Not built yet: listed in signoff/pending.
+     - keiva_ncore and keiva_pcore are drawn; every bench of the follower
+       simulates their extracted netlists (row thd_50u).

@@ -129,6 +129,8 @@ def table(target, out):
     rows = {}
     for bench in spec["benches"]:
         for folder in case_folders(out, bench):
+            if bool(spec["samples"]) != ("_sample_" in folder.name):
+                continue
             rows.setdefault(folder.name, {})[bench] = run_figures(folder)
     lines = []
     if spec["samples"]:
@@ -192,8 +194,7 @@ def main(argv=None):
                "-j", args.jobs, "--out", str(out)]
     if spec["at"]:
         command += ["--at", spec["at"]]
-    if spec["samples"]:
-        command += ["--samples", str(spec["samples"])]
+    command += ["--samples", str(spec["samples"] or 0)]
     if not args.table_only:
         print(" ".join(command), flush=True)
         subprocess.run(command, cwd=ROOT, check=False)

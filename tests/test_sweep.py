@@ -63,9 +63,9 @@ def test_table_fails_when_a_bench_did_not_run(tmp_path):
 
 def test_mismatch_table_needs_every_sample(tmp_path):
     for index in range(3):
-        run_folder(tmp_path, "function", f"tt_{index}", ["copy_err_pct = 0.5"])
-        run_folder(tmp_path, "supply", f"tt_{index}", ["centre_ua = 5"])
-        run_folder(tmp_path, "stability", f"tt_{index}", ["pm_min_deg = 50"])
+        run_folder(tmp_path, "function", f"tt_sample_{index}", ["copy_err_pct = 0.5"])
+        run_folder(tmp_path, "supply", f"tt_sample_{index}", ["centre_ua = 5"])
+        run_folder(tmp_path, "stability", f"tt_sample_{index}", ["pm_min_deg = 50"])
     with pytest.raises(sweep.SweepError):
         sweep.table("mismatch", tmp_path)
 
@@ -73,9 +73,9 @@ def test_mismatch_table_needs_every_sample(tmp_path):
 def test_mismatch_table_gives_mean_and_worst(tmp_path):
     values = [0.2 + 0.05 * index for index in range(30)]
     for index, value in enumerate(values):
-        run_folder(tmp_path, "function", f"tt_{index}", [f"copy_err_pct = {value}"])
-        run_folder(tmp_path, "supply", f"tt_{index}", [f"centre_ua = {4 + 0.1 * index}"])
-        run_folder(tmp_path, "stability", f"tt_{index}", [f"pm_min_deg = {55 - 0.1 * index}"])
+        run_folder(tmp_path, "function", f"tt_sample_{index}", [f"copy_err_pct = {value}"])
+        run_folder(tmp_path, "supply", f"tt_sample_{index}", [f"centre_ua = {4 + 0.1 * index}"])
+        run_folder(tmp_path, "stability", f"tt_sample_{index}", [f"pm_min_deg = {55 - 0.1 * index}"])
     title, lines = sweep.table("mismatch", tmp_path)
     rows = {line[0]: line for line in lines}
     copy = rows["copy error, % of 50 uA"]
