@@ -20,7 +20,7 @@ let vnom = ramp[3]
 let vlow = vnom - 0.06
 alter @vdd[pwl] = [ 0 0 1e-6 $&vnom 20e-6 $&vnom 30e-6 $&vlow 3e-3 $&vlow ]
 save all @n.xdut.xphalf.xcas.xm5.nsg13_lv_pmos[ids] @n.xdut.xnhalf.xcas.xm5.nsg13_lv_nmos[ids]
-tran 5n 2.032m 0 100n uic
+tran 5n 2.032m 0 50n uic
 let imp1 = abs(@n.xdut.xphalf.xcas.xm5.nsg13_lv_pmos[ids])
 let imn1 = abs(@n.xdut.xnhalf.xcas.xm5.nsg13_lv_nmos[ids])
 meas tran before avg imp1 from=18u   to=19u
