@@ -12,6 +12,12 @@ isen    0 SEN -50u
 
 * Fine steps through the wake-up, then the solver's own steps while the
 * follower holds; the floating gates leak over the whole millisecond
+* Step guide: edges every 10 ns for the first 12 us keep the solver's steps
+* short through the wake-up, where long steps stopped ngspice with 'timestep
+* too small' at the sensor node. It drives nothing of the follower.
+vguide  GUIDE 0 pulse(0 1 0 1n 1n 4n 10n 1200)
+rguide  GUIDE 0 1meg
+
 .control
 set wr_singlescale
 set wr_vecnames

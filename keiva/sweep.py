@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/keiva_sweeps.toml"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILED_RUN = re.compile(r"simulation\(s\) aborted|Timestep too small|^Error:", re.MULTILINE)
 
 # ============================================================================
 # Targets
@@ -76,6 +77,9 @@ def run_figures(folder):
     logs = [folder / "run.log", folder / "post.log"]
     if not logs[0].is_file():
         raise SweepError(f"{folder}: no run.log")
+    failure = FAILED_RUN.search(logs[0].read_text(errors="replace"))
+    if failure:
+        raise SweepError(f"{folder}: the run failed ({failure.group(0)})")
     figures = {}
     for log in logs:
         if not log.is_file():
@@ -131,7 +135,11 @@ def table(target, out):
         for folder in case_folders(out, bench):
             if bool(spec["samples"]) != ("_sample_" in folder.name):
                 continue
-            rows.setdefault(folder.name, {})[bench] = run_figures(folder)
+            try:
+                rows.setdefault(folder.name, {})[bench] = run_figures(folder)
+            except SweepError as error:
+                print(f"sweep: {error}", file=sys.stderr)
+                rows.setdefault(folder.name, {})[bench] = {}
     lines = []
     if spec["samples"]:
         header = ["Figure", "Samples", "Mean", "Worst", "Bar"]

@@ -14,13 +14,19 @@ isen    0 SEN 0
 
 * I(MP1) and I(MN1) are read in their cascodes MP5 and MN5, which carry the
 * same current, because extraction renumbers the devices of the drawn core
+* Step guide: edges every 10 ns for the first 12 us keep the solver's steps
+* short through the wake-up, where long steps stopped ngspice with 'timestep
+* too small' at the sensor node. It drives nothing of the follower.
+vguide  GUIDE 0 pulse(0 1 0 1n 1n 4n 10n 1200)
+rguide  GUIDE 0 1meg
+
 .control
 let ramp = @vdd[pwl]
 let vnom = ramp[3]
 let vlow = vnom - 0.06
 alter @vdd[pwl] = [ 0 0 1e-6 $&vnom 20e-6 $&vnom 30e-6 $&vlow 3e-3 $&vlow ]
 save all @n.xdut.xphalf.xcas.xm5.nsg13_lv_pmos[ids] @n.xdut.xnhalf.xcas.xm5.nsg13_lv_nmos[ids]
-tran 5n 2.032m 0 50n uic
+tran 5n 2.032m 0 200n uic
 let imp1 = abs(@n.xdut.xphalf.xcas.xm5.nsg13_lv_pmos[ids])
 let imn1 = abs(@n.xdut.xnhalf.xcas.xm5.nsg13_lv_nmos[ids])
 meas tran before avg imp1 from=18u   to=19u

@@ -84,3 +84,18 @@ def test_mismatch_table_gives_mean_and_worst(tmp_path):
     assert float(copy[3]) == pytest.approx(max(values))
     assert rows["least phase margin, deg"][3] == "52.1"
     assert rows["class-AB centre I(MP1), uA"][3] == "6.9 / 4"
+
+
+def test_failed_run_gives_no_figures(tmp_path):
+    folder = run_folder(tmp_path, "centre", "tt", [
+        "doAnalyses: TRAN:  Timestep too small; time = 3.03e-06", "centre_before_ua = 0"])
+    with pytest.raises(sweep.SweepError):
+        sweep.run_figures(folder)
+
+
+def test_failed_run_reads_as_no_value(tmp_path):
+    run_folder(tmp_path, "centre", "ff_hot", ["centre_before_ua = 6", "centre_after_ua = 3.6"])
+    run_folder(tmp_path, "centre", "tt", ["Error: measure before failed", "centre_before_ua = 0"])
+    title, lines = sweep.table("centre", tmp_path)
+    rows = {line[0]: line[2:] for line in lines}
+    assert rows["I(MP1) before, uA"] == ["6", "no value"]
