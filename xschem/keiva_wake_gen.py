@@ -33,8 +33,11 @@ def nmos2(name, d, g, s, w, note=None):
     nmos(f"{name}1", d, g, f"{name}_s", w, "0.13u", 1, note)
     nmos(f"{name}2", f"{name}_s", g, s, w, "0.13u")
 
-def cmim(name, top, w, l, note=None):
-    devices.append(("c", name, dict(p=top, m="VSS"), dict(w=w, l=l), cur_group[0], note))
+def cmim(name, top, w, l, bottom="VSS", note=None):
+    devices.append(("c", name, dict(p=top, m=bottom), dict(w=w, l=l), cur_group[0], note))
+
+def rppd(name, a, b, l, note=None):
+    devices.append(("r", name, dict(p=a, m=b), dict(w="0.5", l=l), cur_group[0], note))
 
 def wire(name, net, value):
     devices.append(("w", name, dict(p=net, m="VSS"), dict(value=value), cur_group[0], "wire load estimate"))
@@ -88,25 +91,34 @@ wire("CW2", "enable_b", "5f")
 
 # ---------------------------------------------------------------------------
 group("Supply detector")
-pmos("MDS", "det_s", "enable_b", "VDD", "1u", "0.13u")
-pmos("MDU", "det_x", "VBP", "det_s", "4u", "2u", note="bias unit copy, 5 uA reference")
-nmos("MDN", "det_x", "enable", "VSS", p("detw", "0.2u"), p("detl", "4u"),
-     note="VGS at 5 uA near 1.0 V at every corner")
-nmos("MDR", "det_x", "enable_b", "VSS", "0.15u", "0.13u")
-nmos("MDK", "det_x", "det", "det_h", "0.15u", "0.13u")
-nmos("MDH", "det_h", "enable", "VSS", p("detw", "0.2u"), p("hysl", "16u"),
-     note="adds a quarter of MDN once tripped, for hysteresis")
+pmos("MDC", "det_c", "det_c", "VDD", "2u", "1u", note="reference, 2 uA at 1.2 V")
+rppd("RDC", "det_c", "det_cs", p("detr", "770"))
+nmos("MDCS", "det_cs", "enable", "VSS", "0.3u", "0.13u")
+pmos("MDP", "det_p", "det_p", "VDD", "2u", "1u", note="replica of MP1 at full scale")
+rppd("RDP", "det_p", "det_ps", p("detr", "770"))
+nmos("MDPS", "det_ps", "enable", "det_n", "0.3u", "0.13u")
+nmos("MDN", "det_n", "det_n", "VSS", "1u", "2u", note="replica of MN1 at full scale")
+pmos("MDX", "det_x", "det_c", "VDD", p("detwx", "0.6u"), "1u", note="sets the trip margin")
+nmos("MDY", "det_x", "det_n", "VSS", "1u", "2u")
+nmos("MDH", "det_x", "det_n", "det_h", p("hysw", "0.3u"), "2u", note="hysteresis, on once tripped")
+nmos("MDK", "det_h", "det", "VSS", "0.3u", "0.13u")
+nmos("MDR", "det_x", "enable_b", "VSS", "0.3u", "0.13u")
 inv_hi("XD1", "det_x", "det")
 wire("CW3", "det", "5f")
+wire("CW9", "det_x", "5f")
 
 # ---------------------------------------------------------------------------
-group("Power-on latch")
-nor("XF1", ["enable_b", "det"], "set_f", wn="0.15u", wp="0.15u", lp=p("filtl", "2u"))
-cmim("CF", "set_f", p("cfw", "8u"), p("cfw", "8u"), note="set filter, ignores detector settling")
-inv_hi("XF2", "set_f", "set_b")
-inv_lo("XF3", "set_b", "set", lp="1u")
-nor("XL1", ["enable_b", "por_b"], "por", wn="0.15u")
-nor("XL2", ["set", "por"], "por_b", wn="0.15u")
+group("Supply-settled hold")
+cmim("CR", "VDD", p("crw", "25.8u"), p("crw", "25.8u"), bottom="ramp_d", note="1 pF from VDD")
+nmos("MRC", "ramp_d", "enable_b", "VSS", "0.3u", "0.13u")
+nmos("MRD", "ramp_d", "ramp_d", "VSS", "0.5u", "1u")
+nmos("MRM", "ramp_q", "ramp_d", "ramp_s", p("rampw", "1.5u"), "1u", note="three times the ramp current")
+nmos("MRS", "ramp_s", "enable", "VSS", "0.3u", "0.13u")
+pmos("MRP", "ramp_q", "det_c", "VDD", "0.15u", "1u", note="threshold, 1/13 of the reference")
+pmos("MRU", "ramp_q", "enable", "VDD", "0.3u", "0.13u")
+wire("CW10", "ramp_q", "5f")
+inv_lo("XR3", "ramp_q", "ramp")
+nand("XR4", ["ramp", "rsts_i"], "hold_ok", wn="0.15u", double=True)
 
 # ---------------------------------------------------------------------------
 group("Timer current")
@@ -117,20 +129,12 @@ nmos("MTD", "tim_g", "tim_g", "VSS", "8u", "2u", ng=8, note="eight 1u fingers, o
 wire("CW4", "tim_g", "5f")
 
 # ---------------------------------------------------------------------------
-group("Minimum and power-on timer")
-nand("XR1", ["enable", "det"], "run_b", wn="0.15u", double=True)
+group("Minimum timer")
+nand("XR1", ["enable", "det", "hold_ok"], "run_b", wn="0.15u", double=True)
 inv_lo("XR2", "run_b", "run", lp="1u")
 pmos("MTP", "tim_c", "run", "VDD", "0.5u", "0.13u")
 nmos2("MTR", "tim_c", "run", "tim_m", "0.15u")
-nmos("MTA", "tim_m", "por_b", "tim_a", "0.15u", "0.13u")
-nmos("MTB", "tim_a", "tim_g", "VSS", "1u", "2u", note="one finger, short timer")
-nmos("MTE", "tim_m", "por", "tim_l0", "0.15u", "0.13u")
-nlong = int(p("nlong", "14"))
-for i in range(nlong):
-    d = f"tim_l{i}"
-    s = "VSS" if i == nlong - 1 else f"tim_l{i+1}"
-    nmos(f"MTL{i+1}", d, "tim_g", s, "1u", "2u",
-         note=(f"{nlong} fingers in series, power-on delay" if i == 0 else None))
+nmos("MTB", "tim_m", "tim_g", "VSS", "1u", "2u", note="one finger")
 nmos2("MTK", "tim_c", "ready", "VSS", "0.15u", note="holds the timer once ready")
 cmim("CT", "tim_c", p("ctw", "15.9u"), p("ctw", "15.9u"))
 inv_lo("XT1", "tim_c", "tdone", note="threshold near 0.55 V at every corner")
@@ -214,6 +218,11 @@ for gi, title in enumerate(groups):
         elif kind == "c":
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
                          f"{{name={name} model=cap_cmim w={attrs['w']} l={attrs['l']} m=1 spiceprefix=X}}")
+            lines.append(lab(x, y - 30, pins["p"], 0))
+            lines.append(lab(x, y + 30, pins["m"], 0))
+        elif kind == "r":
+            lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
+                         f"{{name={name} w={attrs['w']}e-6 l={attrs['l']}e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}}")
             lines.append(lab(x, y - 30, pins["p"], 0))
             lines.append(lab(x, y + 30, pins["m"], 0))
         elif kind == "w":

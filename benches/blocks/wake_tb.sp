@@ -52,35 +52,37 @@ xbias vddb en vbp tb_bias
 * ============================================================================
 * Cases
 * ============================================================================
-vbias vbias 0 {vdd}
+* Supplies of cases 1 to 4 and 8 rise in 0.3 us with EN low, since the
+* transient starts without an operating point.
+vbias vbias 0 pwl(0 0 0.3u {vdd})
 
-* 1  EN at 1 us, IBOK 0.5 us later, EN falls at 8 us after ready
-vdd1 vdd1 0 {vdd}
-ven1 ens1 0 pwl(0 0 1u 0 1.002u {vdd} 8u {vdd} 8.002u 0)
-vib1 ibok1 0 pwl(0 0 1.5u 0 1.502u {vdd} 8u {vdd} 8.002u 0)
+* 1  EN at 20 us, IBOK 0.5 us later, EN falls at 27 us after ready
+vdd1 vdd1 0 pwl(0 0 0.3u {vdd})
+ven1 ens1 0 pwl(0 0 20u 0 20.002u {vdd} 27u {vdd} 27.002u 0)
+vib1 ibok1 0 pwl(0 0 20.5u 0 20.502u {vdd} 27u {vdd} 27.002u 0)
 x1 vdd1 vbias ens1 ibok1 vbp1 eni1 enib1 rstf1 rstfb1 rsts1 rstsb1 rdy1 tb_cell
 
 * 2  IBOK 50 ns after EN, so the minimum timer sets the release
-vdd2 vdd2 0 {vdd}
+vdd2 vdd2 0 pwl(0 0 0.3u {vdd})
 ven2 ens2 0 pwl(0 0 1u 0 1.002u {vdd})
 vib2 ibok2 0 pwl(0 0 1.05u 0 1.052u {vdd})
 x2 vdd2 vbias ens2 ibok2 vbp2 eni2 enib2 rstf2 rstfb2 rsts2 rstsb2 rdy2 tb_cell
 
 * 3  IBOK late, 2 us after EN
-vdd3 vdd3 0 {vdd}
+vdd3 vdd3 0 pwl(0 0 0.3u {vdd})
 ven3 ens3 0 pwl(0 0 1u 0 1.002u {vdd})
 vib3 ibok3 0 pwl(0 0 3u 0 3.002u {vdd})
 x3 vdd3 vbias ens3 ibok3 vbp3 eni3 enib3 rstf3 rstfb3 rsts3 rstsb3 rdy3 tb_cell
 
 * 4  EN falls at 1.3 us, mid-sequence, and rises again at 2 us
-vdd4 vdd4 0 {vdd}
+vdd4 vdd4 0 pwl(0 0 0.3u {vdd})
 ven4 ens4 0 pwl(0 0 1u 0 1.002u {vdd} 1.3u {vdd} 1.302u 0 2u 0 2.002u {vdd})
 vib4 ibok4 0 pwl(0 0 2.5u 0 2.502u {vdd})
 x4 vdd4 vbias ens4 ibok4 vbp4 eni4 enib4 rstf4 rstfb4 rsts4 rstsb4 rdy4 tb_cell
 
 * 5  Supply ramp from 0 V to the corner supply in 10 us with EN tied to VDD
 * IBOK follows VDD from 0.5 us on, earlier than any real bias, so only the
-* detector and the power-on delay hold the reset.
+* detector and the supply-settled hold keep the reset.
 vdd5 vdd5 0 pwl(0 0 10u {vdd})
 ven5 ens5 vdd5 0
 bib5 ibok5 0 v = time > 0.5u ? v(vdd5) : 0
@@ -92,6 +94,19 @@ ven6 ens6 vdd6 0
 bib6 ibok6 0 v = time > 0.5u ? v(vdd6) : 0
 x6 vdd6 vdd6 ens6 ibok6 vbp6 eni6 enib6 rstf6 rstfb6 rsts6 rstsb6 rdy6 tb_cell
 
+* 7  Slow supply triangle with EN tied to VDD, 0 V to 1.32 V and back to
+* 0.3 V at 44 mV/us, for the rising and falling detector trips
+vdd7 vdd7 0 pwl(0 0 30u 1.32 53.2u 0.3)
+ven7 ens7 vdd7 0
+bib7 ibok7 0 v = time > 0.5u ? v(vdd7) : 0
+x7 vdd7 vdd7 ens7 ibok7 vbp7 eni7 enib7 rstf7 rstfb7 rsts7 rstsb7 rdy7 tb_cell
+
+* 8  Supply steps of 30 mV after ready, down at 8 us and up at 9 us
+vdd8 vdd8 0 pwl(0 0 0.3u {vdd} 8u {vdd} 8.002u {vdd-0.03} 9u {vdd-0.03} 9.002u {vdd})
+ven8 ens8 0 pwl(0 0 1u 0 1.002u {vdd})
+vib8 ibok8 0 pwl(0 0 1.5u 0 1.502u {vdd})
+x8 vdd8 vbias ens8 ibok8 vbp8 eni8 enib8 rstf8 rstfb8 rsts8 rstsb8 rdy8 tb_cell
+
 * ============================================================================
 * Run and figures
 * ============================================================================
@@ -101,29 +116,32 @@ save v(vdd1) v(ens1) v(rstf1) v(rstfb1) v(rsts1) v(rstsb1) v(rdy1) v(eni1) v(eni
 save v(ens2) v(rstf2) v(rsts2) v(rdy2)
 save v(ens3) v(rstf3) v(rsts3) v(rdy3)
 save v(ens4) v(eni4) v(rstf4) v(rsts4) v(rdy4)
-save v(vdd5) v(x5.xdut.det) v(rstf5) v(rsts5) v(rdy5)
-save v(vdd6) v(x6.xdut.det) v(rstf6)
-tran 0.5n 17u 0 5n
+save v(vdd5) v(x5.xdut.det) v(x5.xdut.ramp_q) v(rstf5) v(rsts5) v(rdy5)
+save v(vdd6) v(x6.xdut.det) v(x6.xdut.ramp_q) v(rstf6)
+save v(vdd7) v(x7.xdut.det)
+save v(vdd8) v(x8.xdut.det) v(rstf8) v(rdy8)
+tran 0.5n 54u 0 5n uic
 
-let vh = v(vdd1)[0]/2
-let lo = v(vdd1)[0]/10
-let hi = v(vdd1)[0]*0.9
+let vh = vecmax(v(vdd1))/2
+let lo = vecmax(v(vdd1))/10
+let hi = vecmax(v(vdd1))*0.9
 let half5 = v(vdd5)/2
 let half6 = v(vdd6)/2
+let half7 = v(vdd7)/2
 
 * normal wake-up
-meas tran t_en_rstf    trig v(ens1) val=$&vh rise=1 targ v(rstf1) val=$&vh fall=1
-meas tran t_rstf_rsts  trig v(rstf1) val=$&vh fall=1 targ v(rsts1) val=$&vh fall=1
-meas tran t_rsts_rdy   trig v(rsts1) val=$&vh fall=1 targ v(rdy1) val=$&vh rise=1
+meas tran t_en_rstf    trig v(ens1) val=$&vh rise=1 td=15u targ v(rstf1) val=$&vh fall=1 td=15u
+meas tran t_rstf_rsts  trig v(rstf1) val=$&vh fall=1 td=15u targ v(rsts1) val=$&vh fall=1 td=15u
+meas tran t_rsts_rdy   trig v(rsts1) val=$&vh fall=1 td=15u targ v(rdy1) val=$&vh rise=1 td=15u
 meas tran t_min_timer  trig v(ens2) val=$&vh rise=1 targ v(rstf2) val=$&vh fall=1
 meas tran t_rstf_rsts2 trig v(rstf2) val=$&vh fall=1 targ v(rsts2) val=$&vh fall=1
 meas tran t_late_ibok  trig v(ens3) val=$&vh rise=1 targ v(rstf3) val=$&vh fall=1
 
 * EN falling after ready
-meas tran t_off_eni    trig v(ens1) val=$&vh fall=1 targ v(eni1) val=$&vh fall=1
-meas tran t_off_rstf   trig v(ens1) val=$&vh fall=1 targ v(rstf1) val=$&vh rise=1
-meas tran t_off_rsts   trig v(ens1) val=$&vh fall=1 targ v(rsts1) val=$&vh rise=1
-meas tran t_off_rdy    trig v(ens1) val=$&vh fall=1 targ v(rdy1) val=$&vh fall=1
+meas tran t_off_eni    trig v(ens1) val=$&vh fall=1 td=15u targ v(eni1) val=$&vh fall=1 td=15u
+meas tran t_off_rstf   trig v(ens1) val=$&vh fall=1 td=15u targ v(rstf1) val=$&vh rise=1 td=15u
+meas tran t_off_rsts   trig v(ens1) val=$&vh fall=1 td=15u targ v(rsts1) val=$&vh rise=1 td=15u
+meas tran t_off_rdy    trig v(ens1) val=$&vh fall=1 td=15u targ v(rdy1) val=$&vh fall=1 td=15u
 
 * EN interrupted mid-sequence
 meas tran t_int_eni    trig v(ens4) val=$&vh fall=1 targ v(eni4) val=$&vh fall=1
@@ -132,41 +150,52 @@ meas tran t_int_rstf   trig v(ens4) val=$&vh rise=2 targ v(rstf4) val=$&vh fall=
 meas tran t_int_rsts   trig v(rstf4) val=$&vh fall=1 targ v(rsts4) val=$&vh fall=1
 
 * edges, 10 % to 90 %
-meas tran tr_eni    trig v(eni1) val=$&lo rise=1 targ v(eni1) val=$&hi rise=1
-meas tran tf_eni    trig v(eni1) val=$&hi fall=1 targ v(eni1) val=$&lo fall=1
-meas tran tr_enib   trig v(enib1) val=$&lo rise=1 targ v(enib1) val=$&hi rise=1
-meas tran tf_enib   trig v(enib1) val=$&hi fall=1 targ v(enib1) val=$&lo fall=1
-meas tran tf_rstf   trig v(rstf1) val=$&hi fall=1 targ v(rstf1) val=$&lo fall=1
-meas tran tr_rstf   trig v(rstf1) val=$&lo rise=1 targ v(rstf1) val=$&hi rise=1
-meas tran tr_rstfb  trig v(rstfb1) val=$&lo rise=1 targ v(rstfb1) val=$&hi rise=1
-meas tran tf_rstfb  trig v(rstfb1) val=$&hi fall=1 targ v(rstfb1) val=$&lo fall=1
-meas tran tf_rsts   trig v(rsts1) val=$&hi fall=1 targ v(rsts1) val=$&lo fall=1
-meas tran tr_rsts   trig v(rsts1) val=$&lo rise=1 targ v(rsts1) val=$&hi rise=1
-meas tran tr_rstsb  trig v(rstsb1) val=$&lo rise=1 targ v(rstsb1) val=$&hi rise=1
-meas tran tf_rstsb  trig v(rstsb1) val=$&hi fall=1 targ v(rstsb1) val=$&lo fall=1
+meas tran tr_eni    trig v(eni1) val=$&lo rise=1 td=15u targ v(eni1) val=$&hi rise=1 td=15u
+meas tran tf_eni    trig v(eni1) val=$&hi fall=1 td=15u targ v(eni1) val=$&lo fall=1 td=15u
+meas tran tr_enib   trig v(enib1) val=$&lo rise=1 td=15u targ v(enib1) val=$&hi rise=1 td=15u
+meas tran tf_enib   trig v(enib1) val=$&hi fall=1 td=15u targ v(enib1) val=$&lo fall=1 td=15u
+meas tran tf_rstf   trig v(rstf1) val=$&hi fall=1 td=15u targ v(rstf1) val=$&lo fall=1 td=15u
+meas tran tr_rstf   trig v(rstf1) val=$&lo rise=1 td=15u targ v(rstf1) val=$&hi rise=1 td=15u
+meas tran tr_rstfb  trig v(rstfb1) val=$&lo rise=1 td=15u targ v(rstfb1) val=$&hi rise=1 td=15u
+meas tran tf_rstfb  trig v(rstfb1) val=$&hi fall=1 td=15u targ v(rstfb1) val=$&lo fall=1 td=15u
+meas tran tf_rsts   trig v(rsts1) val=$&hi fall=1 td=15u targ v(rsts1) val=$&lo fall=1 td=15u
+meas tran tr_rsts   trig v(rsts1) val=$&lo rise=1 td=15u targ v(rsts1) val=$&hi rise=1 td=15u
+meas tran tr_rstsb  trig v(rstsb1) val=$&lo rise=1 td=15u targ v(rstsb1) val=$&hi rise=1 td=15u
+meas tran tf_rstsb  trig v(rstsb1) val=$&hi fall=1 td=15u targ v(rstsb1) val=$&lo fall=1 td=15u
 
-* supply ramp
+* supply ramp and settled hold
 meas tran t_trip   when v(x5.xdut.det)=half5 rise=last
 meas tran v_trip   find v(vdd5) when v(x5.xdut.det)=half5 rise=last
+meas tran t_settle when v(x5.xdut.ramp_q)=half5 rise=last
 meas tran t_ramp_rstf when v(rstf5)=half5 fall=last
-meas tran t_trip6  when v(x6.xdut.det)=half6 rise=last
-meas tran v_trip6  find v(vdd6) when v(x6.xdut.det)=half6 rise=last
+meas tran t_settle6 when v(x6.xdut.ramp_q)=half6 rise=last
 meas tran t_ramp_rstf6 when v(rstf6)=half6 fall=last
 
-* supply current, power-down before EN rises and on after ready
-meas tran i_pd avg i(vdd1) from=0.7u to=0.95u
-meas tran i_on avg i(vdd1) from=6u to=7.5u
+* slow triangle, detector trips
+meas tran v_rise7 find v(vdd7) when v(x7.xdut.det)=half7 rise=last from=0.1u to=30u
+meas tran v_fall7 find v(vdd7) when v(x7.xdut.det)=half7 fall=1 from=30u
 
-let t_por = t_ramp_rstf - t_trip
+* supply steps after ready
+meas tran det8_min min v(x8.xdut.det) from=7.9u to=10u
+meas tran rstf8_max max v(rstf8) from=7.9u to=10u
+meas tran rdy8_min min v(rdy8) from=7.9u to=10u
+
+* supply current, power-down before EN rises and on after ready
+meas tran i_pd avg i(vdd1) from=18u to=19.9u
+meas tran i_on avg i(vdd1) from=25u to=26.5u
+
+let t_settle_ramp = t_settle - 10u
 let t_after_ramp = t_ramp_rstf - 10u
-let t_por6 = t_ramp_rstf6 - t_trip6
+let t_settle_ramp6 = t_settle6 - 10u
 let t_after_ramp6 = t_ramp_rstf6 - 10u
+let v_hyst7 = v_rise7 - v_fall7
 let i_pd_na = -i_pd*1e9
 let i_on_ua = -i_on*1e6
-echo t_por = $&t_por
+echo t_settle_ramp = $&t_settle_ramp
 echo t_after_ramp = $&t_after_ramp
-echo t_por6 = $&t_por6
+echo t_settle_ramp6 = $&t_settle_ramp6
 echo t_after_ramp6 = $&t_after_ramp6
+echo v_hyst7 = $&v_hyst7
 echo i_pd_na = $&i_pd_na
 echo i_on_ua = $&i_on_ua
 .endc
