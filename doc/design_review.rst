@@ -150,3 +150,124 @@ that held, with their status.
      - The THD row stays pending until the core is drawn and extracted.
      - keiva_ncore and keiva_pcore are drawn; every bench of the follower
        simulates their extracted netlists (row thd_50u).
+
+3. Review run of the first transistor cut
+-----------------------------------------
+
+The first transistor cut was run at the conditions of each case below. The
+table keeps each finding with its fix and the run that now covers it.
+Figures are from the schematic with the drawn core extracted unless said
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - 10 uA in, EN raised at 85 C and 1.08 V: RSTF falls and rises again,
+       so the output stays near zero (tt, ff); at ss RSTF never falls.
+     - every row inside the range
+     - WAKE_E1_FIX
+     - WAKE_E1_RUN
+   * - E2
+     - ngspice stops with 'timestep too small' in the startup bench at
+       ss_cold and in two other decks.
+     - startup, every row
+     - reltol=1e-4 for every bench, and the regenerative keeper of the bias
+       comparator removed (its start-up now fades under negative feedback).
+       SHUNT_NOTE
+     - every bench at every corner in signoff run; make crossings.
+   * - E3
+     - I(MP1) of 39.8 uA after a supply ramp at ss_cold.
+     - ramp_centre
+     - WAKE_E3_FIX
+     - startup, rows ramp_centre and ramp_copy at every corner.
+   * - E4
+     - IB from 3.4 uA to 7.2 uA, injector 33.5 uA to 71.2 uA.
+     - inject_plus, inject_minus
+     - IB is a weak-inversion PTAT current plus a VSG/R current, 4.7 uA to
+       5.2 uA at the three corners (doc/blocks/keiva_bias.rst lists the
+       crossings, two of which miss 4 to 6 uA by at most 0.13 uA).
+     - function (injector rows) at every corner; make crossings.
+   * - E5
+     - Gain error mean -0.88 %, mean - 3 sigma -1.90 %.
+     - gain_err
+     - The GX sink lost 0.58 uA over the GX swing into the mirror input. Its
+       cascode is now held by a floating-gate regulator; the systematic
+       error is -0.13 % at tt and -0.39 % at ff_hot.
+     - gain (30 samples, -1.21 % to +1.11 %); function at every corner.
+   * - E6
+     - Least phase margin 46.4 deg at ss_cold, read through pins that add
+       lag.
+     - stability
+     - Pins that follow each node's capacitive ratio (P4). With the
+       regulated sink and the new bias the least margin is 51.5 deg.
+     - stability at every corner (row stability); make crossings, make
+       sourcecap.
+   * - E7
+     - Power-down current 81 nA taken 10 us after EN falls.
+     - ipd
+     - None needed: it is the steady state (81.8 nA at 10 us, 83.4 nA at
+       100 us and 1 ms, first cut). The datasheet names the leakers and the
+       current into OUT.
+     - make powerdown (doc/sweeps/powerdown.rst); supply at ff_hot.
+   * - E8
+     - A supply drop of 0.12 V after release cut the class-AB centre from
+       4.8 uA to 1.3 uA.
+     - limit of use
+     - Measured and stated in the datasheet: a 60 mV drop cuts the centre by
+       47 % at tt and 40 % at ff_hot, and the pseudo-resistors restore 2 %
+       and 85 % of it within 2 ms. No change of the circuit cuts it without
+       a centre-regulation loop, which the plan does not hold.
+     - make centre (doc/sweeps/centre.rst).
+
+4. Review of the revised plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An absolute detector window cannot be met with MOS devices.
+     - E1
+     - WAKE_P1_FIX
+     - WAKE_E1_RUN
+   * - P2
+     - Reset released during a supply ramp with 0.17 V to 0.30 V still to
+       come.
+     - ramp_centre, iq
+     - WAKE_P2_FIX
+     - startup at every corner (rows ramp_centre and ramp_copy).
+   * - P3
+     - The current into GX has the asinh shape of the class-AB split and is
+       lost from the output.
+     - thd_50u
+     - The stability bench prints the input loop gain at the centre at
+       100 kHz, held to at least 34 dB by the row input_loop_gain (35.0 dB
+       to 35.3 dB at the three corners). The model's C dV_GX/dt term comes
+       with the model.
+     - stability (row input_loop_gain); thd on the extracted core.
+   * - P4
+     - Pins referred to one plate read false lag.
+     - stability
+     - Each pin is fed through 1 GH from a source that follows its driving
+       plate with the node's capacitive ratio, read at 1 MHz. Pin error
+       below 0.03 mV.
+     - stability (row stability_pins).
+   * - P5
+     - A timer fault of the wrong unit count moves no figure.
+     - faults
+     - The second circuit fault is MP7's ratio written as 4 IB, which comes
+       with the model.
+     - Open: listed in signoff/pending.

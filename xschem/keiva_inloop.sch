@@ -129,10 +129,10 @@ C {lab_pin.sym} 960 130 0 1 {name=l63 lab=DIVIDER1}
 C {lab_pin.sym} 920 160 0 0 {name=l64 lab=ENIB}
 C {lab_pin.sym} 960 190 0 1 {name=l65 lab=DIVIDER2}
 C {lab_pin.sym} 960 160 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R1 w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R1 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=l67 lab=DIVIDER2}
 C {lab_pin.sym} 1100 130 0 0 {name=l68 lab=VXR}
-C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 190 0 0 {name=l69 lab=VXR}
 C {lab_pin.sym} 1100 250 0 0 {name=l70 lab=VSS}
 T {Sink regulator} 1300 -470 0 0 0.3 0.3 {}
