@@ -117,7 +117,9 @@ nmos2("MRS", "ramp_s", "enable", "VSS", "0.3u")
 pmos("MRP", "ramp_q", "det_c", "VDD", "0.15u", "1u", note="threshold, 1/13 of the reference")
 pmos("MRU", "ramp_q", "enable", "VDD", "0.3u", "0.13u")
 wire("CW10", "ramp_q", "5f")
-inv_lo("XR3", "ramp_q", "ramp")
+inv_lo("XR3", "ramp_q", "ramp_1", note="three stages sharpen the slow compare edge")
+inv_hi("XR5", "ramp_1", "ramp_2")
+inv_lo("XR6", "ramp_2", "ramp")
 nand("XR4", ["ramp", "rsts_i"], "hold_ok", wn="0.15u", double=True)
 
 # ---------------------------------------------------------------------------

@@ -16,11 +16,11 @@
 
 .include ../../build/xschem/keiva_wake.spice
 
-* Without a shunt the transient stopped on a too small timestep at timer and
-* detector edges, most often at ss_cold where stacked off devices leave nodes
-* held by femtoamperes. A 1 TOhm shunt on every node lets every corner finish
-* and adds about 0.15 nA to the power-down figure.
-.options method=gear reltol=1e-4 rshunt=1e12
+* Solver options of the whole-follower benches. Without the shunts the
+* transient stopped on a too small timestep at timer and detector edges, where
+* stacked off devices leave nodes held by femtoamperes. The 1 TOhm shunt adds
+* about 0.15 nA to the power-down figure.
+.options method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e12 vntol=1e-5
 
 * ============================================================================
 * Bias stand-in
