@@ -9,11 +9,15 @@
 vdd     VDD   0     pwl(0 0 1u {vdd})
 vmid    MID   0     pwl(0 0 1u {vdd/2})
 
-* Sensor: current source with 10 MOhm and 10 pF, pin current through vin_pin
+* Sensor: current source with 10 MOhm and 10 pF, pin current through vin_pin.
+* The 10 Ohm breaks the loop of the sensor capacitor, the ammeter and the
+* capacitance of IN, where ngspice stopped with 'timestep too small' at node
+* sen as IBOK rose.
 rsensor SEN   0     10meg
 .param csen = 10p
 csensor SEN   0     {csen}
-vin_pin SEN   IN    0
+vin_pin SEN   INS   0
+rin_pin INS   IN    10
 
 * Digital pins through 1 kOhm
 ren     ENS   EN    1k

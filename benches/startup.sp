@@ -21,7 +21,8 @@ crrdy   RRDY  0     10f
 rrsen   RSEN  0     10meg
 crsen   RSEN  0     10p
 irsen   0     RSEN  pwl(0 0 2u 0 22u 0 22.05u 10u)
-vrin    RSEN  RIN   0
+vrin    RSEN  RINS  0
+rrin    RINS  RIN   10
 vrout   ROUT  RLOAD 0
 rrload  RLOAD RMID  5k
 crload  RLOAD 0     2p
