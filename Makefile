@@ -47,7 +47,7 @@ test: netlist
 
 # Whole follower at typical, every figure
 run: netlist
-	for bench in function thd input gain compliance wakeup supply stability startup; do \
+	for bench in function thd input gain compliance wakeup supply stability startup window; do \
 	  signoff sim signoff/keiva.toml $$bench --corner tt || exit 1; \
 	done
 

@@ -200,3 +200,62 @@ their own notes under doc/blocks.
        not kept either.
      - window at ff_hot; a copy of it saving GX, GN, GP and the floating
        gates; a gate-current testbench of MP1 and MN1.
+   * - The follower returned to reset after wake-up at 85 C and 1.08 V.
+     - The supply detector compared an NMOS against a copy of the starting
+       bias, so its trip followed IB and temperature.
+     - A replica detector of MP1 over MN1 at full-scale density with its own
+       rppd reference.
+     - function at 1.08 V and 85 C at tt, ss_cold and ff_hot.
+   * - I(MP1) of 39.8 uA at ss_cold after a supply ramp with EN high.
+     - The old detector read high before the bias ran, so the power-on latch
+       was never set and the reset was released during the ramp.
+     - A supply-settled hold; the latch and the long delay are removed.
+     - startup at ss_cold.
+   * - The startup bench stopped with 'timestep too small' at ss_cold at
+       3.70 us.
+     - A hold switched by RDY on the RSTS-delay capacitor closed a latch
+       while its node crossed the threshold slowly.
+     - The timer sinks stay on while EN is high, with no hold switched by
+       RDY.
+     - startup at ss_cold.
+   * - Detector trip 30 mV high at ss, -40 C.
+     - The replica enable switch (two stacked w=0.3u NMOS) had little
+       overdrive near 0.95 V.
+     - Two stacked w=1u switches.
+     - wake_tb at ss, -40 C.
+   * - The supply-settled hold ended before a 20 us ramp to 1.32 V at ff,
+       -40 C.
+     - Its threshold current grows with VDD, and the narrow copy carries
+       about 40 % above its ratio.
+     - Compare device raised to four times the diode. This eases it only:
+       a 20 us ramp to 1.32 V at ff, -40 C is still not held (the benches
+       ramp in 10 us).
+     - A slow-ramp testbench of keiva_wake.
+   * - wake_tb stopped with 'timestep too small' at sf, -40 C and 27 C as
+       the hold ended.
+     - The compare node rises over about 1 us and one inverter passed the
+       slow edge into stacked NAND gates.
+     - Three inverters after the compare node, and the testbench on the
+       project's solver options.
+     - wake_tb at sf, -40 C.
+   * - The supply bench stopped with 'timestep too small' at ss_cold when
+       run without cshunt and rshunt, and two of 30 gain samples stopped as
+       IBOK rose with the default trtol.
+     - Nodes of stacked off devices with almost no capacitance, and a fast
+       edge of IBOK.
+     - Shunts kept and trtol=1 for every bench.
+     - supply, function, startup and wakeup at the three corners without
+       shunts; gain with 30 samples at tt and ss_cold.
+   * - The compliance bench stopped with 'timestep too small' at node sen at
+       ss_cold as IBOK rose, also with trtol=1.
+     - The sensor capacitor, the 0 V input ammeter and the capacitance of IN
+       form a loop of capacitors and a voltage source.
+     - 10 Ohm in series with the input ammeter of every bench.
+     - compliance at ss_cold, rerun from its deck.
+   * - Copy error 2.8 % of 50 uA at 85 C and 1.08 V (ff process, -50 uA).
+     - At 85 C the 12 IB source, MP7, the GX swing of 0.34 V and the sink
+       need about 1.12 V. GX fell to 0.23 V and the sink left saturation.
+     - Open after three attempts (signoff/pending). V(IN) 30 mV higher and
+       the GX reset at 0.41 VDD balance the ends: 1.77 %, 2.55 %, 1.82 %.
+     - function at 1.08 V and 85 C at tt, ss_cold and ff_hot, with the
+       node voltages of GX and the sink saved.

@@ -67,8 +67,8 @@ marked open has no covering run yet.
    * - DR7
      - EN tied high during a 10 us supply ramp releases the gates at 0.8 V.
      - iq after a ramp, wakeup_stretch
-     - RSTF ends on IBOK and a supply detector with a 0.3 us minimum, plus
-       the power-on delay of R3.
+     - RSTF ends on IBOK, the supply detector, a 0.4 us minimum and the
+       supply-settled hold of E3.
      - startup (EN edge and supply ramp), rows ramp_centre and ramp_copy.
    * - DR8
      - MPR re-centres in milliseconds at ff_hot and the output walks off.
@@ -123,12 +123,9 @@ that held, with their status.
    * - R3
      - Power-up with EN high stores the wrong class-AB centre.
      - iq, function
-     - A power-on delay in keiva_wake that outlasts the ramp, used only when
-       the supply detector was seen low while EN was high.
-     - startup, rows ramp_centre and ramp_copy. Still open at ss_cold: the
-       detector compares against the bias current, which is still starting,
-       so the delay is not armed and I(MP1) ends near 40 uA. Listed in
-       signoff/pending.
+     - A supply-settled hold in keiva_wake (see E3 and P2) in place of the
+       power-on delay.
+     - startup at every corner, rows ramp_centre and ramp_copy.
    * - R4
      - 1 TOhm pins cannot hold the operating point, so stability is measured
        in the wrong state.
@@ -172,20 +169,36 @@ otherwise.
      - 10 uA in, EN raised at 85 C and 1.08 V: RSTF falls and rises again,
        so the output stays near zero (tt, ff); at ss RSTF never falls.
      - every row inside the range
-     - WAKE_E1_FIX
-     - WAKE_E1_RUN
+     - The supply detector is a replica of the tightest headroom stack (MP1
+       over MN1 at full-scale density) with its own rppd reference, so it no
+       longer follows the starting bias. Its rising trip lies between 0.49 V
+       and 0.955 V with at least 44 mV of hysteresis over tt, ss, ff, sf and
+       fs at -40 C, 27 C and 85 C. The follower now wakes at 85 C and
+       1.08 V. The copy there is 1.77 % (tt), 2.55 % (ss) and 1.82 % (ff) of
+       50 uA, because the stack of the input loop needs about 1.12 V at
+       85 C; three attempts are listed in signoff/pending.
+     - wake_tb over the crossings (doc/blocks/keiva_wake.rst); row
+       function_hot_low at tt, ss_cold and ff_hot; make crossings.
    * - E2
      - ngspice stops with 'timestep too small' in the startup bench at
        ss_cold and in two other decks.
      - startup, every row
      - reltol=1e-4 for every bench, and the regenerative keeper of the bias
        comparator removed (its start-up now fades under negative feedback).
-       SHUNT_NOTE
+       The shunts stay and trtol=1 is added: without the shunts the supply
+       bench stopped at ss_cold, and with the default trtol two of 30 gain
+       samples stopped as IBOK rose. A 10 Ohm resistor in series with the
+       input ammeter of every bench breaks the loop of the sensor capacitor,
+       the ammeter and the capacitance of IN, where the compliance bench
+       stopped at ss_cold.
      - every bench at every corner in signoff run; make crossings.
    * - E3
      - I(MP1) of 39.8 uA after a supply ramp at ss_cold.
      - ramp_centre
-     - WAKE_E3_FIX
+     - A supply-settled hold compares the current of 1 pF from VDD with a
+       fraction of the detector reference and holds the minimum timer while
+       the supply rises. The power-on latch and delay are removed. I(MP1)
+       after the ramp is 5.01 uA (tt), 4.58 uA (ss_cold), 5.98 uA (ff_hot).
      - startup, rows ramp_centre and ramp_copy at every corner.
    * - E4
      - IB from 3.4 uA to 7.2 uA, injector 33.5 uA to 71.2 uA.
@@ -241,13 +254,17 @@ otherwise.
    * - P1
      - An absolute detector window cannot be met with MOS devices.
      - E1
-     - WAKE_P1_FIX
-     - WAKE_E1_RUN
+     - No absolute window: the detector trips once a replica of the
+       tightest stack regulates, below 1.08 V less its hysteresis at every
+       process and temperature run (worst 1.009 V at ss, -40 C).
+     - wake_tb over the crossings (doc/blocks/keiva_wake.rst); row
+       function_hot_low at tt, ss_cold and ff_hot; make crossings.
    * - P2
      - Reset released during a supply ramp with 0.17 V to 0.30 V still to
        come.
      - ramp_centre, iq
-     - WAKE_P2_FIX
+     - The reset is held on the supply-settled condition, and no fixed delay
+       runs on an EN edge (wake-up 1.43 us to 1.61 us).
      - startup at every corner (rows ramp_centre and ramp_copy).
    * - P3
      - The current into GX has the asinh shape of the class-AB split and is

@@ -12,70 +12,89 @@ the IP.
 ## Block diagram
 
 ```
-            EN ──► keiva_wake ──► RSTF/RSTS, ENI, RDY
+            EN ──► keiva_wake ──► RSTF/RSTS, ENI, RDY   (supply detector and settled hold of its own)
                         │ IBOK
                    keiva_bias ──► VBN/VBNC, VBP/VBPC, VB, VDTN/VDTP, VNQ/VPQ
-                                                                       
-  IN ──┬── keiva_inloop (MP7 common gate, 12 IB sink and source, IN clamp)
+
+  IN ──┬── keiva_inloop (MP7 common gate, 12 IB source, regulated 12 IB sink on GX, IN clamp)
        │        │ GX
-       │        ├── N battery ──► GN ── keiva_ncore (MN1/MN2, floating-gate MN3/MN4)
-       │        └── Cbat ───────► GP ── keiva_pcore (MP1/MP2, floating-gate MP3/MP4)
+       │        ├── N battery ──► GN ── keiva_ncore (MN1/MN2, floating-gate MN3/MN4)   drawn
+       │        └── Cbat ───────► GP ── keiva_pcore (MP1/MP2, floating-gate MP3/MP4)   drawn
        ├── keiva_ncas (MN5) / keiva_pcas (MP5)        keiva_ncas (MN6) / keiva_pcas (MP6) ──► OUT
        └── keiva_inject (±50 uA test current, TEN/TSGN)
 ```
 
 The leaf cells are xschem schematics in `xschem/`, joined by the SPICE levels `keiva_nhalf`, `keiva_phalf`
 and the top `keiva` in `spice/`. `keiva_bias.sch` and `keiva_wake.sch` are typed out by the generators
-beside them (`keiva_bias_gen.py`, `keiva_wake_gen.py`); the other schematics are hand-written. The
-datasheet is `doc/datasheet.rst`, the review table `doc/design_review.rst` and the design failures met so
-far `doc/design_notes.rst`.
+beside them (`keiva_bias_gen.py`, `keiva_wake_gen.py`); the other schematics are hand-written. The mirror
+core, `keiva_ncore` and `keiva_pcore`, is drawn by the Magic script `layout/keiva_core.tcl`, and every bench
+of the follower simulates its extracted netlist. The datasheet is `doc/datasheet.rst`, the review table
+`doc/design_review.rst`, the design failures met so far `doc/design_notes.rst`, and the tables of the sweeps
+outside CI `doc/sweeps/`.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematics (estimated wire loads, no
-layout yet), made by `signoff sim signoff/keiva.toml BENCH` at the corners named. Corners: tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs).
-
-The figures are listed below by row. Each names the bench that made it (`signoff sim signoff/keiva.toml
-BENCH`, as run by `signoff run signoff/keiva.toml`), and every one is from the schematic.
+Every figure below comes from `signoff run signoff/keiva.toml`, which runs each bench (`signoff sim
+signoff/keiva.toml BENCH`) at the corners named: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives
+wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). The mirror core is simulated from its extracted layout and
+the other blocks from their schematics with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.79 | 0.56 | 1.70 | function |
-| thd_50u: THD at 50 uA, 100 kHz (specification: extracted core) | ≤ -40 dB | -49.6 | -46.5 | -45.1 | thd |
-| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 6.4 | 4.1 | 9.9 | input |
-| gain_err: mean - 3 sigma, mean + 3 sigma, 30 samples | ±2 % | -1.90, +0.14 | | | gain |
-| compliance: span at ±10 uA | ≥ 0.55 V | | 0.877 | | compliance |
-| wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.68 | 2.03 | 1.40 | wakeup |
-| iq: quiescent supply current | ≤ 200 uA | 121.4 | | | supply |
-| ipd: power-down supply current | ≤ 100 nA | | | 81.4 | supply |
-| stability: least phase margin of five loops | ≥ 45 deg | 51.9 | 46.4 | 50.6 | stability |
-| startup: bias at 95 % after EN or supply ramp | ≤ 2 us | 0.49 | no value | no value | startup |
+| function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.38 | 1.00 | 0.28 | function |
+| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -49.8 | -49.5 | -52.8 | thd |
+| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 5.7 | 3.7 | 10.5 | input |
+| gain_err: mean - 3 sigma, mean + 3 sigma, 30 samples | ±2 % | -1.19, +0.86 | | | gain |
+| compliance: span at ±10 uA | ≥ 0.55 V | | 0.847 | | compliance |
+| wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.49 | 1.61 | 1.43 | wakeup |
+| iq: quiescent supply current | ≤ 200 uA | 138 | | | supply |
+| ipd: power-down supply current | ≤ 100 nA | | | 88 | supply |
+| stability: least phase margin of six loops | ≥ 45 deg | 51.7 | 51.4 | 52.3 | stability |
+| startup: bias at 95 % after EN or supply ramp | ≤ 2 us | 0.13 | 0.16 | 0.13 | startup |
 | model_thd | ≤ 3 dB | not built | | | |
 | logic rows | | not built | | | |
-| inject_plus / inject_minus (own rows) | 40 to 60 uA | 49.7 / -50.0 | 33.5 / -33.8 | 71.2 / -70.0 | function |
-| class_ab_centre (own row): I(MP1) at zero input | 2.5 to 10 uA | 4.79 | 2.75 | 7.74 | supply |
-| stability_pins (own row): copy against transient | ≤ 5 mV | 3.3 | 3.2 | 3.4 | stability |
-| ramp_centre, ramp_copy (own rows) after a supply ramp | 2.5 to 10 uA, ≤ 2 % | 5.05, 0.41 | no value | no value | startup |
+| inject_plus / inject_minus (own rows) | 40 to 60 uA | 49.5 / -49.7 | 46.7 / -47.2 | 52.5 / -52.5 | function |
+| class_ab_centre (own row): I(MP1) at zero input | 2.5 to 10 uA | 4.97 | 4.31 | 6.10 | supply |
+| input_loop_gain (own row): at 100 kHz, centre | ≥ 34 dB | 35.0 | 35.3 | 35.4 | stability |
+| stability_pins (own row): copy against transient | ≤ 5 mV | 0.004 | 0.003 | 0.023 | stability |
+| ramp_centre, ramp_copy (own rows) after a supply ramp | 2.5 to 10 uA, ≤ 2 % | 5.01, 0.21 | 4.58, 0.85 | 5.98, 0.19 | startup |
+| function_hot_low (own row): 85 C, 1.08 V | ≤ 2 % of 50 uA | 1.77 | 2.55 | 1.82 | function |
+| window_copy (own row): -50 uA held 1 ms | ≤ 2 % of 50 uA | | | 8.3 | window |
 
-"No value" marks a run that ngspice stopped with 'timestep too small'; `signoff/pending` gives the
-reason. The wake-up stretch of 2 us is missed at ss_cold (2.03 us). The THD stretch of -46 dB is met at tt.
+Both stretch rows are met at every corner. The last two rows are not met; `signoff/pending` gives their
+best figures and the three attempts made on each. `signoff run signoff/keiva_ncore.toml` and
+`signoff/keiva_pcore.toml` sign the drawn cells off alone: DRC, LVS, the planted layout fault and one row
+each on the extracted cell.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-Two commands do all the set-up and work. The tools (ngspice 45, xschem, signoff) and the kit under
-`$PDK_ROOT` are those of the design machine; `.ci/run` checks for them and installs the Python packages.
+Two commands do all the set-up and work. The tools (ngspice 45, xschem, Magic, KLayout, signoff) and the
+kit under `$PDK_ROOT` are those of the design machine; `.ci/run` checks for them and installs the Python
+packages (numpy, pytest, klayout).
 
 | Command | Does |
 |---|---|
 | `make run` | builds the netlists and runs every bench of the whole follower at tt, printing its figures |
-| `make test` | builds the netlists and runs the unit tests of the measurement code and generators |
+| `make test` | builds the netlists and runs the unit tests of the measurement code, the generators and the rule check |
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `make blocks` runs the
-testbenches of keiva_bias, keiva_wake and keiva_inject at tt (their notes are in `doc/blocks/`). CI runs `.ci/run`, which does
-all of the above from a clean clone.
+The other targets are listed below. CI runs `.ci/run`, which builds the netlists and layouts, runs `make
+test` and `make rules`, and then `signoff run` on every configuration in `signoff/`, from a clean clone.
+
+| Target | Does |
+|---|---|
+| `make layout` | draws keiva_ncore and keiva_pcore into `build/layout/` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both drawn cells |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make blocks` | runs the testbenches of keiva_bias, keiva_wake and keiva_inject at tt (notes in `doc/blocks/`) |
+| `make crossings` | function, stability and startup at ten crossings of process, supply, temperature and passives |
+| `make mismatch` | function, supply and stability over 30 fixed-seed samples at tt |
+| `make sourcecap` | stability and thd at tt and ss_cold with 2 pF to 20 pF of source capacitance |
+| `make powerdown` | power-down current over 1 ms at ff_hot, split by block |
+| `make centre` | class-AB centre after a 60 mV supply drop, over 2 ms at tt and ff_hot |
+
+The last five write their tables to `doc/sweeps/`, each naming the target that made it.
 
 ## Sign-off
 
