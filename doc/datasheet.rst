@@ -205,7 +205,7 @@ and loop gain rather than accuracy.
 
 At 85 C and 1.08 V the stack of the 12 IB source, MP7, the GX swing of about
 0.34 V and the sink needs about 1.12 V, so the copy error at ±50 uA reaches
-1.8 % (tt, ff) to 2.6 % (ss) of 50 uA. Below 60 C, or at 1.2 V, the follower
+1.8 % (tt, ff) to 2.7 % (fs) of 50 uA. Below 60 C, or at 1.2 V, the follower
 meets the copy row.
 
 7. Corners, crossings and mismatch
@@ -213,7 +213,12 @@ meets the copy row.
 
 The crossings of process, supply, temperature and passives were run with
 `make crossings` on the function, stability and startup benches; the table
-is in doc/sweeps/crossings.rst. Mismatch of the copy, the class-AB centre and
+is in doc/sweeps/crossings.rst. Every crossing wakes, starts its bias within
+0.21 us and stores a class-AB centre of 4.4 uA to 6.1 uA after a supply ramp.
+The misses are all at 85 C and 1.08 V (section 6.4), where the copy reaches
+2.74 % (fs) and the GX sink regulator leaves its range at -50 uA, and the
+input loop gain at ff, 85 C with passives wcs (32.75 dB against 34 dB). Each
+is listed in signoff/pending. Mismatch of the copy, the class-AB centre and
 the phase margin over 30 fixed-seed samples at tt was run with `make
 mismatch`; the table is in doc/sweeps/mismatch.rst. The locked gain row runs
 its own 30 samples in CI.

@@ -135,6 +135,8 @@ def table(target, out):
         for folder in case_folders(out, bench):
             if bool(spec["samples"]) != ("_sample_" in folder.name):
                 continue
+            if not spec["at"] and ("_temp_" in folder.name or "_vdd_" in folder.name):
+                continue
             try:
                 rows.setdefault(folder.name, {})[bench] = run_figures(folder)
             except SweepError as error:

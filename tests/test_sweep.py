@@ -99,3 +99,12 @@ def test_failed_run_reads_as_no_value(tmp_path):
     title, lines = sweep.table("centre", tmp_path)
     rows = {line[0]: line[2:] for line in lines}
     assert rows["I(MP1) before, uA"] == ["6", "no value"]
+
+
+def test_rows_with_their_own_crossing_stay_out_of_the_table(tmp_path):
+    for case in ("tt_hot_lv", "tt_hot_lv_temp_85_vdd_1.08"):
+        run_folder(tmp_path, "function", case, ["copy_err_pct = 0.5"])
+    run_folder(tmp_path, "stability", "tt_hot_lv", ["pm_min_deg = 50"])
+    run_folder(tmp_path, "startup", "tt_hot_lv", ["t_bias_us = 0.2"])
+    title, lines = sweep.table("crossings", tmp_path)
+    assert lines[0] == ["Figure", "Bar", "tt_hot_lv"]
