@@ -193,11 +193,15 @@ their own notes under doc/blocks.
        ff, 85 C) charges GP. The loop holds the P current by moving GX at
        I/Cbat, about 170 mV/ms, until the GX sink leaves compliance. The N
        pseudo-resistor (1.4 nA at ff, 85 C) adds to it.
-     - Open after two attempts. A PMOS pseudo-resistor on the N side (well
+     - Open after three attempts. A PMOS pseudo-resistor on the N side (well
        on VNQ) cut the GN drift from 97 mV to 33 mV but left 19.6 %, so it
        was not kept. A battery of 7.3 pF gave 8.6 % at ff_hot but the reset
        no longer settled GX at ss_cold (0.17 V at zero input), so it was
-       not kept either.
+       not kept either. A sink set-point 45 mV lower (four cascodes in the
+       replica) put the sink units in triode and the copy error at ff_hot
+       rose to 11 %. A quarter of the MP1/MP2 gate area only halves the
+       leakage, because the overlap part scales with width. With the
+       current bias the figure is 8.3 % (0.41 ms within 2 %).
      - window at ff_hot; a copy of it saving GX, GN, GP and the floating
        gates; a gate-current testbench of MP1 and MN1.
    * - The follower returned to reset after wake-up at 85 C and 1.08 V.
