@@ -174,6 +174,7 @@ nmos("MNTR", "tmr", "okb", "VSS", **SWITCH)
 mim("CT", "tmr", "VSS", P["CT_SIDE"], P["CT_SIDE"], note="about 2 pF")
 inverter("2", "tmrb", "tmr")
 inverter("3", "IBOK", "tmrb", wp="1u", wn="0.5u")
+wire("CW5", "IBOK", value="20f")
 
 group("VB replica of MP7", ["2 I1 in w=4u matches MP7 density (7.5 uA per 12u finger) at tt",
       "V(IN) = VB + VSG. VB = 2 I1 RB is PTAT and VSG is CTAT, as before"])
