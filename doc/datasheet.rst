@@ -220,8 +220,20 @@ The misses are all at 85 C and 1.08 V (section 6.4), where the copy reaches
 input loop gain at ff, 85 C with passives wcs (32.75 dB against 34 dB). Each
 is listed in signoff/pending. Mismatch of the copy, the class-AB centre and
 the phase margin over 30 fixed-seed samples at tt was run with `make
-mismatch`; the table is in doc/sweeps/mismatch.rst. The locked gain row runs
-its own 30 samples in CI.
+mismatch`. The table below gives the mean and the worst sample. The locked
+gain row runs its own 30 samples in CI.
+
+.. include:: sweeps/mismatch.rst
+   :start-line: 9
+
+The gain holds under mismatch (mean ± 3 sigma within -1.19 % to +0.86 %),
+but the offset does not: the worst copy error over the samples is 8.8 % of
+50 uA and the mean 2.7 %. The offset comes mostly from the 12 IB source into
+IN and the 12 IB sink under GX, which copy two different single-unit
+references (the NMOS and the PMOS reference of keiva_bias), so a unit's
+mismatch reaches the output at twelve times its size. The untrimmed offset
+current is therefore a few uA, and a system that needs less must trim it or
+measure it with the test injector off.
 
 8. Layout
 ---------

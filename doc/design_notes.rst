@@ -263,3 +263,11 @@ their own notes under doc/blocks.
        the GX reset at 0.41 VDD balance the ends: 1.77 %, 2.55 %, 1.82 %.
      - function at 1.08 V and 85 C at tt, ss_cold and ff_hot, with the
        node voltages of GX and the sink saved.
+   * - Copy error under mismatch up to 8.8 % of 50 uA (mean 2.7 %) over 30
+       samples at tt, while the gain stays within its row.
+     - The 12 IB source and sink copy the single-unit PMOS and NMOS
+       references of the bias, so a unit's mismatch appears twelve times at
+       the input as an offset current.
+     - Open: not a row of the specification. Larger reference units or a
+       trim would cut it; the datasheet states it.
+     - make mismatch (doc/sweeps/mismatch.rst).
