@@ -369,3 +369,33 @@ def test_stability_reports_input_loop_gain(tmp_path):
     figures, _ = post.stability(tmp_path)
     assert figures["t0_db"] == pytest.approx(figures["t_gx_zero_db"])
     assert 30 < figures["t0_db"] < 60
+
+
+# ----------------------------------------------------------------------------
+# window
+# ----------------------------------------------------------------------------
+
+def window_record(tmp_path, late_error, end=1.004e-3):
+    t = np.concatenate([np.linspace(0, 10e-6, 2001), np.linspace(10.5e-6, end, 2000)])
+    iin = np.full(t.size, -50e-6)
+    drift = np.clip((t - 10e-6) / (1e-3 - 10e-6), 0, 1) * late_error
+    write(tmp_path / "window.txt", ["time", "iin", "iout"], [t, iin, iin + 0.2e-6 + drift])
+
+
+@pytest.mark.parametrize("late_error, expected", [(0.8e-6, 2.0), (-4.2e-6, 8.0)])
+def test_window_copy_error_at_the_end(tmp_path, late_error, expected):
+    window_record(tmp_path, late_error)
+    figures, _ = post.window(tmp_path)
+    assert figures["copy_err_early_pct"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["copy_err_pct"] == pytest.approx(expected, abs=0.01)
+
+
+def test_window_refuses_a_short_record(tmp_path):
+    window_record(tmp_path, 0.0, end=0.5e-3)
+    with pytest.raises(MeasureError):
+        post.window(tmp_path)
+
+
+def test_window_refuses_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.window(tmp_path)
