@@ -1,0 +1,350 @@
+# ----------------------------------------------------------------------------
+# modelbench.py -- block runs, model parameters and model figures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from keiva import model
+from keiva.measure import (MeasureError, crossing_time, phase_margin_deg,
+                           read_wrdata, settle_time, thd_db, window_mean)
+from keiva.post import gain_at_db, pin_error, tian_loop_gain
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Decks of the bench, each run at the corner of the call
+DECKS = {
+    "model": ROOT / "benches" / "model.sp",
+    "thd":   ROOT / "benches" / "thd.sp",
+}
+
+# ----------------------------------------------------------------------------
+# Times of benches/model.sp, absolute (EN rises at 2.2 us)
+# ----------------------------------------------------------------------------
+
+EN_EDGE      = 2.2e-6
+WAKE_FINAL   = (5.5e-6, 6.4e-6)          # +10 uA held
+ZERO_HOLD    = (8.5e-6, 9.4e-6)
+PLUS_HOLD    = (36.5e-6, 37.4e-6)        # +50 uA
+MINUS_HOLD   = (14.5e-6, 15.4e-6)        # -50 uA
+RAMP         = (15.8e-6, 35.3e-6)        # -50 to +50 uA at 5 uA/us
+CASES        = {"zero": 0.0, "plus10": 10e-6, "minus10": -10e-6,
+                "plus50": 50e-6, "minus50": -50e-6}
+BIAS_LINES   = ("vbn", "vbnc", "vbp", "vbpc", "vb", "vdtn", "vdtp", "vnq", "vpq")
+
+SENSOR_CAP   = 10e-12                    # F, csen of benches/harness.inc
+LOAD_R       = 5e3                       # Ohm, benches/load.inc
+LOAD_C       = 2e-12                     # F
+FULL_SCALE   = 50e-6
+THD_F0       = 100e3
+THD_CYCLES   = 5                         # as keiva.post for the thd bench
+T_FREQUENCY  = 100e3
+GX_LOW       = 1e3                       # Hz, where 1/T reads r_GX
+NOISE_BAND   = (1e3, 1e6)
+BIAS_OP_TOL  = 10e-3                     # V, lone bias generator against the transient
+
+AMPLITUDES   = (5e-6, 10e-6, 20e-6, 30e-6, 50e-6, 70e-6, 100e-6)
+FREQUENCIES  = (10e3, 30e3, 100e3, 300e3, 1e6)
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|no such command|unable to open|"
+                        r"too (few|many) parameters for subcircuit", re.I)
+
+
+# Integrated output noise of one rppd instance (r3_cmc inside the kit's subcircuit)
+RPPD_TOTAL = re.compile(r"onoise_total_[\w.]*\.xr\w*\.nr\d+$")
+
+
+class SimulationError(Exception):
+    """A deck that did not run to its end."""
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def compose(deck, header, netlist):
+    """The deck with the corner's header and cells ahead of it and its own
+    includes resolved from its folder."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{deck}: empty deck")
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        found = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+        if found and not os.path.isabs(found.group(1).strip('"')):
+            line = f'.include "{(Path(deck).parent / found.group(1).strip(chr(34))).resolve()}"'
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def log_errors(text):
+    return [line for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
+def run(name, folder, header, netlist):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(compose(DECKS[name], header, netlist))
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    errors = log_errors(log.read_text(errors="replace"))
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({first.strip()}), see {log}")
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def read_nodes(path):
+    """model_nodes.txt: 'tran|op CASE NODE VALUE' and 'bias LINE VALUE STORED'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    table, bias = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] in ("tran", "op") and len(fields) == 4:
+                table[(fields[0], fields[1], fields[2].upper())] = float(fields[3])
+            elif fields[0] == "bias" and len(fields) == 4:
+                bias[fields[1]] = (float(fields[2]), float(fields[3]))
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot parse '{line}'") from None
+    values = [value for value in table.values()] + [v for pair in bias.values() for v in pair]
+    if not table or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: empty or not finite")
+    return table, bias
+
+
+def read_totals(path):
+    """Integrated noise of model_noise_bias_devices.txt: {line: {vector: value}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    blocks, current = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        heading = re.match(r"line\s+(\w+)$", line.strip())
+        value = re.match(r"\s*(\S.*?)\s*=\s*(\S+)\s*$", line)
+        if heading:
+            current = blocks.setdefault(heading.group(1), {})
+        elif value and current is not None:
+            try:
+                current[value.group(1).lower()] = float(value.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: '{value.group(2)}' is not a number") from None
+        else:
+            raise MeasureError(f"{path}:{number}: cannot parse '{line}'")
+    return blocks
+
+
+def rppd_share(totals):
+    """Share of the rppd resistors in the output noise power of one line, in %."""
+    total = totals.get("onoise_total")
+    if not total or total <= 0:
+        raise MeasureError("rppd_share: no onoise_total")
+    resistors = sum(value ** 2 for name, value in totals.items()
+                    if RPPD_TOTAL.match(name))
+    if resistors == 0:
+        raise MeasureError("rppd_share: the rppd resistors make no noise")
+    return 100.0 * resistors / total ** 2
+
+
+def loop_record(folder, case):
+    data_v = read_wrdata(Path(folder) / f"model_loop_{case}_v.txt")
+    data_i = read_wrdata(Path(folder) / f"model_loop_{case}_i.txt")
+    freq = data_v["frequency"]
+    if freq.shape != data_i["frequency"].shape or np.any(freq != data_i["frequency"]):
+        raise MeasureError(f"model: loop runs of {case} differ in frequency")
+    names_v = [name for name in data_v if name != "frequency"]
+    names_i = [name for name in data_i if name != "frequency"]
+    if len(names_v) != 2 or len(names_i) != 2:
+        raise MeasureError(f"model: loop records of {case} need a voltage and a current")
+    return freq, tian_loop_gain(data_v[names_v[0]], data_v[names_v[1]],
+                                data_i[names_i[0]], data_i[names_i[1]])
+
+
+# ----------------------------------------------------------------------------
+# Model from the block runs
+# ----------------------------------------------------------------------------
+
+def build(folder, temp_c):
+    folder = Path(folder)
+    tran = read_wrdata(folder / "model_tran.txt")
+    t = tran["time"]
+    ramp = (t >= RAMP[0]) & (t <= RAMP[1])
+    if np.count_nonzero(ramp) < 50:
+        raise MeasureError("model: the DC ramp holds too few points")
+    u_t = model.thermal_voltage(temp_c)
+    v = tran["vgx"][ramp]
+
+    # Halves and their copies
+    n_half, n_rms = model.fit_half(v, tran["in1"][ramp], +1, u_t)
+    p_half, p_rms = model.fit_half(v, tran["ip1"][ramp], -1, u_t)
+    model.fit_copy(n_half, tran["in1"][ramp], tran["in2"][ramp])
+    model.fit_copy(p_half, tran["ip1"][ramp], tran["ip2"][ramp])
+    r_in = float(np.polyfit(tran["in1"][ramp] - tran["ip1"][ramp], tran["vin"][ramp], 1)[0])
+
+    # GX node from the loop at the centre
+    follower = model.Follower(n_half, p_half, c_gx=1.0, r_gx=math.inf, v_centre=0.0,
+                              c_in=SENSOR_CAP, r_in=abs(r_in))
+    v_centre = float(follower.static_v(0.0)[0])
+    follower.v_centre = v_centre
+    freq, loop_zero = loop_record(folder, "zero")
+    gm_centre = float(follower.gm(v_centre))
+    follower.r_gx, follower.c_gx = model.gx_node(freq, loop_zero, gm_centre, GX_LOW, T_FREQUENCY)
+    return follower, tran, {"fit_rms_n": n_rms, "fit_rms_p": p_rms}
+
+
+def transistor_figures(tran, vdd):
+    t, iin, iout = tran["time"], tran["iin"], tran["iout"]
+    copied = [window_mean(t, iout, *hold) for hold in (PLUS_HOLD, MINUS_HOLD, ZERO_HOLD)]
+    applied = [window_mean(t, iin, *hold) for hold in (PLUS_HOLD, MINUS_HOLD, ZERO_HOLD)]
+    gain = (copied[0] - copied[1]) / (applied[0] - applied[1]) - 1.0
+    offset = copied[2] - applied[2]
+    final = window_mean(t, iout, *WAKE_FINAL)
+    edge = EN_EDGE + crossing_time(t, tran["en"], EN_EDGE - 0.1e-6, vdd / 2, rising=True) - 0.1e-6
+    wake = settle_time(t[t <= WAKE_FINAL[1]], iout[t <= WAKE_FINAL[1]], edge, final, 0.01 * abs(final))
+    rsts = crossing_time(t, tran["rsts"], edge, vdd / 2, rising=False)
+    return {"gain_err_tran_pct": 100 * gain, "offset_tran_na": 1e9 * offset,
+            "wakeup_tran_us": 1e6 * wake}, rsts
+
+
+def noise(folder, follower):
+    folder = Path(folder)
+    core = read_wrdata(folder / "model_noise_core.txt")
+    freq = core["frequency"]
+    gain = core["onoise"] / (core["inoise"] * np.abs(LOAD_R / (1 + 2j * math.pi * freq * LOAD_R * LOAD_C)))
+    lines = []
+    for line in BIAS_LINES:
+        transfer = read_wrdata(folder / f"model_line_{line}.txt")
+        density = read_wrdata(folder / f"model_noise_{line}.txt")
+        for record in (transfer, density):
+            if record["frequency"].shape != freq.shape or np.any(record["frequency"] != freq):
+                raise MeasureError(f"model: noise records of {line} differ in frequency")
+        lines.append((transfer["itransfer"], density["onoise"]))
+    total = model.input_noise(core["inoise"], lines, gain)
+    share = rppd_share(read_totals(folder / "model_noise_bias_devices.txt").get("vbn", {}))
+    spot = lambda f: float(np.interp(np.log10(f), np.log10(freq), total))
+    return {
+        "noise_10k_pa": 1e12 * spot(10e3),
+        "noise_100k_pa": 1e12 * spot(100e3),
+        "noise_rms_na": 1e9 * model.total_noise(freq, total, *NOISE_BAND),
+        "noise_core_rms_na": 1e9 * model.total_noise(freq, core["inoise"], *NOISE_BAND),
+        "rppd_share_vbn_pct": share,
+    }, np.column_stack([freq, core["inoise"], total])
+
+
+def figures(folder, temp_c, vdd):
+    folder = Path(folder)
+    follower, tran, fit = build(folder, temp_c)
+
+    # Operating points of the copy and the lone bias generator
+    table, bias = read_nodes(folder / "model_nodes.txt")
+    pinned = pin_error(table)
+    for line, (value, stored) in bias.items():
+        if abs(value - stored) > BIAS_OP_TOL:
+            raise MeasureError(f"model: lone bias generator gives {line} = {value:.4f} V, "
+                               f"the follower {stored:.4f} V")
+    if set(bias) != set(BIAS_LINES):
+        raise MeasureError("model: operating point of the lone bias generator is incomplete")
+
+    found = {
+        "gain_err_pct": 100 * follower.gain_error(),
+        "offset_na": 1e9 * follower.offset(),
+        "centre_ua": 1e6 * follower.centre_current(),
+        "c_gx_pf": 1e12 * follower.c_gx,
+        "r_gx_mohm": 1e-6 * follower.r_gx,
+        "pin_error_mv": 1e3 * pinned,
+    }
+    transistor, rsts = transistor_figures(tran, vdd)
+    found.update(transistor)
+
+    # Loop gain and poles at each level
+    worst_gap = 0.0
+    for case, level in CASES.items():
+        freq, measured = loop_record(folder, case)
+        at = gain_at_db(freq, measured, T_FREQUENCY)
+        predicted = 20 * math.log10(abs(follower.loop_gain(level, T_FREQUENCY)[0]))
+        pole, unity = model.second_pole(freq, measured, follower.r_gx, follower.c_gx)
+        found[f"t_{case}_db"] = predicted
+        found[f"t_{case}_tran_db"] = at
+        found[f"p2_{case}_mhz"] = 1e-6 * pole
+        found[f"fu_{case}_mhz"] = 1e-6 * unity
+        found[f"pm_{case}_deg"] = phase_margin_deg(freq, measured.real, measured.imag)
+        worst_gap = max(worst_gap, abs(predicted - at))
+    found["t_gap_db"] = worst_gap
+    found["p2_min_mhz"] = min(found[f"p2_{case}_mhz"] for case in CASES)
+
+    # Wake-up: the reset sequence, then the GX loop at 10 uA
+    found["wakeup_us"] = 1e6 * (rsts + follower.settle_time(10e-6))
+
+    # Distortion
+    thd_amplitude = follower.thd(AMPLITUDES, THD_F0)
+    thd_frequency = [follower.thd([FULL_SCALE], f)[0] for f in FREQUENCIES]
+    found["thd_db"] = thd_amplitude[AMPLITUDES.index(FULL_SCALE)]
+    record = read_wrdata(folder / "thd.txt")
+    found["thd_tran_db"] = thd_db(record["time"], record["iout"], THD_F0, THD_CYCLES)
+    found["thd_delta_db"] = abs(found["thd_db"] - found["thd_tran_db"])
+    for amplitude, value in zip(AMPLITUDES, thd_amplitude):
+        found[f"thd_{round(amplitude * 1e6)}u_db"] = value
+    for frequency, value in zip(FREQUENCIES, thd_frequency):
+        found[f"thd_{round(frequency / 1e3)}k_db"] = value
+
+    noise_figures, spectrum = noise(folder, follower)
+    found.update(noise_figures)
+    found.update(fit)
+
+    # Curves for the datasheet, from the model
+    np.savetxt(folder / "model_thd_amplitude.txt", np.column_stack([AMPLITUDES, thd_amplitude]),
+               header="amplitude_a thd_db (model)")
+    np.savetxt(folder / "model_thd_frequency.txt", np.column_stack([FREQUENCIES, thd_frequency]),
+               header="frequency_hz thd_db (model, 50 uA)")
+    np.savetxt(folder / "model_noise.txt", spectrum, header="frequency_hz core_a_rthz total_a_rthz")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: environment of a signoff command is missing or wrong ({error})", file=sys.stderr)
+        return 2
+    try:
+        for name in DECKS:
+            run(name, folder, header, netlist)
+        found = figures(folder, temp_c, vdd)
+    except (SimulationError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
