@@ -48,8 +48,9 @@ module keiva_selftest #(
     if (!RST_N) rdy_sync <= 2'b00;
     else        rdy_sync <= {rdy_sync[0], RDY};
 
+  // Reset to 1, so a START held high across a reset starts no pattern
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) start_q <= 1'b0;
+    if (!RST_N) start_q <= 1'b1;
     else        start_q <= START;
 
   assign start_rise = START & ~start_q;
@@ -95,8 +96,8 @@ module keiva_selftest #(
     end else begin
       {TEN, TSGN} <= (state == RUN) ? pattern(step) : 2'b00;
       STROBE      <= dwell_end;
-      BUSY        <= (state == WAIT_RDY) || (state == RUN && !(dwell_end && step == STEP_BITS'(STEPS - 1)));
-      DONE        <= (state == FINISHED && !start_rise) || (dwell_end && step == STEP_BITS'(STEPS - 1));
+      BUSY        <= (state == WAIT_RDY) || (state == RUN);
+      DONE        <= (state == FINISHED) && !start_rise;
     end
 
 endmodule
