@@ -10,7 +10,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist layout rules test run signoff blocks clean
+.PHONY: all netlist layout rules test run logic signoff blocks clean
 
 all: netlist
 
@@ -50,6 +50,10 @@ run: netlist
 	for bench in function thd input gain compliance wakeup supply stability startup window; do \
 	  signoff sim signoff/keiva.toml $$bench --corner tt || exit 1; \
 	done
+
+# Sequencer bench and reset test in Icarus, run in build/logic
+logic:
+	python3 -m keiva.seqtb
 
 # Every check of every configuration
 signoff: netlist layout
