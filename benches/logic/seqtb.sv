@@ -111,6 +111,9 @@ module seqtb;
   int         since_strobe  = 0;
   int         held          = 0;
   int         start_cycle   = 0;
+  int         start_edges   = 0;
+  int         rdy_edges     = 0;
+  bit         rdy_on_edge   = 1'b0;
   logic [1:0] last_code     = 2'b00;
   bit         last_strobe   = 1'b0;
   bit         running       = 1'b0;
@@ -138,6 +141,21 @@ module seqtb;
       finish_bench();
     end
 
+  // Rising edges since START and since RDY, counted up to the edge that raised STROBE
+  always @(posedge CLK) begin
+    start_edges = start_edges + 1;
+    rdy_edges   = (RDY === 1'b1) ? rdy_edges + 1 : 0;
+  end
+
+  // The first STROBE rises at edge DWELL + 2 from START, or DWELL + 3 from RDY through its
+  // synchroniser, whichever is later. RDY on a clock edge races the bench's own count.
+  function automatic bit first_strobe_on_time();
+    if (rdy_on_edge)
+      return rdy_edges >= DWELL + 2 && rdy_edges <= DWELL + 4;
+    return (start_edges == DWELL + 2 && rdy_edges >= DWELL + 3)
+        || (rdy_edges == DWELL + 3 && start_edges >= DWELL + 2);
+  endfunction
+
   task automatic sample_step(input logic [1:0] code);
     int index;
     index = strobes;
@@ -149,12 +167,14 @@ module seqtb;
       check(magnitude(iout - injected(step_code(index))) <= LIMIT,
             $sformatf("step %0d: I(OUT) %.3f uA at STROBE, pattern %.0f uA",
                       index, iout, injected(step_code(index))));
-      if (index == 0)
+      if (index == 0) begin
         check(held >= DWELL, $sformatf("step 0 held %0d clocks before its STROBE", held));
-      else
+        check(first_strobe_on_time(),
+              $sformatf("first STROBE at edge %0d after START, %0d after RDY", start_edges, rdy_edges));
+      end else begin
         check(held == DWELL, $sformatf("step %0d held %0d clocks", index, held));
-      if (index > 0)
         check(since_strobe == DWELL, $sformatf("STROBE %0d clocks after the previous one", since_strobe));
+      end
       check(BUSY === 1'b1, $sformatf("BUSY low at STROBE %0d", index));
       check(DONE === 1'b0, $sformatf("DONE high at STROBE %0d", index));
     end
@@ -228,6 +248,7 @@ module seqtb;
     START        = 1'b1;
     running      = 1'b1;
     start_cycle  = cycle;
+    start_edges  = 0;
     repeat (2) tick();
   endtask
 
@@ -303,9 +324,11 @@ module seqtb;
     power_down();
 
     scenario = "RDY on a rising clock edge";
+    rdy_on_edge = 1'b1;
     power_up(4950.0);
     run_pattern(55);
     power_down();
+    rdy_on_edge = 1'b0;
 
     scenario = "RDY late";
     power_up(41730.0);
