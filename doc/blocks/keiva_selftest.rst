@@ -162,8 +162,9 @@ three.
 5. Design failures
 ==================
 
-The first version of the RTL failed the testbench with failures = 544 (``python3 -m keiva.seqtb``).
-Both causes are listed below with their fixes, after which the figure is 0.
+The first version of the RTL fails the testbench with failures = 545 (``python3 -m keiva.seqtb
+--rtl FILE`` on that version). Both causes are listed below with their fixes, after which the
+figure is 0.
 
 .. list-table::
    :header-rows: 1
