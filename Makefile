@@ -10,7 +10,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist layout rules test run signoff blocks clean
+.PHONY: all netlist layout rules test run signoff blocks flow clean
 
 all: netlist
 
@@ -50,6 +50,10 @@ run: netlist
 	for bench in function thd input gain compliance wakeup supply stability startup window; do \
 	  signoff sim signoff/keiva.toml $$bench --corner tt || exit 1; \
 	done
+
+# Sequencer through the stock flow, kit DRC and timing, in build/flow
+flow:
+	flow/run.sh
 
 # Every check of every configuration
 signoff: netlist layout
