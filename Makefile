@@ -10,7 +10,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist layout rules test run logic signoff blocks clean
+.PHONY: all netlist layout rules test run logic flow signoff blocks clean
 
 all: netlist
 
@@ -54,6 +54,10 @@ run: netlist
 # Sequencer bench and reset test in Icarus, run in build/logic
 logic:
 	python3 -m keiva.seqtb
+
+# Sequencer through the stock flow, kit DRC and timing, in build/flow
+flow:
+	flow/run.sh
 
 # Every check of every configuration
 signoff: netlist layout
