@@ -50,9 +50,20 @@ xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARS
 xapcas   AVDD 0 AIN AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
 xainject AVDD 0 AIN 0 0 AENI AVBN AVBNC AVBP AVBPC keiva_inject
 
-* Tian probes of the input loop
+* Tian probes: series source from the driving side x to the loaded side,
+* shunt source into x
 vb_gx   AGXI  AGX   dc 0 ac 0
 ib_gx   0     AGXI  dc 0 ac 0
+vb_an3  AAN3I AAN3  dc 0 ac 0
+ib_an3  0     AAN3I dc 0 ac 0
+vb_an4  AAN4I AAN4  dc 0 ac 0
+ib_an4  0     AAN4I dc 0 ac 0
+vb_ap3  AAP3I AAP3  dc 0 ac 0
+ib_ap3  0     AAP3I dc 0 ac 0
+vb_ap4  AAP4I AAP4  dc 0 ac 0
+ib_ap4  0     AAP4I dc 0 ac 0
+vb_sa   ASAI  ASG   dc 0 ac 0
+ib_sa   0     ASAI  dc 0 ac 0
 
 * Charge pins: each floating node of the copy is fed through 1 GH from a
 * source that follows its driving plate with the node's own capacitive ratio,
@@ -252,6 +263,21 @@ foreach case zero plus10 minus10 plus50 minus50
   ac dec 20 1k 1g
   wrdata model_loop_{$case}_i.txt v(agxi) i(vb_gx)
   alter ib_gx acmag = 0
+
+  * Cascode and sink loops at the wake-up level, for the settling after release
+  strcmp other $case plus10
+  if $other = 0
+    foreach loop an3 an4 ap3 ap4 sa
+      alter vb_{$loop} acmag = 1
+      ac dec 20 1k 1g
+      wrdata model_wake_{$loop}_v.txt v(a{$loop}i) i(vb_{$loop})
+      alter vb_{$loop} acmag = 0
+      alter ib_{$loop} acmag = 1
+      ac dec 20 1k 1g
+      wrdata model_wake_{$loop}_i.txt v(a{$loop}i) i(vb_{$loop})
+      alter ib_{$loop} acmag = 0
+    end
+  end
 
   * Input-referred noise of the copy, bias lines held by sources
   strcmp other $case zero

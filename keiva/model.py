@@ -106,18 +106,20 @@ class Follower:
 
     Mirror input current  I_m(v) = I_N(v) - I_P(v)
     Output current        I_o(v) = a_N I_N(v) + b_N - a_P I_P(v) - b_P
-    GX node               C_GX dv/dt = I_in - C_IN dV(IN)/dt - I_m(v) - (v - v_c) / r_GX
+    GX node               C_GX dv/dt = I_in + I_loop - C_IN dV(IN)/dt - I_m(v) - (v - v_0) / r_GX
 
-    v_c is V(GX) at the class-AB centre, C_IN the sensor and IN capacitance,
-    r_IN the slope of V(IN) against the input current."""
+    I_loop is the offset current of the input loop (its source into IN less
+    the sink under MP7), v_0 is V(GX) at zero input, C_IN the sensor and IN
+    capacitance and r_IN the slope of V(IN) against the input current."""
 
     n_half: Half
     p_half: Half
     c_gx: float
     r_gx: float
-    v_centre: float
+    v_zero: float
     c_in: float
     r_in: float
+    i_loop: float = 0.0
 
     def mirror(self, v):
         return self.n_half.current(v) - self.p_half.current(v)
@@ -132,11 +134,11 @@ class Follower:
     def static_v(self, i_in, tol=1e-12):
         """V(GX) where the loop balances a DC input, by bisection."""
         i_in = np.atleast_1d(np.asarray(i_in, dtype=float))
-        low = np.full_like(i_in, self.v_centre - 1.5)
-        high = np.full_like(i_in, self.v_centre + 1.5)
+        low = np.full_like(i_in, self.v_zero - 1.5)
+        high = np.full_like(i_in, self.v_zero + 1.5)
 
         def balance(v):
-            return self.mirror(v) + (v - self.v_centre) / self.r_gx - i_in
+            return self.mirror(v) + (v - self.v_zero) / self.r_gx - i_in - self.i_loop
 
         if np.any(balance(low) > 0) or np.any(balance(high) < 0):
             raise MeasureError("static_v: input current outside the halves' range")
@@ -196,7 +198,7 @@ class Follower:
             guess = v if k == 1 else 2.0 * v - older
             for _ in range(newton):
                 residual = (self.c_gx * (alpha * guess - history) / dt + self.mirror(guess)
-                            + (guess - self.v_centre) / self.r_gx - source[:, k])
+                            + (guess - self.v_zero) / self.r_gx - source[:, k] - self.i_loop)
                 slope = self.c_gx * alpha / dt + self.gm(guess) + 1.0 / self.r_gx
                 step = residual / slope
                 guess = guess - step
@@ -220,6 +222,27 @@ class Follower:
 # Loop poles from an AC record
 # ----------------------------------------------------------------------------
 
+def unity_frequency(freq, loop_gain):
+    """First fall of |T| through 1, interpolated in log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        raise MeasureError("unity_frequency: the loop gain never falls through 1")
+    k = below[0]
+    return float(10 ** np.interp(0.0, [-np.log10(magnitude[k]), -np.log10(magnitude[k + 1])],
+                                 [np.log10(freq[k]), np.log10(freq[k + 1])]))
+
+
+def settle_after_release(t_release, unity_frequencies, share=0.01):
+    """Reset release, then the slowest loop closing to share as one pole at its
+    unity-gain frequency."""
+    slowest = min(unity_frequencies)
+    if slowest <= 0:
+        raise MeasureError("settle_after_release: unity-gain frequency must be positive")
+    return t_release + math.log(1.0 / share) / (2 * math.pi * slowest)
+
+
 def gx_node(freq, loop_gain, gm, low, high):
     """r_GX and C_GX from 1/T = 1/(gm r_GX) + j w C_GX / gm, read at low and high."""
     freq = np.asarray(freq, dtype=float)
@@ -235,13 +258,7 @@ def second_pole(freq, loop_gain, r_gx, c_gx):
     """Second pole in Hz from the phase at the unity-gain frequency, beyond the GX pole."""
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
-    magnitude = np.abs(loop_gain)
-    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if below.size == 0:
-        raise MeasureError("second_pole: the loop gain never falls through 1")
-    k = below[0]
-    f_u = 10 ** np.interp(0.0, [-np.log10(magnitude[k]), -np.log10(magnitude[k + 1])],
-                          [np.log10(freq[k]), np.log10(freq[k + 1])])
+    f_u = unity_frequency(freq, loop_gain)
     phase = np.interp(np.log10(f_u), np.log10(freq), np.unwrap(np.angle(loop_gain)))
     excess = -phase - math.atan(2 * math.pi * f_u * r_gx * c_gx)
     if not 0 < excess < math.pi / 2:

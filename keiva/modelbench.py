@@ -36,6 +36,7 @@ MINUS_HOLD   = (14.5e-6, 15.4e-6)        # -50 uA
 RAMP         = (15.8e-6, 35.3e-6)        # -50 to +50 uA at 5 uA/us
 CASES        = {"zero": 0.0, "plus10": 10e-6, "minus10": -10e-6,
                 "plus50": 50e-6, "minus50": -50e-6}
+WAKE_LOOPS   = ("an3", "an4", "ap3", "ap4", "sa")
 BIAS_LINES   = ("vbn", "vbnc", "vbp", "vbpc", "vb", "vdtn", "vdtp", "vnq", "vpq")
 
 SENSOR_CAP   = 10e-12                    # F, csen of benches/harness.inc
@@ -57,8 +58,10 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupte
                         r"too (few|many) parameters for subcircuit", re.I)
 
 
-# Integrated output noise of one rppd instance (r3_cmc inside the kit's subcircuit)
-RPPD_TOTAL = re.compile(r"onoise_total_[\w.]*\.xr\w*\.nr\d+$")
+# Integrated output noise of each source of an rppd instance (r3_cmc inside the
+# kit's subcircuit). The instance's own total line is not used: for OSDI devices
+# ngspice 45 prints the input-referred figure there.
+RPPD_SOURCE = re.compile(r"onoise_total_[\w.]*\.xr\w*\.nr\d+_\S.*$")
 
 
 class SimulationError(Exception):
@@ -160,22 +163,23 @@ def rppd_share(totals):
     if not total or total <= 0:
         raise MeasureError("rppd_share: no onoise_total")
     resistors = sum(value ** 2 for name, value in totals.items()
-                    if RPPD_TOTAL.match(name))
+                    if RPPD_SOURCE.match(name))
     if resistors == 0:
         raise MeasureError("rppd_share: the rppd resistors make no noise")
     return 100.0 * resistors / total ** 2
 
 
-def loop_record(folder, case):
-    data_v = read_wrdata(Path(folder) / f"model_loop_{case}_v.txt")
-    data_i = read_wrdata(Path(folder) / f"model_loop_{case}_i.txt")
+def loop_record(folder, stem):
+    """Loop gain by Tian's injections from STEM_v.txt and STEM_i.txt."""
+    data_v = read_wrdata(Path(folder) / f"{stem}_v.txt")
+    data_i = read_wrdata(Path(folder) / f"{stem}_i.txt")
     freq = data_v["frequency"]
     if freq.shape != data_i["frequency"].shape or np.any(freq != data_i["frequency"]):
-        raise MeasureError(f"model: loop runs of {case} differ in frequency")
+        raise MeasureError(f"model: runs of {stem} differ in frequency")
     names_v = [name for name in data_v if name != "frequency"]
     names_i = [name for name in data_i if name != "frequency"]
     if len(names_v) != 2 or len(names_i) != 2:
-        raise MeasureError(f"model: loop records of {case} need a voltage and a current")
+        raise MeasureError(f"model: records of {stem} need a voltage and a current")
     return freq, tian_loop_gain(data_v[names_v[0]], data_v[names_v[1]],
                                 data_i[names_i[0]], data_i[names_i[1]])
 
@@ -201,15 +205,18 @@ def build(folder, temp_c):
     model.fit_copy(p_half, tran["ip1"][ramp], tran["ip2"][ramp])
     r_in = float(np.polyfit(tran["in1"][ramp] - tran["ip1"][ramp], tran["vin"][ramp], 1)[0])
 
-    # GX node from the loop at the centre
-    follower = model.Follower(n_half, p_half, c_gx=1.0, r_gx=math.inf, v_centre=0.0,
-                              c_in=SENSOR_CAP, r_in=abs(r_in))
-    v_centre = float(follower.static_v(0.0)[0])
-    follower.v_centre = v_centre
-    freq, loop_zero = loop_record(folder, "zero")
-    gm_centre = float(follower.gm(v_centre))
-    follower.r_gx, follower.c_gx = model.gx_node(freq, loop_zero, gm_centre, GX_LOW, T_FREQUENCY)
-    return follower, tran, {"fit_rms_n": n_rms, "fit_rms_p": p_rms}
+    # Offset of the input loop, from the zero hold
+    zero = (t >= ZERO_HOLD[0]) & (t <= ZERO_HOLD[1])
+    i_loop = float(np.mean(tran["in1"][zero] - tran["ip1"][zero] - tran["iin"][zero]))
+
+    # GX node from the loop at zero input
+    follower = model.Follower(n_half, p_half, c_gx=1.0, r_gx=math.inf, v_zero=0.0,
+                              c_in=SENSOR_CAP, r_in=abs(r_in), i_loop=i_loop)
+    follower.v_zero = float(follower.static_v(0.0)[0])
+    freq, loop_zero = loop_record(folder, "model_loop_zero")
+    gm_zero = float(follower.gm(follower.v_zero))
+    follower.r_gx, follower.c_gx = model.gx_node(freq, loop_zero, gm_zero, GX_LOW, T_FREQUENCY)
+    return follower, tran, {"fit_rms_n": n_rms, "fit_rms_p": p_rms, "i_loop_na": 1e9 * i_loop}
 
 
 def transistor_figures(tran, vdd):
@@ -279,7 +286,7 @@ def figures(folder, temp_c, vdd):
     # Loop gain and poles at each level
     worst_gap = 0.0
     for case, level in CASES.items():
-        freq, measured = loop_record(folder, case)
+        freq, measured = loop_record(folder, f"model_loop_{case}")
         at = gain_at_db(freq, measured, T_FREQUENCY)
         predicted = 20 * math.log10(abs(follower.loop_gain(level, T_FREQUENCY)[0]))
         pole, unity = model.second_pole(freq, measured, follower.r_gx, follower.c_gx)
@@ -292,8 +299,12 @@ def figures(folder, temp_c, vdd):
     found["t_gap_db"] = worst_gap
     found["p2_min_mhz"] = min(found[f"p2_{case}_mhz"] for case in CASES)
 
-    # Wake-up: the reset sequence, then the GX loop at 10 uA
-    found["wakeup_us"] = 1e6 * (rsts + follower.settle_time(10e-6))
+    # Wake-up: the reset sequence, then the slowest loop at +10 uA
+    unity = {loop: model.unity_frequency(*loop_record(folder, f"model_wake_{loop}"))
+             for loop in WAKE_LOOPS}
+    unity["gx"] = 1e6 * found["fu_plus10_mhz"]
+    found["wakeup_us"] = 1e6 * model.settle_after_release(rsts, unity.values())
+    found["fu_slowest_mhz"] = 1e-6 * min(unity.values())
 
     # Distortion
     thd_amplitude = follower.thd(AMPLITUDES, THD_F0)

@@ -30,7 +30,7 @@ def weak_pair(i_q=5e-6, n=1.3, c_gx=5e-12):
     i_spec = i_q / math.exp(-2 * v_0 / (2 * n * U_T))
     n_half = model.Half(i_spec, v_0, n, +1, U_T)
     p_half = model.Half(i_spec, -v_0, n, -1, U_T)
-    return model.Follower(n_half, p_half, c_gx=c_gx, r_gx=math.inf, v_centre=0.0,
+    return model.Follower(n_half, p_half, c_gx=c_gx, r_gx=math.inf, v_zero=0.0,
                           c_in=0.0, r_in=0.0)
 
 
@@ -214,8 +214,9 @@ def test_read_nodes_missing(tmp_path):
 def test_rppd_share_of_a_line(tmp_path):
     path = tmp_path / "devices.txt"
     path.write_text("line vbn\nonoise_total = 2e-6\n"
-                    "onoise_total_n.xbbias.xrs.nr1 = 1e-6\n"
-                    "onoise_total_n.xbbias.xrs.nr1_thermal = 1e-6\n"
+                    "onoise_total_n.xbbias.xrs.nr1 = 5e-2\n"
+                    "onoise_total_n.xbbias.xrs.nr1_body thermal noise = 0.8e-6\n"
+                    "onoise_total_n.xbbias.xrs.nr1_end 1 resistance thermal noise = 0.6e-6\n"
                     "onoise_total_n.xbbias.xmpa.nsg13_lv_pmos = 1.7e-6\n")
     share = modelbench.rppd_share(modelbench.read_totals(path)["vbn"])
     assert share == pytest.approx(25.0)
@@ -223,7 +224,8 @@ def test_rppd_share_of_a_line(tmp_path):
 
 def test_rppd_share_without_resistor_noise_fails():
     with pytest.raises(MeasureError, match="no noise"):
-        modelbench.rppd_share({"onoise_total": 1e-6, "onoise_total_n.xbbias.xmpa.nsg13_lv_pmos": 1e-6})
+        modelbench.rppd_share({"onoise_total": 1e-6, "onoise_total_n.xbbias.xrs.nr1": 1e-6,
+                               "onoise_total_n.xbbias.xmpa.nsg13_lv_pmos_idid": 1e-6})
 
 
 def test_read_totals_refuses_garbled(tmp_path):
@@ -269,3 +271,22 @@ def test_half_slope_is_the_derivative():
         v = np.linspace(0.0, 0.6, 13)
         numeric = (half.current(v + 1e-6) - half.current(v - 1e-6)) / 2e-6
         assert half.slope(v) == pytest.approx(numeric, rel=1e-4)
+
+
+def test_loop_offset_moves_the_output_offset_by_its_copy():
+    follower = weak_pair()
+    follower.i_loop = 0.2e-6
+    assert follower.offset() == pytest.approx(0.2e-6, rel=1e-3)
+    assert follower.gain_error() == pytest.approx(0.0, abs=1e-6)
+
+
+def test_unity_frequency_of_an_integrator():
+    freq = np.logspace(3, 9, 121)
+    loop = 1e7 / (2j * math.pi * freq)
+    assert model.unity_frequency(freq, loop) == pytest.approx(1e7 / (2 * math.pi), rel=1e-3)
+
+
+def test_settling_after_release_takes_the_slowest_loop_in_either_order():
+    expected = 1e-6 + math.log(100) / (2 * math.pi * 2e6)
+    assert model.settle_after_release(1e-6, [2e6, 8e6]) == pytest.approx(expected)
+    assert model.settle_after_release(1e-6, [8e6, 2e6]) == pytest.approx(expected)
