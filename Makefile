@@ -10,7 +10,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist layout rules test run signoff blocks clean
+.PHONY: all netlist layout cosim rules test run signoff blocks clean
 
 all: netlist
 
@@ -37,6 +37,17 @@ $(LAYOUTS) &: layout/keiva_core.tcl
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# Self-test sequencer for d_cosim in the selftest bench. ivlng advances the
+# RTL in whole time units, 1 s when no timescale is given, so 1 ns goes first.
+cosim: $(BUILD)/cosim/keiva_selftest.vvp
+
+$(BUILD)/cosim/keiva_selftest.vvp: rtl/keiva_selftest.sv | $(BUILD)/cosim
+	printf '`timescale 1ns/1ps\n' > $(BUILD)/cosim/timescale.v
+	iverilog -g2012 -s keiva_selftest -o $@ $(BUILD)/cosim/timescale.v $<
+
+$(BUILD)/cosim:
+	mkdir -p $@
+
 # LU.b and wide-metal spacing on the built cells, which must exist
 rules:
 	python3 -m keiva.kitrules $(LAYOUTS)
@@ -46,13 +57,13 @@ test: netlist
 	python3 -m pytest -q tests
 
 # Whole follower at typical, every figure
-run: netlist
-	for bench in function thd input gain compliance wakeup supply stability startup window; do \
+run: netlist cosim
+	for bench in function thd input gain compliance wakeup supply stability startup window selftest; do \
 	  signoff sim signoff/keiva.toml $$bench --corner tt || exit 1; \
 	done
 
 # Every check of every configuration
-signoff: netlist layout
+signoff: netlist layout cosim
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
