@@ -51,6 +51,10 @@ STARTUP_TOL      = 0.05        # of the final bias current
 WINDOW_EARLY = (5.0e-6, 6.0e-6)
 WINDOW_LATE  = (1.001e-3, 1.003e-3)
 
+SELFTEST_STEPS = ("off", "+50 uA", "off", "-50 uA", "+50 uA", "-50 uA", "off")
+SELFTEST_LIMIT = 0.02 * FULL_SCALE   # A, the function limit on the copy
+STROBE_GUARD   = 10e-9               # s, left out at each end of a strobe
+
 STABILITY_LOOPS = ("gx", "an3", "an4", "ap3", "ap4", "sa")
 STABILITY_CASES = ("zero", "plus", "minus")
 T0_FREQUENCY = 100e3
@@ -247,6 +251,62 @@ def startup(folder, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Self-test
+# ----------------------------------------------------------------------------
+
+def pulses(t, y, level):
+    """Rising and falling crossings of level for every whole pulse of y."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    high = y >= level
+    if high[0]:
+        raise MeasureError("pulses: the record starts inside a pulse")
+    if high[-1]:
+        raise MeasureError("pulses: the record ends inside a pulse")
+
+    def crossings(index):
+        before, after = index, index + 1
+        share = (level - y[before]) / (y[after] - y[before])
+        return t[before] + share * (t[after] - t[before])
+
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    return list(zip(crossings(edges[0::2]), crossings(edges[1::2])))
+
+
+def selftest(folder, vdd):
+    data = record(Path(folder) / "selftest.txt")
+    t = data["time"]
+    error = data["iout"] - (data["iin"] + data["iinject"])
+    strobes = pulses(t, data["v(strobea)"], vdd / 2)
+    if len(strobes) != len(SELFTEST_STEPS):
+        raise MeasureError(f"selftest: {len(strobes)} strobes, the sequence has "
+                           f"{len(SELFTEST_STEPS)}")
+
+    copies = []
+    for rise, fall in strobes:
+        if fall - rise <= 2 * STROBE_GUARD:
+            raise MeasureError(f"selftest: strobe at {rise:.6g} s is too short")
+        copies.append(window_mean(t, error, rise + STROBE_GUARD, fall - STROBE_GUARD))
+
+    # Settling from the clock that moved TEN and TSGN, the end of the last strobe
+    settles = []
+    for (_, edge), (rise, _) in zip(strobes[:-1], strobes[1:]):
+        inside = (t > edge) & (t < rise)
+        outside = t[inside][np.abs(error[inside]) > SELFTEST_LIMIT]
+        settles.append(outside[-1] - edge if outside.size else 0.0)
+
+    worst = int(np.argmax(np.abs(copies)))
+    lines = [f"step {index} {label}: copy error {1e6 * copy:+.3f} uA"
+             for index, (label, copy) in enumerate(zip(SELFTEST_STEPS, copies))]
+    return {
+        "steps_out": int(sum(abs(copy) > SELFTEST_LIMIT for copy in copies)),
+        "copy_err_pct": 100.0 * abs(copies[worst]) / FULL_SCALE,
+        "strobes": len(strobes),
+        "copy_settle_us": 1e6 * max(settles),
+    }, "\n# ".join([f"worst copy at step {worst} ({SELFTEST_STEPS[worst]})"] + lines)
+
+
+# ----------------------------------------------------------------------------
 # Stability
 # ----------------------------------------------------------------------------
 
@@ -357,6 +417,7 @@ BENCHES = {
     "stability": lambda folder, vdd: stability(folder),
     "startup": startup,
     "window": lambda folder, vdd: window(folder),
+    "selftest": selftest,
 }
 
 
@@ -368,7 +429,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-        if argv[0] in ("compliance", "wakeup", "startup") and vdd is None:
+        if argv[0] in ("compliance", "wakeup", "startup", "selftest") and vdd is None:
             raise MeasureError("SIGNOFF_VDD is not set")
         figures, note = BENCHES[argv[0]](folder, vdd)
     except (MeasureError, KeyError, ValueError) as error:

@@ -399,3 +399,119 @@ def test_window_refuses_a_short_record(tmp_path):
 def test_window_refuses_a_missing_record(tmp_path):
     with pytest.raises(MeasureError):
         post.window(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# selftest
+# ----------------------------------------------------------------------------
+
+SELFTEST_PATTERN = (0, 1, 0, -1, 1, -1, 0)
+
+
+def selftest_record(tmp_path, copy_errors=(0,) * 7, inject=(48e-6, -51e-6), strobes=7,
+                    transients=None, swap_inject=False, end=40e-6):
+    """Seven steps of 5 us, a 100 ns strobe at the end of each, TEN moving as it falls.
+
+    copy_errors hold for a whole step. transients maps a step to (duration,
+    amplitude) of an extra error from the clock edge that starts it."""
+    t = np.arange(0, end, 2e-9)
+    rises = [5.3e-6 + 5e-6 * k + 1e-9 for k in range(strobes)]
+    falls = [rise + 100e-9 for rise in rises]
+    strobe = steps(t, [0] + sorted(rises + falls), [0] + [1.2, 0] * strobes)
+
+    starts = [0] + falls[:-1]
+    currents = [{1: inject[0], -1: inject[1], 0: 0.0}[sign] for sign in SELFTEST_PATTERN]
+    iinject = steps(t, starts, currents[:len(starts)])
+    iin = np.full(t.size, -0.07e-6)
+    error = steps(t, starts, list(copy_errors)[:len(starts)])
+    for step, (duration, amplitude) in (transients or {}).items():
+        error = error + np.where((t > starts[step]) & (t < starts[step] + duration), amplitude, 0)
+    iout = iin + iinject + error
+    if swap_inject:
+        iinject = -iinject
+    write(tmp_path / "selftest.txt", ["time", "iin", "iinject", "iout", "v(strobea)"],
+          [t, iin, iinject, iout, strobe])
+
+
+def test_selftest_counts_steps_outside_the_limit(tmp_path):
+    selftest_record(tmp_path, [0, 0.3e-6, 0, -1.5e-6, 0.2e-6, 1.1e-6, 0])
+    figures, note = post.selftest(tmp_path, 1.2)
+    assert figures["steps_out"] == 2
+    assert figures["copy_err_pct"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["strobes"] == 7
+    assert "step 3 (-50 uA)" in note
+
+
+def test_selftest_worst_in_either_order(tmp_path):
+    selftest_record(tmp_path, [1.4e-6, 0, 0, 0, 0, -0.6e-6, 0])
+    first, first_note = post.selftest(tmp_path, 1.2)
+    selftest_record(tmp_path, [0.6e-6, 0, 0, 0, 0, -1.4e-6, 0])
+    second, second_note = post.selftest(tmp_path, 1.2)
+    assert first["copy_err_pct"] == pytest.approx(2.8, abs=1e-3)
+    assert second["copy_err_pct"] == pytest.approx(2.8, abs=1e-3)
+    assert "step 0 (off)" in first_note and "step 5 (-50 uA)" in second_note
+
+
+def test_selftest_reference_is_the_injector_current(tmp_path):
+    selftest_record(tmp_path, inject=(46.7e-6, -52.5e-6))
+    figures, _ = post.selftest(tmp_path, 1.2)
+    assert figures["steps_out"] == 0
+    assert figures["copy_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+    selftest_record(tmp_path, swap_inject=True)
+    swapped, _ = post.selftest(tmp_path, 1.2)
+    assert swapped["steps_out"] == 4
+
+
+def test_selftest_reads_the_copy_during_the_strobe(tmp_path):
+    # 5 uA for 1 us after each clock edge is settled by the strobe
+    selftest_record(tmp_path, transients={step: (1e-6, 5e-6) for step in range(1, 7)})
+    settled, _ = post.selftest(tmp_path, 1.2)
+    assert settled["steps_out"] == 0
+    assert settled["copy_settle_us"] == pytest.approx(1.0, abs=0.01)
+
+    # the same error over the strobe of step 3 alone
+    selftest_record(tmp_path, transients={3: (5.05e-6, 5e-6)})
+    late, _ = post.selftest(tmp_path, 1.2)
+    assert late["steps_out"] == 1
+    assert late["copy_err_pct"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_selftest_settling_in_either_order(tmp_path):
+    selftest_record(tmp_path, transients={2: (1.2e-6, 3e-6), 5: (0.4e-6, -3e-6)})
+    first, _ = post.selftest(tmp_path, 1.2)
+    selftest_record(tmp_path, transients={2: (0.4e-6, -3e-6), 5: (1.2e-6, 3e-6)})
+    second, _ = post.selftest(tmp_path, 1.2)
+    assert first["copy_settle_us"] == pytest.approx(1.2, abs=0.01)
+    assert second["copy_settle_us"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("strobes, end", [(6, 40e-6), (7, 35.35e-6)])
+def test_selftest_refuses_a_short_sequence(tmp_path, strobes, end):
+    selftest_record(tmp_path, strobes=strobes, end=end)
+    with pytest.raises(MeasureError):
+        post.selftest(tmp_path, 1.2)
+
+
+def test_selftest_refuses_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.selftest(tmp_path, 1.2)
+
+
+def test_selftest_refuses_a_garbled_record(tmp_path):
+    (tmp_path / "selftest.txt").write_text("time iin iout v(strobea)\n0 0 0 0\n1e-9 0 0 0\n")
+    with pytest.raises(MeasureError):
+        post.selftest(tmp_path, 1.2)
+    (tmp_path / "selftest.txt").write_text("time iin iinject iout v(strobea)\n0 0 0 0 0\n1e-9 0 ? 0 0\n")
+    with pytest.raises(MeasureError):
+        post.selftest(tmp_path, 1.2)
+
+
+def test_selftest_command_line_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
+    selftest_record(tmp_path, strobes=6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["selftest"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "strobes" in output.err
