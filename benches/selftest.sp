@@ -26,7 +26,7 @@ abridge_in [CLKA RSTA STARTA RDY] [d_clk d_rst_n d_start d_rdy] logic_in
 aseq [d_clk d_rst_n d_start d_rdy] [d_ten d_tsgn d_strobe d_busy d_done] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/keiva_selftest.vvp"] delay=1n
 
-* Logic to the pins, through the 1 kOhm of the harness
+* Logic to the pins through the 1 kOhm of the harness, STROBE and DONE to probes
 abridge_out [d_ten d_tsgn d_strobe d_done] [TENS TSGNS STROBEA DONEA] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 rstrobe STROBEA 0 1meg
@@ -34,7 +34,8 @@ rdone   DONEA   0 1meg
 
 * The injector's current into IN is read in its series switches, MP3 for the
 * source and MP13 for the sink, because it flows inside the follower. The
-* kit's PMOS ids is positive from source to drain.
+* kit's PMOS ids is positive from source to drain. The run of 42 us after
+* power-up covers a wake-up of the full 5 us and the 35.3 us of the sequence.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -283,12 +283,18 @@ def selftest(folder, vdd):
                            f"{len(SELFTEST_STEPS)}")
 
     copies = []
-    for rise, fall in strobes:
+    lines = []
+    for index, (rise, fall) in enumerate(strobes):
         if fall - rise <= 2 * STROBE_GUARD:
             raise MeasureError(f"selftest: strobe at {rise:.6g} s is too short")
-        copies.append(window_mean(t, error, rise + STROBE_GUARD, fall - STROBE_GUARD))
+        start, end = rise + STROBE_GUARD, fall - STROBE_GUARD
+        copies.append(window_mean(t, error, start, end))
+        lines.append(f"step {index} {SELFTEST_STEPS[index]}: "
+                     f"injector {1e6 * window_mean(t, data['iinject'], start, end):+.3f} uA, "
+                     f"sensor pin {1e6 * window_mean(t, data['iin'], start, end):+.3f} uA, "
+                     f"copy error {1e6 * copies[-1]:+.3f} uA")
 
-    # Settling from the clock that moved TEN and TSGN, the end of the last strobe
+    # Settling from the end of the previous strobe, the clock that moves TEN and TSGN
     settles = []
     for (_, edge), (rise, _) in zip(strobes[:-1], strobes[1:]):
         inside = (t > edge) & (t < rise)
@@ -296,8 +302,6 @@ def selftest(folder, vdd):
         settles.append(outside[-1] - edge if outside.size else 0.0)
 
     worst = int(np.argmax(np.abs(copies)))
-    lines = [f"step {index} {label}: copy error {1e6 * copy:+.3f} uA"
-             for index, (label, copy) in enumerate(zip(SELFTEST_STEPS, copies))]
     return {
         "steps_out": int(sum(abs(copy) > SELFTEST_LIMIT for copy in copies)),
         "copy_err_pct": 100.0 * abs(copies[worst]) / FULL_SCALE,
