@@ -52,6 +52,7 @@ WINDOW_EARLY = (5.0e-6, 6.0e-6)
 WINDOW_LATE  = (1.001e-3, 1.003e-3)
 
 SELFTEST_STEPS = ("off", "+50 uA", "off", "-50 uA", "+50 uA", "-50 uA", "off")
+SELFTEST_SIGNS = (0, 1, 0, -1, 1, -1, 0)
 SELFTEST_LIMIT = 0.02 * FULL_SCALE   # A, the function limit on the copy
 STROBE_GUARD   = 10e-9               # s, left out at each end of a strobe
 
@@ -283,14 +284,17 @@ def selftest(folder, vdd):
                            f"{len(SELFTEST_STEPS)}")
 
     copies = []
+    misplaced = 0
     lines = []
     for index, (rise, fall) in enumerate(strobes):
         if fall - rise <= 2 * STROBE_GUARD:
             raise MeasureError(f"selftest: strobe at {rise:.6g} s is too short")
         start, end = rise + STROBE_GUARD, fall - STROBE_GUARD
         copies.append(window_mean(t, error, start, end))
+        injected = window_mean(t, data["iinject"], start, end)
+        misplaced += abs(injected - SELFTEST_SIGNS[index] * FULL_SCALE) > FULL_SCALE / 2
         lines.append(f"step {index} {SELFTEST_STEPS[index]}: "
-                     f"injector {1e6 * window_mean(t, data['iinject'], start, end):+.3f} uA, "
+                     f"injector {1e6 * injected:+.3f} uA, "
                      f"sensor pin {1e6 * window_mean(t, data['iin'], start, end):+.3f} uA, "
                      f"copy error {1e6 * copies[-1]:+.3f} uA")
 
@@ -307,6 +311,7 @@ def selftest(folder, vdd):
         "copy_err_pct": 100.0 * abs(copies[worst]) / FULL_SCALE,
         "strobes": len(strobes),
         "copy_settle_us": 1e6 * max(settles),
+        "pattern_errors": int(misplaced),
     }, "\n# ".join([f"worst copy at step {worst} ({SELFTEST_STEPS[worst]})"] + lines)
 
 

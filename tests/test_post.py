@@ -515,3 +515,17 @@ def test_selftest_command_line_prints_no_figure_on_failure(tmp_path, monkeypatch
     output = capsys.readouterr()
     assert output.out == ""
     assert "strobes" in output.err
+
+
+def test_selftest_counts_injector_steps_off_the_pattern(tmp_path):
+    selftest_record(tmp_path, inject=(46.7e-6, -52.5e-6))
+    figures, _ = post.selftest(tmp_path, 1.2)
+    assert figures["pattern_errors"] == 0
+
+    selftest_record(tmp_path, swap_inject=True)
+    swapped, _ = post.selftest(tmp_path, 1.2)
+    assert swapped["pattern_errors"] == 4
+
+    selftest_record(tmp_path, inject=(20e-6, -50e-6))
+    weak, _ = post.selftest(tmp_path, 1.2)
+    assert weak["pattern_errors"] == 2

@@ -53,6 +53,8 @@ copy_err_pct    largest copy error at STROBE, in % of 50 uA
 strobes         STROBE pulses in the record, 7 for a run that reaches DONE
 copy_settle_us  largest time from the clock that moves TEN and TSGN until the copy error
                 stays within 1 uA, over steps 1 to 6
+pattern_errors  steps whose injector current at STROBE lies more than 25 uA from the
+                pattern's 0 uA or ±50 uA
 ==============  ===========================================================================
 
 3. Results
@@ -69,6 +71,7 @@ copy_err_pct                   0.380      0.986      0.309
 worst step                     4 (+50)    4 (+50)    3 (-50)
 strobes                        7          7          7
 copy_settle_us                 0.289      0.269      0.301
+pattern_errors                 0          0          0
 injector, source               49.57 uA   46.74 uA   52.58 uA
 injector, sink                 -49.79 uA  -47.28 uA  -52.62 uA
 RDY rises                      1.18 us    1.35 us    1.07 us
