@@ -76,7 +76,7 @@ injector, source               49.57 uA   46.74 uA   52.58 uA
 injector, sink                 -49.79 uA  -47.28 uA  -52.62 uA
 RDY rises                      1.18 us    1.35 us    1.07 us
 DONE rises                     36.46 us   36.56 us   36.36 us
-run time                       90 s       94 s       88 s
+run time                       88 s       96 s       86 s
 =============================  =========  =========  =========
 
 The sensor pin carries -0.07 uA at every step, the current of the sensor's 10 MOhm at V(IN).
