@@ -256,11 +256,11 @@ foreach case zero plus10 minus10 plus50 minus50
 
   * Input loop by Tian's injections
   alter vb_gx acmag = 1
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   wrdata model_loop_{$case}_v.txt v(agxi) i(vb_gx)
   alter vb_gx acmag = 0
   alter ib_gx acmag = 1
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   wrdata model_loop_{$case}_i.txt v(agxi) i(vb_gx)
   alter ib_gx acmag = 0
 
@@ -269,11 +269,11 @@ foreach case zero plus10 minus10 plus50 minus50
   if $other = 0
     foreach loop an3 an4 ap3 ap4 sa
       alter vb_{$loop} acmag = 1
-      ac dec 20 10 1g
+      ac dec 20 1k 1g
       wrdata model_wake_{$loop}_v.txt v(a{$loop}i) i(vb_{$loop})
       alter vb_{$loop} acmag = 0
       alter ib_{$loop} acmag = 1
-      ac dec 20 10 1g
+      ac dec 20 1k 1g
       wrdata model_wake_{$loop}_i.txt v(a{$loop}i) i(vb_{$loop})
       alter ib_{$loop} acmag = 0
     end

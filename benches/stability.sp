@@ -204,11 +204,11 @@ foreach case zero plus minus
   end
   foreach loop gx an3 an4 ap3 ap4 sa
     alter vb_{$loop} acmag = 1
-    ac dec 40 10 1g
+    ac dec 40 1k 1g
     wrdata stability_{$loop}_{$case}_v.txt v(a{$loop}i) i(vb_{$loop})
     alter vb_{$loop} acmag = 0
     alter ib_{$loop} acmag = 1
-    ac dec 40 10 1g
+    ac dec 40 1k 1g
     wrdata stability_{$loop}_{$case}_i.txt v(a{$loop}i) i(vb_{$loop})
     alter ib_{$loop} acmag = 0
   end

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 SETTLE_GUARD   = 0.05      # last fraction of a record where settling is undecided
-PM_START_LIMIT = 30.0      # deg, largest loop-gain phase allowed at the lowest frequency
+PM_START_LIMIT = 90.0      # deg, loop-gain phase at the lowest frequency must be inside
 THD_MIN_POINTS = 256       # resampled points a period
 EDGE_SLACK     = 1e-9      # relative rounding allowed at the ends of a record
 
@@ -342,7 +342,7 @@ def phase_margin_deg(freq, re, im):
     # np.unwrap assumes the phase moves less than 180 deg between points, so
     # the deck must sample the loop densely enough (20 points a decade will do).
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > PM_START_LIMIT:
+    if abs(phase[0]) >= PM_START_LIMIT:
         raise MeasureError(f"phase_margin_deg: T has a phase of {phase[0]:.1f} deg "
                            f"at {frequency[0]:.4g} Hz, not near 0 deg (loop gain "
                            f"sign reversed in the deck?)")

@@ -356,6 +356,19 @@ def test_phase_margin_rejects_reversed_sign():
         phase_margin_deg(FREQUENCY, loop.real, loop.imag)
 
 
+def test_phase_margin_with_a_pole_below_the_sweep():
+    # GX pole at 0.3 Hz: the record starts near -73 deg, as it does below 1 kHz
+    loop = poles(1e6, 0.3, 1e6)
+    expected = analytic_margin(1e6, 0.3, 1e6)
+    assert abs(phase_margin_deg(FREQUENCY, loop.real, loop.imag) - expected) < 0.2
+
+
+def test_phase_margin_rejects_reversed_sign_with_a_pole_below_the_sweep():
+    loop = -poles(1e6, 0.3, 1e6)
+    with pytest.raises(MeasureError, match="sign reversed"):
+        phase_margin_deg(FREQUENCY, loop.real, loop.imag)
+
+
 def test_phase_margin_rejects_low_start():
     loop = poles(0.5, 1e3)
     with pytest.raises(MeasureError, match="start above 1"):
