@@ -93,15 +93,6 @@ epin_fs  PEFS   0 xainloop.sps 0 1
 vpin_fs  PEFS   PFS   dc 0
 lpin_fs  xainloop.fs PFS 1e9
 
-* ----------------------------------------------------------------------------
-* Bias generator alone, for the noise of its lines
-* ----------------------------------------------------------------------------
-
-vb_vdd  BVDD  0 0
-vb_eni  BENI  0 dc 0 ac 0
-vb_enib BENIB 0 0
-xbbias  BVDD 0 BENI BENIB BIBOK BVBN BVBNC BVBP BVBPC BVB BVDTN BVDTP BVNQ BVPQ keiva_bias
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -197,9 +188,6 @@ end
 alter vdd dc = 0
 alter @vens[pwl] = [ 0 0 1 0 ]
 alter va_vdd dc = $&supply
-alter vb_vdd dc = $&supply
-alter vb_eni dc = $&supply
-alter vb_enib dc = 0
 foreach case zero plus10 minus10 plus50 minus50
   strcmp other $case zero
   if $other = 0
@@ -300,22 +288,10 @@ foreach case zero plus10 minus10 plus50 minus50
       alter va_{$line} acmag = 0
     end
 
-    * Noise voltage of each line of the lone bias generator
-    op
+    * Bias lines for the lone bias generator of benches/model_bias.sp
     foreach line vbn vbnc vbp vbpc vb vdtn vdtp vnq vpq
-      let value = v(b{$line})
-      let stored = {$tranplot}.b_{$line}_zero
-      echo "bias $line $&value $&stored" >> model_nodes.txt
-    end
-    foreach line vbn vbnc vbp vbpc vb vdtn vdtp vnq vpq
-      alter vb_eni acmag = 1
-      noise v(b{$line}) vb_eni dec 10 10 10meg 1
-      alter vb_eni acmag = 0
-      echo "line $line" >> model_noise_bias_devices.txt
-      print all >> model_noise_bias_devices.txt
-      setplot previous
-      let onoise = onoise_spectrum
-      wrdata model_noise_{$line}.txt onoise
+      let value = {$tranplot}.b_{$line}_zero
+      echo "line $line $&value" >> model_lines.txt
     end
   end
 end

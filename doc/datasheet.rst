@@ -100,6 +100,35 @@ With TEN high and the follower enabled, the injector drives 10 IB into IN
 (TSGN high) or out of IN (TSGN low). The output step is 46.7 uA to 52.5 uA
 over the three corners.
 
+3.4 Self-test sequencer
+~~~~~~~~~~~~~~~~~~~~~~~
+
+keiva_selftest (rtl/keiva_selftest.sv) is a synthesisable SystemVerilog
+sequencer that steps the injector through the tester pattern. It waits for
+RDY, which passes a two-flop synchroniser, then holds each step for 50 clocks
+of the 10 MHz tester clock (5 us) and pulses STROBE during the last clock of
+each step, when the tester samples I(OUT). Its pins are listed below.
+
+======  ====  ================================================================
+Pin     Dir   Function
+======  ====  ================================================================
+CLK     in    tester clock, 10 MHz
+RST_N   in    asynchronous reset, active low
+START   in    starts the pattern on a rising edge
+RDY     in    the follower's RDY
+TEN     out   injector enable, to the follower's TEN
+TSGN    out   injector sign, to the follower's TSGN
+STROBE  out   high for one clock at the end of each step
+BUSY    out   high from START until the last STROBE
+DONE    out   high from the clock after the last STROBE until the next START
+======  ====  ================================================================
+
+The pattern is off, +50 uA, off, -50 uA, +50 uA, -50 uA and off, so a
+pattern lasts 35 us after RDY. The copy settles within 0.30 us of each step
+at every corner (section 10.2), well inside the dwell. RDY is waited for only
+at the start, and RST_N ends a pattern at any time. doc/blocks/keiva_selftest.rst
+gives the timing of every output edge.
+
 4. Characteristics
 ------------------
 
@@ -135,7 +164,7 @@ Copy of -50 uA after 1 ms            ≤ 2 %           --         --         8.3
 ===================================  ==============  =========  =========  =========
 
 The last two rows are not met and stand in signoff/pending with their
-attempts (section 6). The hot, low-supply row uses the process of each named
+attempts (section 7). The hot, low-supply row uses the process of each named
 corner at 85 C and 1.08 V. The THD stretch of -46 dB and the wake-up stretch
 of 2 us are met at every corner.
 
@@ -159,10 +188,148 @@ In power-down the output cascodes are off, and a current of about 0.33 uA
 still flows from the bench load into OUT at ff_hot. A following stage must
 accept it.
 
-6. Limits of use
+6. Model
+--------
+
+6.1 Equations
+~~~~~~~~~~~~~
+
+keiva/model.py describes the follower around the GX node. Each mirror half is
+its input device against V(GX) in the EKV form, and each output device copies
+it with a slope and an offset:
+
+* I_N(v) = I_spec,N ln²(1 + exp((v - V_0,N) / (2 n_N U_T))), and I_P(v) the
+  same with the sign of (v - V_0,P) reversed, because GP rises with GX;
+* the mirror input current I_m(v) = I_N(v) - I_P(v), and the output current
+  I_o(v) = a_N I_N(v) + b_N - a_P I_P(v) - b_P;
+* C_GX dv/dt = I_in + I_loop - C_IN dV(IN)/dt - I_m(v) - (v - v_0) / r_GX at
+  the GX node.
+
+I_loop is the offset current of the input loop (its 12 IB source into IN less
+the sink under MP7), v_0 is V(GX) at zero input, and r_GX is the resistance at
+GX. The current that charges C_GX comes from MP7 and never reaches the mirror
+(design review P3), so C_GX dv/dt is the model's distortion term. The GX node
+is stiff (C_GX/gm is a few ns against microsecond inputs) and is integrated by
+BDF2 with a Newton solve at each step.
+
+The loop gain is T(f) = gm r_GX / (1 + j 2 pi f r_GX C_GX), where gm = dI_m/dv
+is the slope of the two halves. The second pole comes from the phase of the
+measured loop at its unity-gain frequency. The wake-up time is the release of
+RSTS taken from the transient plus ln(100) over 2 pi times the lowest
+unity-gain frequency of the six loops at +10 uA. The input-referred noise is
+
+  S_in = S_core + Σ_k |H_k|² S_v,k / |A_i|²,
+
+where S_core comes from .noise on the pinned copy, S_v,k is the noise voltage
+of bias line k from .noise on the bias generator alone, H_k the transfer from
+that line to the output current and A_i the current gain of the copy.
+
+6.2 Parameters
+~~~~~~~~~~~~~~
+
+Every parameter comes from block runs that the model bench makes at the same
+corner through the corner's models and the netlists that signoff builds, with
+the mirror core extracted. benches/model.sp wakes the follower with +10 uA,
+holds 0, -10 and -50 uA, ramps to +50 uA at 5 uA/us and holds +50 uA. The
+ramp gives the halves and their copies, the holds give the offset and the
+pinned copies of the stability bench (section 10) at 0, ±10 and ±50 uA, from
+which the loop gain, C_GX, r_GX and the noise are read. The copy's operating
+point must match the transient within 5 mV and the lone bias generator's
+lines within 10 mV, or the bench fails. The same bench runs benches/thd.sp on
+the whole follower for the transistor THD. The parameters at tt are listed
+below (`signoff sim signoff/keiva.toml model --corner tt`).
+
+=============================  ==============  ==============================
+Parameter                      tt              Run
+=============================  ==============  ==============================
+Fit of the halves, rms in ln I 0.018, 0.016    DC ramp
+C_GX                           5.63 pF         loop at 0 uA, 1/T at 100 kHz
+r_GX                           9.52 MOhm       loop at 0 uA, 1/T at 1 kHz
+I_loop                         -101 nA         hold at 0 uA
+Class-AB centre I_N(v_0)       4.75 uA         DC ramp
+=============================  ==============  ==============================
+
+6.3 Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below compares the model with the transistor runs made in the same
+bench at tt. The transistor figures of the first three lines come from the
+bench's own transient (holds at ±50 uA and 0 uA, and the wake-up at +10 uA).
+
+===================================  ==========  ===========
+Figure                               Model       Transistors
+===================================  ==========  ===========
+Gain error, ±50 uA endpoints         -0.09 %     -0.13 %
+Offset current at zero input         -104 nA     -103 nA
+Wake-up to 1 % at +10 uA             1.09 us     1.49 us
+Loop gain at 100 kHz, 0 uA           35.0 dB     35.0 dB
+Loop gain at 100 kHz, +10 uA         37.1 dB     36.7 dB
+Loop gain at 100 kHz, -10 uA         36.5 dB     36.3 dB
+Loop gain at 100 kHz, +50 uA         44.5 dB     42.6 dB
+Loop gain at 100 kHz, -50 uA         43.7 dB     42.3 dB
+THD, 50 uA at 100 kHz                -48.9 dB    -49.8 dB
+===================================  ==========  ===========
+
+The model's THD lies 0.99 dB from the transistors' (row model_thd, at most
+3 dB). Its loop gain at ±50 uA is up to 1.9 dB high, because the EKV halves
+overstate gm at the ends of the swing. Its wake-up is 0.4 us short: after
+RSTS falls the transistor output rings through about -75 uA and then settles
+with a tail of about 0.15 us that no small-signal loop of the model carries.
+
+The second pole of the input loop lies at 13.9 MHz to 16.8 MHz over the five
+levels, with unity-gain frequencies of 5.4 MHz (0 uA) to 11.4 MHz (+50 uA).
+
+6.4 Distortion
+~~~~~~~~~~~~~~
+
+Records too long for CI come from the model. The tables below give its THD
+against amplitude at 100 kHz and against frequency at 50 uA, at tt.
+
+=================  ======  ======  ======  ======  ======  ======  ======
+Amplitude (uA)     5       10      20      30      50      70      100
+=================  ======  ======  ======  ======  ======  ======  ======
+THD (dB), model    -68.9   -60.3   -53.4   -50.7   -48.9   -48.3   -48.3
+=================  ======  ======  ======  ======  ======  ======  ======
+
+=================  ======  ======  ======  ======  ======
+Frequency (kHz)    10      30      100     300     1000
+=================  ======  ======  ======  ======  ======
+THD (dB), model    -67.5   -59.1   -48.9   -39.4   -29.6
+=================  ======  ======  ======  ======  ======
+
+The THD rises by about 20 dB a decade of frequency, as the lost current
+C_GX dV_GX/dt does, and levels out above 50 uA, where the halves leave weak
+inversion. The large-signal model leaves out the second pole of the input
+loop (about 14 MHz), and its THD was compared with transistors at 50 uA and
+100 kHz only.
+
+6.5 Noise
+~~~~~~~~~
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the noise below is an estimate from .noise on the pinned copy
+at zero input and on the bias generator alone, combined as in section 6.1.
+The reset switches are off in the copy, so their sampled (kT/C) noise at
+each release is not included.
+
+=======================================  ==================
+Figure (tt, input-referred)              Model
+=======================================  ==================
+Spot noise at 10 kHz                     116 pA/rtHz
+Spot noise at 100 kHz                    52 pA/rtHz
+rms, 1 kHz to 1 MHz                      48 nA
+rms of the core alone, 1 kHz to 1 MHz    7.5 nA
+=======================================  ==================
+
+The bias lines carry most of it, because the 12 IB source into IN and the
+12 IB sink under GX copy their noise to the input at twelve times a unit's
+current. The rppd resistors of the bias generator make noise in .noise: they
+give 17 % of the noise power of VBN.
+
+7. Limits of use
 ----------------
 
-6.1 Source capacitance
+7.1 Source capacitance
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The input loop is specified with a source of 10 MOhm and 10 pF. A larger
@@ -175,7 +342,7 @@ several nF, needs an isolation stage ahead of KEIVA.
 .. include:: sweeps/sourcecap.rst
    :start-line: 9
 
-6.2 Active window
+7.2 Active window
 ~~~~~~~~~~~~~~~~~
 
 The mirror gates GN and GP are quasi-floating and hold their charge only for
@@ -187,7 +354,7 @@ At tt the error after 1 ms is 0.12 uA. Each wake-up resets the charge, so a
 duty cycle whose active windows stay below 0.4 ms is covered at every
 corner.
 
-6.3 Supply steps during an active window
+7.3 Supply steps during an active window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The class-AB centre is stored against the supply present at release. A slow
@@ -200,7 +367,7 @@ and loop gain rather than accuracy.
 .. include:: sweeps/centre.rst
    :start-line: 9
 
-6.4 Hot, low supply
+7.4 Hot, low supply
 ~~~~~~~~~~~~~~~~~~~
 
 At 85 C and 1.08 V the stack of the 12 IB source, MP7, the GX swing of about
@@ -208,14 +375,14 @@ At 85 C and 1.08 V the stack of the 12 IB source, MP7, the GX swing of about
 1.8 % (tt, ff) to 2.7 % (fs) of 50 uA. Below 60 C, or at 1.2 V, the follower
 meets the copy row.
 
-7. Corners, crossings and mismatch
+8. Corners, crossings and mismatch
 ----------------------------------
 
 The crossings of process, supply, temperature and passives were run with
 `make crossings` on the function, stability and startup benches; the table
 is in doc/sweeps/crossings.rst. Every crossing wakes, starts its bias within
 0.21 us and stores a class-AB centre of 4.4 uA to 6.1 uA after a supply ramp.
-The misses are all at 85 C and 1.08 V (section 6.4), where the copy reaches
+The misses are all at 85 C and 1.08 V (section 7.4), where the copy reaches
 2.74 % (fs) and the GX sink regulator leaves its range at -50 uA, and the
 input loop gain at ff, 85 C with passives wcs (32.75 dB against 34 dB). Each
 is listed in signoff/pending. Mismatch of the copy, the class-AB centre and
@@ -235,7 +402,7 @@ mismatch reaches the output at twelve times its size. The untrimmed offset
 current is therefore a few uA, and a system that needs less must trim it or
 measure it with the test injector off.
 
-8. Layout
+9. Layout
 ---------
 
 keiva_ncore (108 um x 83 um) and keiva_pcore (108 um x 86 um) are drawn by
@@ -249,8 +416,11 @@ LVS in `signoff run signoff/keiva_ncore.toml` and `signoff run
 signoff/keiva_pcore.toml`, and `make rules` measures LU.b and the wide-metal
 spacing rules on both (largest N+ distance to a tie 11.0 um).
 
-9. Verification
----------------
+10. Verification
+----------------
+
+10.1 Benches
+~~~~~~~~~~~~
 
 Every bench starts in power-down and raises EN through 1 kOhm with 2 ns
 edges. IN is driven by a current source in parallel with 10 MOhm and 10 pF
@@ -273,6 +443,13 @@ stability    Tian loop gain of the input loop, the four cascode loops and
 startup      bias current at 95 % of final after an EN edge and after a
              10 us supply ramp with EN high; centre and copy after the ramp
 window       -50 uA held for 1 ms after wake-up
+selftest     the sequencer in Icarus through d_cosim drives TEN and TSGN;
+             steps whose copy at STROBE misses 1 uA, every corner
+model        block runs for the model (section 6) and the transistor THD at
+             50 uA, 100 kHz; the model's figures and model_thd
+seqtb        self-checking testbench and Icarus reset test of the sequencer
+flow         the sequencer through the stock OpenROAD flow, KLayout DRC and
+             timing at the slow and fast Liberty corners with a 5 % derate
 ===========  =================================================================
 
 The stability bench runs the wake-up transient of the whole follower and
@@ -285,6 +462,69 @@ carry no current at the frequencies of the loops. The bias network and the
 sequencer are not part of the copy, and their own loops are not in these
 margins. The bench reports the largest difference between the copy's
 operating point and the transient (below 0.03 mV).
+
+10.2 Self-test sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer's rows are listed below. seqtb and flow are command benches
+that no analog corner bears on, so their rows stand at tt. The testbench
+(benches/logic/seqtb.sv) models the follower and injector with a settling
+time constant of 0.5 us and checks the order of the steps, the current at
+each STROBE, the dwell, BUSY, DONE, RDY and a reset in mid-pattern in eight
+scenarios. The flow (flow/run.sh) places and routes 137 cells on a 110 um x
+110 um die. Its own make lvs fails as installed and is not run, and the
+routed netlist is not simulated.
+
+===================  =====================================  ========  ==========
+Row                  Figure                                 Limit     Result
+===================  =====================================  ========  ==========
+logic_bench          failed checks of the testbench         0         0
+logic_reset          outputs unknown after reset (Icarus)   0         0
+logic_violations     route and KLayout DRC violations       0         0
+logic_setup_slack    worst setup slack, slow and fast       ≥ 0 ns    67.8 ns
+logic_hold_slack     worst hold slack, slow and fast        ≥ 0 ns    0.19 ns
+===================  =====================================  ========  ==========
+
+The selftest bench runs the same RTL, compiled by Icarus, against the whole
+follower at transistor level. The copy error at each STROBE is taken against
+the current that enters IN (sensor and injector), as in the function bench.
+The table below gives its figures (`signoff sim signoff/keiva.toml selftest
+--corner CORNER`), with the mirror core extracted.
+
+=============================  =========  =========  =========
+Figure                         tt         ss_cold    ff_hot
+=============================  =========  =========  =========
+Steps outside 1 uA at STROBE   0          0          0
+Worst copy error at STROBE     0.38 %     0.99 %     0.31 %
+Settling after a step          0.29 us    0.27 us    0.30 us
+Strobes seen                   7          7          7
+=============================  =========  =========  =========
+
+10.3 Planted faults
+~~~~~~~~~~~~~~~~~~~
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy
+of the project, and each must fail the row named below. The faults are
+listed in the table.
+
+=====================  ===============  =========================================  ==================
+Fault                  Part             Slip                                       Caught by
+=====================  ===============  =========================================  ==================
+cbat_plate_on_vdd      keiva_phalf      Cbat's lower plate on VDD, not GX          function_tt
+vdtn_strong_inversion  keiva_bias       VDTN replica with the strong-inversion     not caught (listed
+                                        ratio                                      miss)
+mp7_ratio_4ib          keiva_inloop     GX sink and source written for 4 IB,       stability (36.6 deg
+                                        not 12 IB                                  at tt, -50 uA)
+c2_unit_open           keiva_ncore      one C2 unit left unconnected               lvs
+selftest_sign_order    keiva_selftest   -50 uA and +50 uA steps swapped            logic_bench (38
+                                                                                   failures)
+=====================  ===============  =========================================  ==================
+
+The VDTN fault moves both mirror drains together, so the copy holds and the
+compliance even widens (0.90 V against 0.88 V at ss_cold). MODEL_FAULT_TEXT
+
+10.4 Solver
+~~~~~~~~~~~
 
 The solver runs with `method=gear reltol=1e-4 trtol=1 cshunt=1e-16
 rshunt=1e12 vntol=1e-5`, and every bench starts from a supply ramp without an

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Decks of the bench, each run at the corner of the call
 DECKS = {
     "model": ROOT / "benches" / "model.sp",
+    "bias":  ROOT / "benches" / "model_bias.sp",
     "thd":   ROOT / "benches" / "thd.sp",
 }
 
@@ -110,28 +111,59 @@ def run(name, folder, header, netlist):
 # ----------------------------------------------------------------------------
 
 def read_nodes(path):
-    """model_nodes.txt: 'tran|op CASE NODE VALUE' and 'bias LINE VALUE STORED'."""
+    """model_nodes.txt: 'tran|op CASE NODE VALUE' lines."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    table, bias = {}, {}
+    table = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         try:
-            if fields[0] in ("tran", "op") and len(fields) == 4:
-                table[(fields[0], fields[1], fields[2].upper())] = float(fields[3])
-            elif fields[0] == "bias" and len(fields) == 4:
-                bias[fields[1]] = (float(fields[2]), float(fields[3]))
-            else:
+            if fields[0] not in ("tran", "op") or len(fields) != 4:
                 raise ValueError
+            value = float(fields[3])
         except ValueError:
             raise MeasureError(f"{path}:{number}: cannot parse '{line}'") from None
-    values = [value for value in table.values()] + [v for pair in bias.values() for v in pair]
-    if not table or not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: empty or not finite")
-    return table, bias
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite")
+        table[(fields[0], fields[1], fields[2].upper())] = value
+    if not table:
+        raise MeasureError(f"{path}: empty")
+    return table
+
+
+def read_levels(path, tag):
+    """'TAG NAME VALUE' lines, such as the bias lines of either deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    levels = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] != tag or len(fields) != 3:
+                raise ValueError
+            value = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot parse '{line}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite")
+        levels[fields[1]] = value
+    return levels
+
+
+def check_bias(stored, alone, tol=BIAS_OP_TOL):
+    """The lone bias generator must sit where the follower's did."""
+    if set(stored) != set(BIAS_LINES) or set(alone) != set(BIAS_LINES):
+        raise MeasureError("model: bias lines missing from a record")
+    for line in BIAS_LINES:
+        if abs(alone[line] - stored[line]) > tol:
+            raise MeasureError(f"model: lone bias generator gives {line} = {alone[line]:.4f} V, "
+                               f"the follower {stored[line]:.4f} V")
 
 
 def read_totals(path):
@@ -263,14 +295,9 @@ def figures(folder, temp_c, vdd):
     follower, tran, fit = build(folder, temp_c)
 
     # Operating points of the copy and the lone bias generator
-    table, bias = read_nodes(folder / "model_nodes.txt")
-    pinned = pin_error(table)
-    for line, (value, stored) in bias.items():
-        if abs(value - stored) > BIAS_OP_TOL:
-            raise MeasureError(f"model: lone bias generator gives {line} = {value:.4f} V, "
-                               f"the follower {stored:.4f} V")
-    if set(bias) != set(BIAS_LINES):
-        raise MeasureError("model: operating point of the lone bias generator is incomplete")
+    pinned = pin_error(read_nodes(folder / "model_nodes.txt"))
+    check_bias(read_levels(folder / "model_lines.txt", "line"),
+               read_levels(folder / "model_bias_nodes.txt", "bias"))
 
     found = {
         "gain_err_pct": 100 * follower.gain_error(),

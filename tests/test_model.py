@@ -192,13 +192,12 @@ def test_input_noise_adds_lines_in_power():
 
 def test_read_nodes_tables(tmp_path):
     path = tmp_path / "nodes.txt"
-    path.write_text("tran zero gx 0.6\nop zero gx 0.601\nbias vbn 0.40 0.41\n")
-    table, bias = modelbench.read_nodes(path)
-    assert table[("op", "zero", "GX")] == 0.601
-    assert bias["vbn"] == (0.40, 0.41)
+    path.write_text("tran zero gx 0.6\nop zero gx 0.601\n")
+    assert modelbench.read_nodes(path)[("op", "zero", "GX")] == 0.601
 
 
-@pytest.mark.parametrize("text", ["tran zero gx\n", "tran zero gx x\n", "bias vbn 0.4\n", "", "op zero gx nan\n"])
+@pytest.mark.parametrize("text", ["tran zero gx\n", "tran zero gx x\n", "bias vbn 0.4 0.4\n", "",
+                                  "op zero gx nan\n", "op zero gx \n"])
 def test_read_nodes_refuses_garbled(tmp_path, text):
     path = tmp_path / "nodes.txt"
     path.write_text(text)
@@ -209,6 +208,31 @@ def test_read_nodes_refuses_garbled(tmp_path, text):
 def test_read_nodes_missing(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         modelbench.read_nodes(tmp_path / "none.txt")
+
+
+def bias_levels(shift=0.0, skip=None):
+    return {line: 0.4 + 0.01 * k + (shift if k == 3 else 0.0)
+            for k, line in enumerate(modelbench.BIAS_LINES) if line != skip}
+
+
+def test_bias_check_passes_within_its_tolerance_in_either_order():
+    modelbench.check_bias(bias_levels(), bias_levels(shift=5e-3))
+    modelbench.check_bias(bias_levels(shift=5e-3), bias_levels())
+
+
+@pytest.mark.parametrize("stored, alone", [(bias_levels(), bias_levels(shift=20e-3)),
+                                           (bias_levels(shift=20e-3), bias_levels()),
+                                           (bias_levels(), bias_levels(skip="vb"))])
+def test_bias_check_fails_off_level_or_missing(stored, alone):
+    with pytest.raises(MeasureError):
+        modelbench.check_bias(stored, alone)
+
+
+def test_read_levels_refuses_garbled(tmp_path):
+    path = tmp_path / "lines.txt"
+    path.write_text("line vbn 0.40\nline vbp\n")
+    with pytest.raises(MeasureError, match=":2:"):
+        modelbench.read_levels(path, "line")
 
 
 def test_rppd_share_of_a_line(tmp_path):
