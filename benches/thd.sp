@@ -9,7 +9,8 @@ vtens   TENS  0 0
 vtsgns  TSGNS 0 0
 
 * Seven cycles from 4 us; the last five are analysed
-isen    0 SEN sin(0 50u 100k 6u 0 0)
+.param amp = 50u
+isen    0 SEN sin(0 {amp} 100k 6u 0 0)
 
 .control
 set wr_singlescale
