@@ -137,15 +137,15 @@ def compliance_span(vout, iout, vmid, share=0.01):
     return float(vout[high] - vout[low]), reference
 
 
-def compliance(folder, vdd):
-    data = record(Path(folder) / "compliance.txt")
+def compliance_sweeps(data, vdd):
+    """V(OUT) and I(OUT) of the +10 uA and -10 uA sweeps, V(OUT) rising strictly."""
     t, iout, vout = data["time"], data["iout"], data["v(out)"]
-    sweeps = {
+    windows = {
         "plus": (6e-6, 6e-6 + vdd / 50e3),
         "minus": (9e-6 + vdd / 50e3, 9e-6 + vdd / 25e3),
     }
-    spans = {}
-    for label, (start, end) in sweeps.items():
+    sweeps = {}
+    for label, (start, end) in windows.items():
         keep = (t > start) & (t < end)
         if np.count_nonzero(keep) < 10:
             raise MeasureError(f"compliance: the {label} sweep holds too few points")
@@ -153,7 +153,15 @@ def compliance(folder, vdd):
         order = np.argsort(v)
         v, i = v[order], i[order]
         unique = np.concatenate(([True], np.diff(v) > 0))
-        spans[label], _ = compliance_span(v[unique], i[unique], vdd / 2)
+        sweeps[label] = (v[unique], i[unique])
+    return sweeps
+
+
+def compliance(folder, vdd):
+    data = record(Path(folder) / "compliance.txt")
+    spans = {}
+    for label, (v, i) in compliance_sweeps(data, vdd).items():
+        spans[label], _ = compliance_span(v, i, vdd / 2)
     _, worst = min(spans.items(), key=lambda item: item[1])
     return {
         "span_v": worst,
