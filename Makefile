@@ -10,7 +10,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
 
-.PHONY: all netlist layout rules test run logic flow signoff blocks clean
+.PHONY: all netlist layout rules test run logic flow signoff blocks plots replot clean
 
 all: netlist
 
@@ -77,6 +77,14 @@ blocks: netlist
 # Sweeps outside CI, each written to doc/sweeps/TARGET.rst
 crossings mismatch sourcecap powerdown centre: netlist layout
 	python3 -m keiva.sweep $@
+
+# Datasheet plots in doc/plots: their runs one at a time in build/plots, then the drawing
+plots: netlist layout
+	python3 -m keiva.plots --run
+
+# Plots redrawn from the runs already in build/plots
+replot:
+	python3 -m keiva.plots
 
 clean:
 	rm -rf $(BUILD)
