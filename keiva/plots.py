@@ -35,7 +35,7 @@ THD_AMPLITUDES  = ("5u", "10u", "20u", "50u", "100u")
 AMPLITUDE_SHARE = 0.1          # I(IN) swing against the amplitude of its case
 WAKEUP_CORNERS  = ("tt", "ss_cold", "ff_hot")
 WAKEUP_SPAN     = (-0.5e-6, 8e-6)
-COMPLIANCE_ZOOM = 0.04         # of the mid-supply current, each side
+ZOOM            = 0.04         # of the settled current, each side
 CORE            = "extracted mirror core, rest schematic"
 COLOURS         = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 
@@ -250,21 +250,25 @@ def draw_thd_amplitude(runs, target):
     bar = limit("thd_50u", "max")
 
     figure, axes = sheet()
-    axes.semilogx(model_amplitude * 1e6, model_db, "-", color="tab:blue", label="model")
+    axes.semilogx(model_amplitude * 1e6, model_db, ".-", color="tab:blue", label="model")
     axes.semilogx([a * 1e6 for a, _ in points], [d for _, d in points], "o", color="tab:orange",
                   label="transistors")
     for amplitude, value in points:
         axes.annotate(f"{value:.1f}", (amplitude * 1e6, value), textcoords="offset points",
                       xytext=(0, 7), ha="center", fontsize=7)
     axes.plot([post.FULL_SCALE * 1e6], [bar], "v", color="tab:red", label=f"limit at 50 uA, {bar:g} dB")
+    ticks = [amplitude * 1e6 for amplitude, _ in points]
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.margins(y=0.1)
     axes.set_xlabel("input amplitude (uA)")
-    axes.set_ylabel("THD of I(OUT) (dB)")
+    axes.set_ylabel(f"THD of I(OUT), last {post.THD_CYCLES} cycles (dB)")
     axes.set_title("THD against amplitude, 100 kHz, tt", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    caption = (f"Transistors: {' '.join(command('thd'))} ({CORE}), THD of the last "
-               f"{post.THD_CYCLES} cycles.\nModel: {' '.join(command('model'))} (keiva/model.py "
-               "with parameters from block runs of the extracted core).")
+    caption = (f"Transistors: {' '.join(command('thd'))} ({CORE}).\n"
+               f"Model: {' '.join(command('model'))} (keiva/model.py with parameters from block runs "
+               "of the extracted core).")
     save(figure, target / "thd_amplitude.png", caption, "the thd and model runs at tt")
     return {f"thd_{text}_db": value for text, (_, value) in zip(THD_AMPLITUDES, points)}
 
@@ -285,7 +289,7 @@ def draw_compliance(runs, target):
                      label="1 % of mid-supply value")
         axes.plot(vout, iout * 1e6, color="tab:blue", label=f"span {span:.2f} V")
         axes.axvline(vdd / 2, color="0.5", linewidth=0.8, linestyle=":")
-        zoom = COMPLIANCE_ZOOM * abs(reference) * 1e6
+        zoom = ZOOM * abs(reference) * 1e6
         axes.set_ylim(reference * 1e6 - zoom, reference * 1e6 + zoom)
         axes.set_xlim(0, vdd)
         axes.set_title(f"{title} input", fontsize=10)
@@ -293,7 +297,8 @@ def draw_compliance(runs, target):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7, loc="lower center")
     panels[0].set_ylabel("I(OUT) (uA)")
-    figure.suptitle(f"Output compliance, ss_cold, VDD = {vdd:g} V (limit: span of {bar:g} V)", fontsize=10)
+    figure.suptitle(f"Output compliance at ss_cold, VDD = {vdd:g} V, span of at least {bar:g} V required",
+                    fontsize=10)
     caption = f"{' '.join(command('compliance'))} ({CORE}), V(OUT) swept at 50 mV/us."
     save(figure, target / "compliance.png", caption, "the compliance run at ss_cold")
     return found
@@ -304,31 +309,47 @@ def draw_wakeup(runs, target):
               for corner in WAKEUP_CORNERS}
     bar = limit("wakeup", "max")
 
-    figure, (upper, lower) = sheet(2, 1, sharex=True, height_ratios=(2, 1))
+    figure, (whole, zoom, logic) = sheet(3, 1, sharex=True, height_ratios=(1, 1.4, 0.8))
+    finals = []
     for corner, trace in traces.items():
         colour = COLOURS[corner]
         keep = (trace["time"] >= WAKEUP_SPAN[0]) & (trace["time"] <= WAKEUP_SPAN[1])
         time = trace["time"][keep] * 1e6
-        band = post.SETTLE_TOL * abs(trace["final"])
-        upper.axhspan((trace["final"] - band) * 1e6, (trace["final"] + band) * 1e6, color=colour, alpha=0.15)
-        upper.plot(time, trace["iout"][keep] * 1e6, color=colour,
-                   label=f"{corner}, within 1 % after {trace['settle'] * 1e6:.2f} us")
-        upper.plot([trace["settle"] * 1e6], [np.interp(trace["settle"], trace["time"], trace["iout"]) * 1e6],
-                   "o", color=colour, markersize=4)
-        lower.plot(time, trace["enable"][keep], color=colour, linestyle=":")
-        lower.plot(time, trace["ready"][keep], color=colour)
-    upper.axvline(bar, color="tab:red", linestyle="--", linewidth=0.8, label=f"limit {bar:g} us")
-    upper.set_ylabel("I(OUT) (uA)")
-    upper.set_title("Wake-up from EN at 10 uA input", fontsize=10)
-    upper.legend(fontsize=7, loc="lower right")
-    upper.grid(True, alpha=0.3)
-    lower.set_ylabel("EN (dotted), RDY (V)", fontsize=8)
-    lower.set_xlabel("time after EN rises (us)")
-    lower.set_xlim(WAKEUP_SPAN[0] * 1e6, WAKEUP_SPAN[1] * 1e6)
-    lower.grid(True, alpha=0.3)
-    caption = f"{' '.join(command('wakeup'))} ({CORE}), bands of 1 % around each final value."
+        iout = trace["iout"][keep] * 1e6
+        final = trace["final"] * 1e6
+        band = post.SETTLE_TOL * abs(final)
+        finals.append(final)
+        whole.plot(time, iout, color=colour, linewidth=0.9)
+        zoom.axhspan(final - band, final + band, color=colour, alpha=0.15)
+        zoom.plot(time, iout, color=colour, linewidth=0.9,
+                  label=f"{corner}, within 1 % after {trace['settle'] * 1e6:.2f} us")
+        zoom.plot([trace["settle"] * 1e6], [np.interp(trace["settle"], trace["time"], trace["iout"]) * 1e6],
+                  "o", color=colour, markersize=4)
+        logic.plot(time, trace["enable"][keep], color=colour, linestyle=":")
+        logic.plot(time, trace["ready"][keep], color=colour)
+
+    # Zoom on the bands
+    middle = float(np.mean(finals))
+    zoom.set_ylim(middle * (1 - ZOOM), middle * (1 + ZOOM))
+    zoom.axvline(bar, color="tab:red", linestyle="--", linewidth=0.8, label=f"limit {bar:g} us")
+    zoom.legend(fontsize=6.5, loc="lower right")
+
+    whole.set_title("Wake-up from EN at 10 uA input", fontsize=10)
+    whole.set_ylabel("I(OUT) (uA)", fontsize=8)
+    zoom.set_ylabel("I(OUT), 1 % bands", fontsize=8)
+    logic.set_ylabel("EN (dotted),\nRDY (V)", fontsize=8)
+    logic.set_xlabel("time after EN rises (us)")
+    logic.set_xlim(WAKEUP_SPAN[0] * 1e6, WAKEUP_SPAN[1] * 1e6)
+    for axes in (whole, zoom, logic):
+        axes.grid(True, alpha=0.3)
+        axes.tick_params(labelsize=8)
+    caption = f"{' '.join(command('wakeup'))} ({CORE})."
     save(figure, target / "wakeup.png", caption, "the wakeup runs at tt, ss_cold and ff_hot")
-    return {f"t_settle_{corner}_us": trace["settle"] * 1e6 for corner, trace in traces.items()}
+    found = {f"t_settle_{corner}_us": trace["settle"] * 1e6 for corner, trace in traces.items()}
+    for corner, trace in traces.items():
+        after = trace["time"] >= 0
+        found[f"iout_peaks_{corner}_ua"] = [1e6 * trace["iout"][after].min(), 1e6 * trace["iout"][after].max()]
+    return found
 
 
 def draw_pm_sourcecap(table, target):
