@@ -6,10 +6,10 @@ KEIVA class-AB current follower
 ===============================
 
 Preliminary. Every figure comes from transistor-level simulation on IHP
-SG13G2. The mirror core (keiva_ncore, keiva_pcore) is drawn and simulated
-from its extracted netlist; the other blocks are simulated from their
-schematics with estimated wire loads. The Python model, the self-test
-sequencer and the plots of this datasheet are not built yet.
+SG13G2 unless it is marked as coming from the Python model. The mirror core
+(keiva_ncore, keiva_pcore) is drawn and simulated from its extracted
+netlist, and the other blocks are simulated from their schematics with
+estimated wire loads. Each table and plot names the run that made it.
 
 1. Description
 --------------
@@ -84,6 +84,13 @@ with at least 44 mV of hysteresis. The supply-settled hold compares the
 current of 1 pF from VDD with a fraction of the detector reference, so a
 reset is never released while the supply still rises. It plays no part
 once RDY is high, so a later supply step cannot reset the follower.
+
+The plot below shows the wake-up at 10 uA at the three corners. The output
+rings by up to about 120 uA of either sign as RSTS falls and settles within 1 % after
+1.43 us to 1.61 us.
+
+.. image:: plots/wakeup.png
+   :width: 90 %
 
 3.2 Power-down
 ~~~~~~~~~~~~~~
@@ -161,12 +168,21 @@ Centre after a supply ramp           2.5 to 10 uA    5.01 uA    4.58 uA    5.98 
 Copy after a supply ramp             ≤ 2 %           0.21 %     0.85 %     0.19 %
 Copy at 85 C and 1.08 V              ≤ 2 %           1.77 %     2.55 %     1.82 %
 Copy of -50 uA after 1 ms            ≤ 2 %           --         --         8.3 %
+Steps outside 1 uA, self-test        0               0          0          0
+Model THD against transistors        ≤ 3 dB          0.99 dB    --         --
 ===================================  ==============  =========  =========  =========
 
 The last two rows are not met and stand in signoff/pending with their
 attempts (section 7). The hot, low-supply row uses the process of each named
 corner at 85 C and 1.08 V. The THD stretch of -46 dB and the wake-up stretch
-of 2 us are met at every corner.
+of 2 us are met at every corner. The self-test row comes from the selftest
+bench (section 10.2) and the model row from the model bench (section 6).
+
+The output characteristic at ss_cold and 1.08 V is plotted below. I(OUT)
+stays within 1 % over 0.86 V of V(OUT) at +10 uA and 0.85 V at -10 uA.
+
+.. image:: plots/compliance.png
+   :width: 90 %
 
 5. Supply
 ---------
@@ -297,6 +313,16 @@ Frequency (kHz)    10      30      100     300     1000
 THD (dB), model    -67.5   -59.1   -48.9   -39.4   -29.6
 =================  ======  ======  ======  ======  ======
 
+The plot below adds transistor points from the thd bench at 5 uA to 100 uA
+(`signoff sim signoff/keiva.toml thd --corner tt --at amp=...`). Up to
+50 uA the model lies within 1.5 dB of them. At 100 uA, twice the specified
+range, the transistors give -35.2 dB, where the model stays near -48 dB,
+because the model carries neither the mirror drains leaving their set
+points nor the GX sink leaving its range.
+
+.. image:: plots/thd_amplitude.png
+   :width: 90 %
+
 The THD rises by about 20 dB a decade of frequency, as the lost current
 C_GX dV_GX/dt does, and levels out above 50 uA, where the halves leave weak
 inversion. The large-signal model leaves out the second pole of the input
@@ -341,6 +367,9 @@ several nF, needs an isolation stage ahead of KEIVA.
 
 .. include:: sweeps/sourcecap.rst
    :start-line: 9
+
+.. image:: plots/pm_sourcecap.png
+   :width: 90 %
 
 7.2 Active window
 ~~~~~~~~~~~~~~~~~
@@ -414,7 +443,18 @@ between the two floating gates and ringed by dummy units on the rail. Each
 battery is one 50 um cap_cmim. Both cells pass the kit's KLayout DRC and
 LVS in `signoff run signoff/keiva_ncore.toml` and `signoff run
 signoff/keiva_pcore.toml`, and `make rules` measures LU.b and the wide-metal
-spacing rules on both (largest N+ distance to a tie 11.0 um).
+spacing rules on both (largest N+ distance to a tie 11.0 um). The views
+below are made by layout/plot_core.py from the GDS of `make layout`.
+
+.. image:: ncore_layout.png
+   :width: 45 %
+
+.. image:: pcore_layout.png
+   :width: 45 %
+
+The self-test sequencer is placed and routed by the stock OpenROAD flow
+(flow/run.sh) on a 110 um x 110 um die, shown in
+doc/blocks/keiva_selftest_layout.png.
 
 10. Verification
 ----------------
@@ -521,7 +561,30 @@ selftest_sign_order    keiva_selftest   -50 uA and +50 uA steps swapped         
 =====================  ===============  =========================================  ==================
 
 The VDTN fault moves both mirror drains together, so the copy holds and the
-compliance even widens (0.90 V against 0.88 V at ss_cold). MODEL_FAULT_TEXT
+compliance even widens (0.90 V against 0.88 V at ss_cold), so it is kept as a
+listed miss in signoff/pending.
+
+The MP7 fault also moves the model. The table below compares the model
+bench at tt on the design and with tests/faults/mp7_ratio_4ib.patch applied
+to a copy (`signoff sim signoff/keiva.toml model --corner tt` in each).
+
+=======================================  ==========  ==========
+Model figure at tt                       Design      MP7 at 4 IB
+=======================================  ==========  ==========
+Second pole of the input loop, 0 uA      14.4 MHz    7.2 MHz
+Second pole of the input loop, -50 uA    13.9 MHz    6.6 MHz
+Phase margin of the input loop, -50 uA   51.7 deg    36.6 deg
+r_GX                                     9.5 MOhm    29.0 MOhm
+Loop gain at 100 kHz, 0 uA               35.0 dB     35.0 dB
+Input noise, rms 1 kHz to 1 MHz          48 nA       18 nA
+Offset current at zero input             -104 nA     +70 nA
+THD, 50 uA at 100 kHz                    -48.9 dB    -48.8 dB
+=======================================  ==========  ==========
+
+The loop gain at 100 kHz does not move, because it is set by the mirror's gm
+and C_GX. The second pole halves, r_GX triples and the noise of the source
+and sink falls with their current, so the fault shows in the margin and in
+the noise estimate rather than in the THD.
 
 10.4 Solver
 ~~~~~~~~~~~

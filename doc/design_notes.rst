@@ -271,3 +271,100 @@ their own notes under doc/blocks.
      - Open: not a row of the specification. Larger reference units or a
        trim would cut it; the datasheet states it.
      - make mismatch (doc/sweeps/mismatch.rst).
+
+2. Model, sequencer and flow
+----------------------------
+
+The failures below were met while building the model bench, the self-test
+sequencer, its flow and the d_cosim bench. Each run named is a `signoff sim`
+of the bench at tt unless another corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run that showed it
+   * - The pinned copy of the model bench sat 976 mV off the transient, with
+       AN3 at VDD and AP3 at VSS.
+     - The copy's cascode and sink loops are split at their Tian probes, and
+       the deck kept only the probes of the input loop, so the auxiliary
+       amplifiers drove nothing.
+     - Every series probe of the stability bench is kept in the model deck.
+     - model bench, pin error in model_nodes.txt.
+   * - .noise stopped with 'ac input not found'.
+     - The noise input sources had no AC value.
+     - Each carries ac 0, raised to 1 only around its own .noise run.
+     - model bench.
+   * - The rppd share of a bias line came out at 3.9e7 %.
+     - For OSDI devices ngspice 45 prints the input-referred figure on the
+       instance's own line of the integrated noise, while the lines of its
+       noise sources are right.
+     - The share is summed over the source lines of each rppd instance.
+     - model bench, model_noise_bias_devices.txt.
+   * - The fourth-order Runge-Kutta step of the GX node had to be below
+       1 ns, which made a 10 kHz record take minutes.
+     - C_GX/gm is a few ns against periods of 1 us to 100 us, so the node is
+       stiff.
+     - BDF2 with a Newton solve at each step and 1024 points a period.
+     - model THD at 10 kHz and 50 uA.
+   * - With MP7 at 4 IB the stability bench gave no value: the input loop's
+       phase was -45 deg at 1 kHz.
+     - The GX sink carries a third of its current, so r_GX triples and the
+       GX pole falls below the first frequency of the sweep. The measurement
+       took any start phase beyond 30 deg for a reversed loop.
+     - The start phase must lie inside ±90 deg, which still rejects a
+       reversed loop. A sweep from 10 Hz was tried first and read 115 deg at
+       10 Hz, where the 1 GH charge pins take part, so the sweep starts at
+       1 kHz again.
+     - stability with tests/faults/mp7_ratio_4ib.patch applied.
+   * - With MP7 at 4 IB the model bench's copy found no operating point.
+     - The bias generator alone, for the noise of its lines, shared the
+       deck with the copy, and the joint operating point did not converge.
+     - The bias generator runs in its own deck, benches/model_bias.sp.
+     - model bench with tests/faults/mp7_ratio_4ib.patch applied.
+   * - The model's wake-up is 0.4 us shorter than the transistors' (1.09 us
+       against 1.49 us at tt).
+     - After RSTS falls the output rings through about -75 uA and settles
+       with a tail of about 0.15 us that no small-signal loop carries. Its
+       source was not found.
+     - Open. The datasheet states both figures.
+     - model bench.
+   * - BUSY was low and DONE high during the last STROBE.
+     - Both were decoded from the end of the last dwell, one clock ahead of
+       STROBE.
+     - BUSY follows the waiting and running states and DONE the finished
+       state, so DONE rises the clock after the last STROBE.
+     - seqtb (544 failed checks before the fix).
+   * - A START held high across a reset started a pattern at the release.
+     - The START edge detector was reset to 0.
+     - It is reset to 1, so START must be seen low once after the reset.
+     - seqtb, reset in step 4 with START high.
+   * - The flow added 71 hold buffers, 37 % of the cell area.
+     - The SDC gave the hold check the 0.5 ns setup uncertainty.
+     - Hold uncertainty of 0.1 ns, since jitter moves launch and capture
+       together; 38 buffers remain.
+     - flow.
+   * - Hold slack was 0.097 ns after the 5 % derate.
+     - The flow repairs hold without the derate.
+     - HOLD_SLACK_MARGIN of 0.2 ns; hold slack 0.186 ns.
+     - flow.
+   * - The kit's KLayout DRC script exited 1 on a layout with violations and
+       on a broken run alike.
+     - The script returns 1 whenever it finds a violation.
+     - flow/run.sh accepts exit 1 only with the script's own list of
+       violated rules in its log, and counts the markers from the report.
+     - flow on a deliberately broken layout.
+   * - In the selftest bench each step lasted 25 clocks and STROBE never
+       came.
+     - The adc_bridge reads unknown between its two thresholds, so each
+       clock edge reached the RTL as 0, X, 1, which counts two rising edges.
+     - Both thresholds at VDD/2.
+     - digital-only ngspice deck of the sequencer.
+   * - RDY never rose in the selftest bench.
+     - ngspice node names ignore case, so the logic nets rdy, ten and tsgn
+       were the follower's RDY, TEN and TSGN.
+     - Logic nets carry a d_ prefix.
+     - selftest.

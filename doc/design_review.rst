@@ -272,9 +272,10 @@ otherwise.
      - thd_50u
      - The stability bench prints the input loop gain at the centre at
        100 kHz, held to at least 34 dB by the row input_loop_gain (35.0 dB
-       to 35.3 dB at the three corners). The model's C dV_GX/dt term comes
-       with the model.
-     - stability (row input_loop_gain); thd on the extracted core.
+       to 35.3 dB at the three corners). The model carries the lost current
+       as C_GX dV_GX/dt and its THD lies 0.99 dB from the transistors' at tt.
+     - stability (row input_loop_gain); thd on the extracted core; model
+       (row model_thd).
    * - P4
      - Pins referred to one plate read false lag.
      - stability
@@ -285,6 +286,8 @@ otherwise.
    * - P5
      - A timer fault of the wrong unit count moves no figure.
      - faults
-     - The second circuit fault is MP7's ratio written as 4 IB, which comes
-       with the model.
-     - Open: listed in signoff/pending.
+     - The second circuit fault is MP7's ratio written as 4 IB
+       (tests/faults/mp7_ratio_4ib.patch). It fails the stability row
+       (36.6 deg at tt, -50 uA) and moves the model's second pole from
+       14.4 MHz to 7.2 MHz and its noise from 48 nA to 18 nA.
+     - fault mp7_ratio_4ib in signoff run; model bench with the patch.
