@@ -58,7 +58,7 @@ test: netlist
 
 # Whole follower at typical, every figure
 run: netlist cosim
-	for bench in function thd input gain compliance wakeup supply stability startup window selftest; do \
+	for bench in function thd input gain compliance wakeup supply stability startup window selftest model; do \
 	  signoff sim signoff/keiva.toml $$bench --corner tt || exit 1; \
 	done
 

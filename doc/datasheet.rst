@@ -506,8 +506,10 @@ operating point and the transient (below 0.03 mV).
 10.2 Self-test sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sequencer's rows are listed below. seqtb and flow are command benches
-that no analog corner bears on, so their rows stand at tt. The testbench
+The sequencer's rows are listed below, from `signoff run
+signoff/keiva.toml`. seqtb and flow are command benches that no analog
+corner bears on, so their rows stand at tt. Setup slack moved between
+67.1 ns and 67.8 ns over runs of the flow on this machine. The testbench
 (benches/logic/seqtb.sv) models the follower and injector with a settling
 time constant of 0.5 us and checks the order of the steps, the current at
 each STROBE, the dwell, BUSY, DONE, RDY and a reset in mid-pattern in eight
@@ -521,7 +523,7 @@ Row                  Figure                                 Limit     Result
 logic_bench          failed checks of the testbench         0         0
 logic_reset          outputs unknown after reset (Icarus)   0         0
 logic_violations     route and KLayout DRC violations       0         0
-logic_setup_slack    worst setup slack, slow and fast       ≥ 0 ns    67.8 ns
+logic_setup_slack    worst setup slack, slow and fast       ≥ 0 ns    67.1 ns
 logic_hold_slack     worst hold slack, slow and fast        ≥ 0 ns    0.19 ns
 ===================  =====================================  ========  ==========
 

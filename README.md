@@ -21,14 +21,17 @@ the IP.
        │        ├── N battery ──► GN ── keiva_ncore (MN1/MN2, floating-gate MN3/MN4)   drawn
        │        └── Cbat ───────► GP ── keiva_pcore (MP1/MP2, floating-gate MP3/MP4)   drawn
        ├── keiva_ncas (MN5) / keiva_pcas (MP5)        keiva_ncas (MN6) / keiva_pcas (MP6) ──► OUT
-       └── keiva_inject (±50 uA test current, TEN/TSGN)
+       └── keiva_inject (±50 uA test current, TEN/TSGN) ◄── keiva_selftest (tester pattern, RTL)
 ```
 
 The leaf cells are xschem schematics in `xschem/`, joined by the SPICE levels `keiva_nhalf`, `keiva_phalf`
 and the top `keiva` in `spice/`. `keiva_bias.sch` and `keiva_wake.sch` are typed out by the generators
 beside them (`keiva_bias_gen.py`, `keiva_wake_gen.py`); the other schematics are hand-written. The mirror
 core, `keiva_ncore` and `keiva_pcore`, is drawn by the Magic script `layout/keiva_core.tcl`, and every bench
-of the follower simulates its extracted netlist. The datasheet is `doc/datasheet.rst`, the review table
+of the follower simulates its extracted netlist. The self-test sequencer is `rtl/keiva_selftest.sv`, taken
+through the stock OpenROAD flow by `flow/run.sh`. The Python model is `keiva/model.py`, and its bench
+`keiva/modelbench.py` takes every parameter from block runs at the corner of the call. The datasheet is
+`doc/datasheet.rst` with its plots in `doc/plots/`, the review table
 `doc/design_review.rst`, the design failures met so far `doc/design_notes.rst`, and the tables of the sweeps
 outside CI `doc/sweeps/`.
 
@@ -51,8 +54,12 @@ the other blocks from their schematics with estimated wire loads.
 | ipd: power-down supply current | ≤ 100 nA | | | 88 | supply |
 | stability: least phase margin of six loops | ≥ 45 deg | 51.7 | 51.4 | 52.3 | stability |
 | startup: bias at 95 % after EN or supply ramp | ≤ 2 us | 0.13 | 0.16 | 0.13 | startup |
-| model_thd | ≤ 3 dB | not built | | | |
-| logic rows | | not built | | | |
+| model_thd: model THD against the transistors', 50 uA | ≤ 3 dB | 0.99 (model) | | | model |
+| logic_bench: failed checks of the sequencer testbench | 0 | 0 | | | seqtb |
+| logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | seqtb |
+| logic_violations: route and KLayout DRC of the sequencer | 0 | 0 | | | flow |
+| logic_setup_slack, logic_hold_slack: slow and fast, 5 % derate | ≥ 0 ns | 67.1, 0.19 | | | flow |
+| selftest_copy (own row): steps outside 1 uA at STROBE | 0 | 0 | 0 | 0 | selftest |
 | inject_plus / inject_minus (own rows) | 40 to 60 uA | 49.5 / -49.7 | 46.7 / -47.2 | 52.5 / -52.5 | function |
 | class_ab_centre (own row): I(MP1) at zero input | 2.5 to 10 uA | 4.97 | 4.31 | 6.10 | supply |
 | input_loop_gain (own row): at 100 kHz, centre | ≥ 34 dB | 35.0 | 35.3 | 35.4 | stability |
@@ -61,18 +68,24 @@ the other blocks from their schematics with estimated wire loads.
 | function_hot_low (own row): 85 C, 1.08 V | ≤ 2 % of 50 uA | 1.77 | 2.55 | 1.82 | function |
 | window_copy (own row): -50 uA held 1 ms | ≤ 2 % of 50 uA | | | 8.3 | window |
 
-Both stretch rows are met at every corner. The last two rows are not met; `signoff/pending` gives their
+The logic rows come from command benches that simulate no analog corner, so they stand at tt. The
+model's figure names its source: the model bench runs the transistor THD and the model at the same corner,
+with the mirror core extracted. Both stretch rows are met at every corner. The last two rows are not met; `signoff/pending` gives their
 best figures and the three attempts made on each. `signoff run signoff/keiva_ncore.toml` and
 `signoff/keiva_pcore.toml` sign the drawn cells off alone: DRC, LVS, the planted layout fault and one row
-each on the extracted cell.
+each on the extracted cell. Five planted faults are run as patches on a copy: the Cbat plate on VDD
+(caught by function_tt), MP7 at 4 IB (stability, and it moves the model's second pole and noise), one C2
+unit open (lvs), the injector sign step out of order (logic_bench), and the VDTN replica at the
+strong-inversion ratio, which no row catches and which stays listed in `signoff/pending`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-Two commands do all the set-up and work. The tools (ngspice 45, xschem, Magic, KLayout, signoff) and the
-kit under `$PDK_ROOT` are those of the design machine; `.ci/run` checks for them and installs the Python
-packages (numpy, pytest, klayout).
+Two commands do all the set-up and work. The tools (ngspice 45, xschem, Magic, KLayout, Icarus Verilog,
+OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, signoff) and the kit under
+`$PDK_ROOT` are those of the design machine; `.ci/run` checks for them and installs the Python packages
+(numpy, pytest, matplotlib, klayout).
 
 | Command | Does |
 |---|---|
@@ -87,6 +100,11 @@ test` and `make rules`, and then `signoff run` on every configuration in `signof
 | `make layout` | draws keiva_ncore and keiva_pcore into `build/layout/` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both drawn cells |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make cosim` | compiles the sequencer for d_cosim into `build/cosim/` (the selftest bench needs it) |
+| `make logic` | runs the sequencer testbench and the Icarus reset test |
+| `make flow` | runs the sequencer through the stock OpenROAD flow, the kit's DRC and timing |
+| `make plots` | runs the model, thd, compliance and wakeup benches for the plots and draws `doc/plots/` |
+| `make replot` | redraws `doc/plots/` from the runs in `build/plots/` |
 | `make blocks` | runs the testbenches of keiva_bias, keiva_wake and keiva_inject at tt (notes in `doc/blocks/`) |
 | `make crossings` | function, stability and startup at ten crossings of process, supply, temperature and passives |
 | `make mismatch` | function, supply and stability over 30 fixed-seed samples at tt |
