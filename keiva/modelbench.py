@@ -14,7 +14,7 @@ import numpy as np
 from keiva import model
 from keiva.measure import (MeasureError, crossing_time, phase_margin_deg,
                            read_wrdata, settle_time, thd_db, window_mean)
-from keiva.post import gain_at_db, pin_error, tian_loop_gain
+from keiva.post import PIN_LIMIT, gain_at_db, pin_error, tian_loop_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -156,6 +156,15 @@ def read_levels(path, tag):
     return levels
 
 
+def check_pins(table):
+    """Largest |op - tran| of the pinned copy, which must stay within PIN_LIMIT."""
+    pinned = pin_error(table)
+    if pinned > PIN_LIMIT:
+        raise MeasureError(f"model: the pinned copy lies {1e3 * pinned:.2f} mV off the transient, "
+                           f"more than {1e3 * PIN_LIMIT:g} mV")
+    return pinned
+
+
 def check_bias(stored, alone, tol=BIAS_OP_TOL):
     """The lone bias generator must sit where the follower's did."""
     if set(stored) != set(BIAS_LINES) or set(alone) != set(BIAS_LINES):
@@ -295,7 +304,7 @@ def figures(folder, temp_c, vdd):
     follower, tran, fit = build(folder, temp_c)
 
     # Operating points of the copy and the lone bias generator
-    pinned = pin_error(read_nodes(folder / "model_nodes.txt"))
+    pinned = check_pins(read_nodes(folder / "model_nodes.txt"))
     check_bias(read_levels(folder / "model_lines.txt", "line"),
                read_levels(folder / "model_bias_nodes.txt", "bias"))
 

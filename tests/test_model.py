@@ -314,3 +314,21 @@ def test_settling_after_release_takes_the_slowest_loop_in_either_order():
     expected = 1e-6 + math.log(100) / (2 * math.pi * 2e6)
     assert model.settle_after_release(1e-6, [2e6, 8e6]) == pytest.approx(expected)
     assert model.settle_after_release(1e-6, [8e6, 2e6]) == pytest.approx(expected)
+
+
+def test_pinned_copy_within_its_limit():
+    table = {("tran", "zero", "GX"): 0.600, ("op", "zero", "GX"): 0.602,
+             ("tran", "zero", "IN"): 0.740, ("op", "zero", "IN"): 0.740}
+    assert modelbench.check_pins(table) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("op_value", [0.6061, 0.5939])
+def test_pinned_copy_off_the_transient_fails(op_value):
+    table = {("tran", "zero", "GX"): 0.600, ("op", "zero", "GX"): op_value}
+    with pytest.raises(MeasureError, match="off the transient"):
+        modelbench.check_pins(table)
+
+
+def test_pinned_copy_without_its_operating_point_fails():
+    with pytest.raises(MeasureError):
+        modelbench.check_pins({("tran", "zero", "GX"): 0.600})
