@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import shutil
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
@@ -15,6 +14,19 @@ CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 ROUTE_RULES   = {"Metal Spacing": 2, "Short": 1, "Cut Short": 1}
 KLAYOUT_RULES = {"M1.a": 2, "M2.a": 1, "M1.d": 1}
+KLAYOUT_RUN   = ("M1.a", "M2.a", "M3.a", "M1.d")
+
+
+def marker_database(rules=KLAYOUT_RUN, markers=(("M1.a", 1), ("M1.a", 1), ("M2.a", 1), ("M1.d", 1)),
+                    top="keiva_selftest"):
+    """A KLayout marker database in the form the kit's deck writes, typed out."""
+    categories = "".join(f"<category><name>{rule}</name></category>" for rule in rules)
+    items = "".join(f"<item><category>'{rule}'</category><cell>{top}</cell>"
+                    f"<multiplicity>{count}</multiplicity></item>" for rule, count in markers)
+    return (f"<?xml version='1.0' encoding='utf-8'?>\n<report-database>"
+            f"<top-cell>{top}</top-cell><categories>{categories}</categories>"
+            f"<cells><cell><name>{top}</name></cell></cells><items>{items}</items>"
+            f"</report-database>\n")
 
 
 def timing_text(corner, setup, hold):
@@ -28,13 +40,14 @@ def run_folder(tmp_path):
     files = {
         flowreport.ROUTE_REPORT:  CASES / "route_drc.rpt",
         flowreport.ROUTE_LOG:     CASES / "route.log",
-        flowreport.KLAYOUT_DB:    CASES / "klayout_drc.lyrdb",
         Path("timing/slow.rpt"):  CASES / "slow.rpt",
         Path("timing/fast.rpt"):  CASES / "fast.rpt",
     }
     for target, source in files.items():
         (work / target).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source, work / target)
+    (work / flowreport.KLAYOUT_DB).parent.mkdir(parents=True, exist_ok=True)
+    (work / flowreport.KLAYOUT_DB).write_text(marker_database())
     (work / flowreport.FINAL_GDS).parent.mkdir(parents=True, exist_ok=True)
     (work / flowreport.FINAL_GDS).write_bytes(b"\x00\x06\x00\x02\x02\x58")
     return work
@@ -96,39 +109,40 @@ def test_missing_route_report_fails(tmp_path):
 # KLayout DRC
 # ----------------------------------------------------------------------------
 
-def test_klayout_markers_by_rule():
-    assert flowreport.klayout_violations(CASES / "klayout_drc.lyrdb") == KLAYOUT_RULES
+def write_database(tmp_path, **options):
+    path = tmp_path / "drc.lyrdb"
+    path.write_text(marker_database(**options))
+    return path
+
+
+def test_klayout_markers_by_rule(tmp_path):
+    assert flowreport.klayout_violations(write_database(tmp_path)) == KLAYOUT_RULES
+
+
+def test_klayout_marker_multiplicity_counts(tmp_path):
+    path = write_database(tmp_path, markers=(("M2.a", 3), ("M1.a", 1)))
+    assert flowreport.klayout_violations(path) == {"M2.a": 3, "M1.a": 1}
 
 
 def test_clean_klayout_database_is_zero(tmp_path):
-    tree = ElementTree.parse(CASES / "klayout_drc.lyrdb")
-    items = tree.getroot().find("items")
-    for item in list(items):
-        items.remove(item)
-    tree.write(tmp_path / "clean.lyrdb")
-    assert flowreport.klayout_violations(tmp_path / "clean.lyrdb") == {}
+    assert flowreport.klayout_violations(write_database(tmp_path, markers=())) == {}
 
 
 def test_klayout_database_without_rules_fails(tmp_path):
-    tree = ElementTree.parse(CASES / "klayout_drc.lyrdb")
-    categories = tree.getroot().find("categories")
-    for category in list(categories):
-        categories.remove(category)
-    tree.write(tmp_path / "empty.lyrdb")
     with pytest.raises(FlowError, match="no rule was run"):
-        flowreport.klayout_violations(tmp_path / "empty.lyrdb")
+        flowreport.klayout_violations(write_database(tmp_path, rules=(), markers=()))
 
 
 def test_truncated_klayout_database_fails(tmp_path):
-    text = (CASES / "klayout_drc.lyrdb").read_text()
+    text = marker_database()
     (tmp_path / "cut.lyrdb").write_text(text[: len(text) // 2])
     with pytest.raises(FlowError, match="not a marker database"):
         flowreport.klayout_violations(tmp_path / "cut.lyrdb")
 
 
-def test_klayout_database_of_another_cell_fails():
+def test_klayout_database_of_another_cell_fails(tmp_path):
     with pytest.raises(FlowError, match="top cell"):
-        flowreport.klayout_violations(CASES / "klayout_drc.lyrdb", top="keiva_other")
+        flowreport.klayout_violations(write_database(tmp_path), top="keiva_other")
 
 
 def test_missing_klayout_database_fails(tmp_path):
