@@ -172,11 +172,6 @@ class Follower:
         w = 2 * math.pi * np.asarray(freq, dtype=float)
         return g * self.r_gx / (1 + 1j * w * self.r_gx * self.c_gx)
 
-    def settle_time(self, i_in, share=0.01):
-        """Time for the GX loop to bring a released input current within share."""
-        tau = self.c_gx / self.gm(self.static_v(i_in))
-        return float(tau[0] * math.log(1.0 / share))
-
     # Large signal
     def respond(self, i_in, dt, newton=8):
         """Output current for input samples at step dt.

@@ -110,25 +110,32 @@ def run(name, folder, header, netlist):
 # Records
 # ----------------------------------------------------------------------------
 
-def read_nodes(path):
-    """model_nodes.txt: 'tran|op CASE NODE VALUE' lines."""
+def read_tagged(path, tags, width):
+    """Lines 'TAG NAME... VALUE' of width fields whose tag is in tags, as (fields, value)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    table = {}
+    records = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         try:
-            if fields[0] not in ("tran", "op") or len(fields) != 4:
+            if fields[0] not in tags or len(fields) != width:
                 raise ValueError
-            value = float(fields[3])
+            value = float(fields[-1])
         except ValueError:
             raise MeasureError(f"{path}:{number}: cannot parse '{line}'") from None
         if not math.isfinite(value):
             raise MeasureError(f"{path}:{number}: not finite")
-        table[(fields[0], fields[1], fields[2].upper())] = value
+        records.append((fields[:-1], value))
+    return records
+
+
+def read_nodes(path):
+    """model_nodes.txt: 'tran|op CASE NODE VALUE' lines."""
+    table = {(kind, case, node.upper()): value
+             for (kind, case, node), value in read_tagged(path, ("tran", "op"), 4)}
     if not table:
         raise MeasureError(f"{path}: empty")
     return table
@@ -136,24 +143,7 @@ def read_nodes(path):
 
 def read_levels(path, tag):
     """'TAG NAME VALUE' lines, such as the bias lines of either deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    levels = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            if fields[0] != tag or len(fields) != 3:
-                raise ValueError
-            value = float(fields[2])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot parse '{line}'") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: not finite")
-        levels[fields[1]] = value
-    return levels
+    return {name: value for (_, name), value in read_tagged(path, (tag,), 3)}
 
 
 def check_pins(table):
@@ -267,14 +257,15 @@ def transistor_figures(tran, vdd):
     gain = (copied[0] - copied[1]) / (applied[0] - applied[1]) - 1.0
     offset = copied[2] - applied[2]
     final = window_mean(t, iout, *WAKE_FINAL)
-    edge = EN_EDGE + crossing_time(t, tran["en"], EN_EDGE - 0.1e-6, vdd / 2, rising=True) - 0.1e-6
+    before = EN_EDGE - 0.1e-6
+    edge = before + crossing_time(t, tran["en"], before, vdd / 2, rising=True)
     wake = settle_time(t[t <= WAKE_FINAL[1]], iout[t <= WAKE_FINAL[1]], edge, final, 0.01 * abs(final))
     rsts = crossing_time(t, tran["rsts"], edge, vdd / 2, rising=False)
     return {"gain_err_tran_pct": 100 * gain, "offset_tran_na": 1e9 * offset,
             "wakeup_tran_us": 1e6 * wake}, rsts
 
 
-def noise(folder, follower):
+def noise(folder):
     folder = Path(folder)
     core = read_wrdata(folder / "model_noise_core.txt")
     freq = core["frequency"]
@@ -354,7 +345,7 @@ def figures(folder, temp_c, vdd):
     for frequency, value in zip(FREQUENCIES, thd_frequency):
         found[f"thd_{round(frequency / 1e3)}k_db"] = value
 
-    noise_figures, spectrum = noise(folder, follower)
+    noise_figures, spectrum = noise(folder)
     found.update(noise_figures)
     found.update(fit)
 

@@ -112,7 +112,9 @@ def test_unequal_copies_give_gain_error_of_their_mean():
 def test_settling_of_a_single_pole_loop():
     follower = weak_pair(i_q=5e-6, n=1.3, c_gx=5e-12)
     tau = 5e-12 * 1.3 * U_T / (2 * 5e-6)
-    assert follower.settle_time(0.0) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert float(follower.c_gx / follower.gm(0.0)) == pytest.approx(tau, rel=1e-3)
+    unity = 1.0 / (2 * math.pi * tau)
+    assert model.settle_after_release(0.0, [unity]) == pytest.approx(tau * math.log(100), rel=1e-9)
 
     # Small step from the centre through the integrator
     dt = tau / 50
