@@ -37,41 +37,41 @@ outside CI `doc/sweeps/`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/keiva.toml`, which runs each bench (`signoff sim
-signoff/keiva.toml BENCH`) at the corners named: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives
+Every figure below comes from one `signoff run signoff/keiva.toml` of `.ci/run` on a fresh clone, which
+runs each bench named in the table (`signoff sim signoff/keiva.toml BENCH` alone) at the corners named: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives
 wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). The mirror core is simulated from its extracted layout and
 the other blocks from their schematics with estimated wire loads.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.38 | 1.00 | 0.28 | function |
-| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -49.8 | -49.5 | -52.8 | thd |
-| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 5.7 | 3.7 | 10.5 | input |
-| gain_err: mean - 3 sigma, mean + 3 sigma, 30 samples | ±2 % | -1.19, +0.86 | | | gain |
-| compliance: span at ±10 uA | ≥ 0.55 V | | 0.847 | | compliance |
-| wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.49 | 1.61 | 1.43 | wakeup |
-| iq: quiescent supply current | ≤ 200 uA | 138 | | | supply |
-| ipd: power-down supply current | ≤ 100 nA | | | 88 | supply |
-| stability: least phase margin of six loops | ≥ 45 deg | 51.7 | 51.4 | 52.3 | stability |
-| startup: bias at 95 % after EN or supply ramp | ≤ 2 us | 0.13 | 0.16 | 0.13 | startup |
-| model_thd: model THD against the transistors', 50 uA | ≤ 3 dB | 0.99 (model) | | | model |
-| logic_bench: failed checks of the sequencer testbench | 0 | 0 | | | seqtb |
-| logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | seqtb |
-| logic_violations: route and KLayout DRC of the sequencer | 0 | 0 | | | flow |
-| logic_setup_slack, logic_hold_slack: slow and fast, 5 % derate | ≥ 0 ns | 67.1, 0.19 | | | flow |
-| selftest_copy (own row): steps outside 1 uA at STROBE | 0 | 0 | 0 | 0 | selftest |
-| inject_plus / inject_minus (own rows) | 40 to 60 uA | 49.5 / -49.7 | 46.7 / -47.2 | 52.5 / -52.5 | function |
-| class_ab_centre (own row): I(MP1) at zero input | 2.5 to 10 uA | 4.97 | 4.31 | 6.10 | supply |
-| input_loop_gain (own row): at 100 kHz, centre | ≥ 34 dB | 35.0 | 35.3 | 35.4 | stability |
-| stability_pins (own row): copy against transient | ≤ 5 mV | 0.004 | 0.003 | 0.023 | stability |
-| ramp_centre, ramp_copy (own rows) after a supply ramp | 2.5 to 10 uA, ≤ 2 % | 5.01, 0.21 | 4.58, 0.85 | 5.98, 0.19 | startup |
-| function_hot_low (own row): 85 C, 1.08 V | ≤ 2 % of 50 uA | 1.77 | 2.55 | 1.82 | function |
-| window_copy (own row): -50 uA held 1 ms | ≤ 2 % of 50 uA | | | 8.3 | window |
+| Row | Limit | tt | ss_cold | ff_hot | Run (bench) | Source |
+|---|---|---|---|---|---|---|
+| function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.38 | 1.00 | 0.28 | function | extracted core, other blocks schematic |
+| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -49.8 | -49.5 | -52.8 | thd | extracted core, other blocks schematic |
+| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 5.7 | 3.7 | 10.5 | input | extracted core, other blocks schematic |
+| gain_err: mean - 3 sigma, mean + 3 sigma, 30 samples | ±2 % | -1.19, +0.86 | | | gain | extracted core, other blocks schematic |
+| compliance: span at ±10 uA | ≥ 0.55 V | | 0.847 | | compliance | extracted core, other blocks schematic |
+| wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.49 | 1.61 | 1.43 | wakeup | extracted core, other blocks schematic |
+| iq: quiescent supply current | ≤ 200 uA | 138 | | | supply | extracted core, other blocks schematic |
+| ipd: power-down supply current | ≤ 100 nA | | | 88 | supply | extracted core, other blocks schematic |
+| stability: least phase margin of six loops | ≥ 45 deg | 51.7 | 51.4 | 52.3 | stability | extracted core, other blocks schematic |
+| startup: bias at 95 % after EN or supply ramp | ≤ 2 us | 0.13 | 0.16 | 0.13 | startup | extracted core, other blocks schematic |
+| model_thd: model THD against the transistors', 50 uA | ≤ 3 dB | 0.99 (model) | | | model | model, against extracted transistors |
+| logic_bench: failed checks of the sequencer testbench | 0 | 0 | | | seqtb | RTL in Icarus |
+| logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | seqtb | RTL in Icarus |
+| logic_violations: route and KLayout DRC of the sequencer | 0 | 0 | | | flow | routed sequencer, OpenROAD and KLayout |
+| logic_setup_slack, logic_hold_slack: slow and fast, 5 % derate | ≥ 0 ns | 67.1, 0.19 | | | flow | routed sequencer, OpenROAD and KLayout |
+| selftest_copy (own row): steps outside 1 uA at STROBE | 0 | 0 | 0 | 0 | selftest | extracted core, other blocks schematic |
+| inject_plus / inject_minus (own rows) | 40 to 60 uA | 49.5 / -49.7 | 46.7 / -47.2 | 52.5 / -52.5 | function | extracted core, other blocks schematic |
+| class_ab_centre (own row): I(MP1) at zero input | 2.5 to 10 uA | 4.97 | 4.31 | 6.10 | supply | extracted core, other blocks schematic |
+| input_loop_gain (own row): at 100 kHz, centre | ≥ 34 dB | 35.0 | 35.3 | 35.4 | stability | extracted core, other blocks schematic |
+| stability_pins (own row): copy against transient | ≤ 5 mV | 0.004 | 0.003 | 0.025 | stability | extracted core, other blocks schematic |
+| ramp_centre, ramp_copy (own rows) after a supply ramp | 2.5 to 10 uA, ≤ 2 % | 5.01, 0.21 | 4.58, 0.85 | 5.98, 0.19 | startup | extracted core, other blocks schematic |
+| function_hot_low (own row): 85 C, 1.08 V | ≤ 2 % of 50 uA | 1.77 | 2.55 | 1.82 | function | extracted core, other blocks schematic |
+| window_copy (own row): -50 uA held 1 ms | ≤ 2 % of 50 uA | | | 8.3 | window | extracted core, other blocks schematic |
 
-The logic rows come from command benches that simulate no analog corner, so they stand at tt. The
-model's figure names its source: the model bench runs the transistor THD and the model at the same corner,
-with the mirror core extracted. Both stretch rows are met at every corner. The last two rows are not met; `signoff/pending` gives their
-best figures and the three attempts made on each. `signoff run signoff/keiva_ncore.toml` and
+The logic rows come from command benches that simulate no analog corner, so they stand at tt. The model
+bench runs the transistor THD and the model at the same corner, with the mirror core extracted. Both stretch
+rows are met at every corner. The last two rows are not met; `signoff/pending` gives their best figures,
+and `doc/attempts/` holds the three attempts made on each. `signoff run signoff/keiva_ncore.toml` and
 `signoff/keiva_pcore.toml` sign the drawn cells off alone: DRC, LVS, the planted layout fault and one row
 each on the extracted cell. Five planted faults are run as patches on a copy: the Cbat plate on VDD
 (caught by function_tt), MP7 at 4 IB (stability, and it moves the model's second pole and noise), one C2
