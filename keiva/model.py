@@ -89,6 +89,24 @@ def fit_half(v, current, sign, u_t, steps=60):
     return Half(math.exp(params[0]), params[1], params[2], sign, u_t), float(np.sqrt(np.mean(error ** 2)))
 
 
+def loss_table(v, current, bins=30):
+    """Mean current in equal bins of V(GX), for Follower.loss."""
+    v = np.asarray(v, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if v.size < 2 * bins or not v.max() > v.min():
+        raise MeasureError("loss_table: the ramp covers too little of V(GX)")
+    edges = np.linspace(v.min(), v.max(), bins + 1)
+    points, means = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (v >= low) & (v <= high)
+        if np.count_nonzero(inside) >= 3:
+            points.append(float(np.mean(v[inside])))
+            means.append(float(np.mean(current[inside])))
+    if len(points) < 2:
+        raise MeasureError("loss_table: the ramp covers too little of V(GX)")
+    return np.array(points), np.array(means)
+
+
 def fit_copy(half, current_in, current_out):
     """Output device as a * I(input device) + b."""
     a, b = np.polyfit(np.asarray(current_in, dtype=float), np.asarray(current_out, dtype=float), 1)
@@ -106,11 +124,13 @@ class Follower:
 
     Mirror input current  I_m(v) = I_N(v) - I_P(v)
     Output current        I_o(v) = a_N I_N(v) + b_N - a_P I_P(v) - b_P
-    GX node               C_GX dv/dt = I_in + I_loop - C_IN dV(IN)/dt - I_m(v) - (v - v_0) / r_GX
+    GX node               C_GX dv/dt = I_in + I_loop - C_IN dV(IN)/dt - I_m(v) - I_L(v)
 
     I_loop is the offset current of the input loop (its source into IN less
     the sink under MP7), v_0 is V(GX) at zero input, C_IN the sensor and IN
-    capacitance and r_IN the slope of V(IN) against the input current."""
+    capacitance and r_IN the slope of V(IN) against the input current. I_L is
+    the static current lost at GX: (v - v_0) / r_GX, or the table loss = (v, I)
+    read on a DC ramp, which also holds the GX sink leaving its range."""
 
     n_half: Half
     p_half: Half
@@ -120,6 +140,20 @@ class Follower:
     c_in: float
     r_in: float
     i_loop: float = 0.0
+    loss: tuple = None
+
+    def lost(self, v):
+        """I_L(v), extended beyond the table along its end slopes."""
+        if self.loss is None:
+            return (np.asarray(v, dtype=float) - self.v_zero) / self.r_gx
+        points, currents = self.loss
+        v = np.asarray(v, dtype=float)
+        low = currents[0] + (v - points[0]) * (currents[1] - currents[0]) / (points[1] - points[0])
+        high = currents[-1] + (v - points[-1]) * (currents[-1] - currents[-2]) / (points[-1] - points[-2])
+        return np.where(v < points[0], low, np.where(v > points[-1], high, np.interp(v, points, currents)))
+
+    def lost_slope(self, v, h=1e-4):
+        return (self.lost(v + h) - self.lost(v - h)) / (2 * h)
 
     def mirror(self, v):
         return self.n_half.current(v) - self.p_half.current(v)
@@ -138,7 +172,7 @@ class Follower:
         high = np.full_like(i_in, self.v_zero + 1.5)
 
         def balance(v):
-            return self.mirror(v) + (v - self.v_zero) / self.r_gx - i_in - self.i_loop
+            return self.mirror(v) + self.lost(v) - i_in - self.i_loop
 
         if np.any(balance(low) > 0) or np.any(balance(high) < 0):
             raise MeasureError("static_v: input current outside the halves' range")
@@ -167,10 +201,10 @@ class Follower:
 
     # Loop
     def loop_gain(self, i_in, freq):
-        """T(f) = gm r_GX / (1 + j 2 pi f r_GX C_GX), one pole at GX."""
-        g = self.gm(self.static_v(i_in))
+        """T(f) = gm / (dI_L/dv + j 2 pi f C_GX), one pole at GX."""
+        v = self.static_v(i_in)
         w = 2 * math.pi * np.asarray(freq, dtype=float)
-        return g * self.r_gx / (1 + 1j * w * self.r_gx * self.c_gx)
+        return self.gm(v) / (self.lost_slope(v) + 1j * w * self.c_gx)
 
     # Large signal
     def respond(self, i_in, dt, newton=8):
@@ -193,8 +227,8 @@ class Follower:
             guess = v if k == 1 else 2.0 * v - older
             for _ in range(newton):
                 residual = (self.c_gx * (alpha * guess - history) / dt + self.mirror(guess)
-                            + (guess - self.v_zero) / self.r_gx - source[:, k] - self.i_loop)
-                slope = self.c_gx * alpha / dt + self.gm(guess) + 1.0 / self.r_gx
+                            + self.lost(guess) - source[:, k] - self.i_loop)
+                slope = self.c_gx * alpha / dt + self.gm(guess) + self.lost_slope(guess)
                 step = residual / slope
                 guess = guess - step
                 if np.all(np.abs(step) < 1e-10):

@@ -247,6 +247,12 @@ def build(folder, temp_c):
     freq, loop_zero = loop_record(folder, "model_loop_zero")
     gm_zero = float(follower.gm(follower.v_zero))
     follower.r_gx, follower.c_gx = model.gx_node(freq, loop_zero, gm_zero, GX_LOW, T_FREQUENCY)
+
+    # Static loss at GX along the ramp, less the current into C_GX
+    mirror = tran["in1"][ramp] - tran["ip1"][ramp]
+    lost = tran["iin"][ramp] + i_loop - mirror - follower.c_gx * np.gradient(v, t[ramp])
+    follower.loss = model.loss_table(v, lost)
+    follower.v_zero = float(follower.static_v(0.0)[0])
     return follower, tran, {"fit_rms_n": n_rms, "fit_rms_p": p_rms, "i_loop_na": 1e9 * i_loop}
 
 
@@ -300,7 +306,7 @@ def figures(folder, temp_c, vdd):
                read_levels(folder / "model_bias_nodes.txt", "bias"))
 
     found = {
-        "gain_err_pct": 100 * follower.gain_error(),
+        "gain_err_pct": 100 * float(follower.gain_error()),
         "offset_na": 1e9 * follower.offset(),
         "centre_ua": 1e6 * follower.centre_current(),
         "c_gx_pf": 1e12 * follower.c_gx,

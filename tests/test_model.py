@@ -334,3 +334,39 @@ def test_pinned_copy_off_the_transient_fails(op_value):
 def test_pinned_copy_without_its_operating_point_fails():
     with pytest.raises(MeasureError):
         modelbench.check_pins({("tran", "zero", "GX"): 0.600})
+
+
+def test_loss_table_of_a_resistance_matches_r_gx():
+    linear = weak_pair()
+    linear.r_gx = 10e6
+    v = np.linspace(-0.2, 0.2, 400)
+    tabled = weak_pair()
+    tabled.loss = model.loss_table(v, v / 10e6)
+    for level in (-50e-6, 0.0, 30e-6):
+        assert tabled.static_v(level)[0] == pytest.approx(linear.static_v(level)[0], abs=1e-6)
+    assert abs(tabled.loop_gain(0.0, 1e5)[0]) == pytest.approx(abs(linear.loop_gain(0.0, 1e5)[0]), rel=1e-3)
+
+
+def test_loss_extends_along_its_end_slopes_at_both_ends():
+    follower = weak_pair()
+    follower.loss = (np.array([0.0, 0.1, 0.2]), np.array([0.0, 1e-7, 4e-7]))
+    assert follower.lost(0.3) == pytest.approx(7e-7)
+    assert follower.lost(-0.1) == pytest.approx(-1e-7)
+    assert follower.lost(0.15) == pytest.approx(2.5e-7)
+
+
+def test_loss_at_one_end_gives_gain_error_and_second_harmonic():
+    clean = weak_pair()
+    sagging = weak_pair()
+    v = np.linspace(-0.3, 0.3, 600)
+    sagging.loss = model.loss_table(v, np.where(v < -0.05, (v + 0.05) * 20e-6, 0.0))
+    # The loss at the -50 uA end comes off that end of the output alone
+    lost = float(-sagging.lost(sagging.static_v(-50e-6))[0])
+    assert lost > 0.3e-6
+    assert sagging.gain_error() == pytest.approx(-lost / 100e-6, rel=0.1)
+    assert sagging.thd([50e-6], 1e5)[0] > clean.thd([50e-6], 1e5)[0] + 3
+
+
+def test_loss_table_needs_a_ramp():
+    with pytest.raises(MeasureError):
+        model.loss_table(np.full(10, 0.3), np.zeros(10))
