@@ -187,6 +187,10 @@ end
 * Follower off, copy powered
 alter vdd dc = 0
 alter @vens[pwl] = [ 0 0 1 0 ]
+
+* The sensor source starts at +10 uA, which the operating point would push
+* into the unpowered follower; at ss_cold the copy then found no solution
+alter @isen[pwl] = [ 0 0 1 0 ]
 alter va_vdd dc = $&supply
 foreach case zero plus10 minus10 plus50 minus50
   strcmp other $case zero
