@@ -169,7 +169,7 @@ Copy after a supply ramp             ≤ 2 %           0.21 %     0.85 %     0.1
 Copy at 85 C and 1.08 V              ≤ 2 %           1.77 %     2.55 %     1.82 %
 Copy of -50 uA after 1 ms            ≤ 2 %           --         --         8.3 %
 Steps outside 1 uA, self-test        0               0          0          0
-Model THD against transistors        ≤ 3 dB          0.99 dB    --         --
+Model THD against transistors        ≤ 3 dB          0.98 dB    --         --
 ===================================  ==============  =========  =========  =========
 
 The last two rows are not met and stand in signoff/pending with their
@@ -218,17 +218,17 @@ it with a slope and an offset:
   same with the sign of (v - V_0,P) reversed, because GP rises with GX;
 * the mirror input current I_m(v) = I_N(v) - I_P(v), and the output current
   I_o(v) = a_N I_N(v) + b_N - a_P I_P(v) - b_P;
-* C_GX dv/dt = I_in + I_loop - C_IN dV(IN)/dt - I_m(v) - (v - v_0) / r_GX at
-  the GX node.
+* C_GX dv/dt = I_in + I_loop - C_IN dV(IN)/dt - I_m(v) - I_L(v) at the GX
+  node.
 
 I_loop is the offset current of the input loop (its 12 IB source into IN less
-the sink under MP7), v_0 is V(GX) at zero input, and r_GX is the resistance at
-GX. The current that charges C_GX comes from MP7 and never reaches the mirror
+the sink under MP7). I_L(v) is the static current lost at GX, read as a table
+on the DC ramp, so it holds the GX sink leaving its range at hot, low supply. The current that charges C_GX comes from MP7 and never reaches the mirror
 (design review P3), so C_GX dv/dt is the model's distortion term. The GX node
 is stiff (C_GX/gm is a few ns against microsecond inputs) and is integrated by
 BDF2 with a Newton solve at each step.
 
-The loop gain is T(f) = gm r_GX / (1 + j 2 pi f r_GX C_GX), where gm = dI_m/dv
+The loop gain is T(f) = gm / (dI_L/dv + j 2 pi f C_GX), where gm = dI_m/dv
 is the slope of the two halves. The second pole comes from the phase of the
 measured loop at its unity-gain frequency. The wake-up time is the release of
 RSTS taken from the transient plus ln(100) over 2 pi times the lowest
@@ -261,6 +261,7 @@ Parameter                      tt              Run
 Fit of the halves, rms in ln I 0.018, 0.016    DC ramp
 C_GX                           5.63 pF         loop at 0 uA, 1/T at 100 kHz
 r_GX                           9.52 MOhm       loop at 0 uA, 1/T at 1 kHz
+Static loss I_L(v)             30 bins         DC ramp, less C_GX dV(GX)/dt
 I_loop                         -101 nA         hold at 0 uA
 Class-AB centre I_N(v_0)       4.75 uA         DC ramp
 =============================  ==============  ==============================
@@ -275,8 +276,8 @@ bench's own transient (holds at ±50 uA and 0 uA, and the wake-up at +10 uA).
 ===================================  ==========  ===========
 Figure                               Model       Transistors
 ===================================  ==========  ===========
-Gain error, ±50 uA endpoints         -0.09 %     -0.13 %
-Offset current at zero input         -104 nA     -103 nA
+Gain error, ±50 uA endpoints         -0.11 %     -0.13 %
+Offset current at zero input         -109 nA     -103 nA
 Wake-up to 1 % at +10 uA             1.09 us     1.49 us
 Loop gain at 100 kHz, 0 uA           35.0 dB     35.0 dB
 Loop gain at 100 kHz, +10 uA         37.1 dB     36.7 dB
@@ -286,8 +287,13 @@ Loop gain at 100 kHz, -50 uA         43.7 dB     42.3 dB
 THD, 50 uA at 100 kHz                -48.9 dB    -49.8 dB
 ===================================  ==========  ===========
 
-The model's THD lies 0.99 dB from the transistors' (row model_thd, at most
-3 dB). Its loop gain at ±50 uA is up to 1.9 dB high, because the EKV halves
+The model's THD lies 0.98 dB from the transistors' (row model_thd, at most
+3 dB). The same bench was run at ss_cold and at tt with 85 C and 1.08 V
+(`--corner ss_cold`, and `--corner tt --at vdd=1.08 --at temp=85`). The THD
+gap is 0.76 dB (-48.8 dB against -49.5 dB) and 0.27 dB (-43.1 dB against
+-42.8 dB), and the gain error -0.10 % against -0.12 % and -1.21 % against
+-1.34 %. At 85 C and 1.08 V the GX sink loses up to 1.07 uA at -50 uA,
+which the loss table carries. Its loop gain at ±50 uA is up to 1.9 dB high, because the EKV halves
 overstate gm at the ends of the swing. Its wake-up is 0.4 us short: after
 RSTS falls the transistor output rings through about -75 uA and then settles
 with a tail of about 0.15 us that no small-signal loop of the model carries.
@@ -304,13 +310,13 @@ against amplitude at 100 kHz and against frequency at 50 uA, at tt.
 =================  ======  ======  ======  ======  ======  ======  ======
 Amplitude (uA)     5       10      20      30      50      70      100
 =================  ======  ======  ======  ======  ======  ======  ======
-THD (dB), model    -68.9   -60.3   -53.4   -50.7   -48.9   -48.3   -48.3
+THD (dB), model    -68.8   -60.3   -53.4   -50.7   -48.9   -48.3   -48.3
 =================  ======  ======  ======  ======  ======  ======  ======
 
 =================  ======  ======  ======  ======  ======
 Frequency (kHz)    10      30      100     300     1000
 =================  ======  ======  ======  ======  ======
-THD (dB), model    -67.5   -59.1   -48.9   -39.4   -29.6
+THD (dB), model    -67.8   -59.2   -48.9   -39.4   -29.6
 =================  ======  ======  ======  ======  ======
 
 The plot below adds transistor points from the thd bench at 5 uA to 100 uA
@@ -542,6 +548,10 @@ Settling after a step          0.29 us    0.27 us    0.30 us
 Strobes seen                   7          7          7
 =============================  =========  =========  =========
 
+The same bench at tt with 1.08 V at 85 C and at -40 C (`--at vdd=1.08 --at
+temp=85`, and `temp=-40`) also gave no step outside 1 uA, with worst copy
+errors of 1.76 % and 0.71 % of 50 uA.
+
 10.3 Planted faults
 ~~~~~~~~~~~~~~~~~~~
 
@@ -579,7 +589,7 @@ Phase margin of the input loop, -50 uA   51.7 deg    36.6 deg
 r_GX                                     9.5 MOhm    29.0 MOhm
 Loop gain at 100 kHz, 0 uA               35.0 dB     35.0 dB
 Input noise, rms 1 kHz to 1 MHz          48 nA       18 nA
-Offset current at zero input             -104 nA     +70 nA
+Offset current at zero input             -109 nA     +68 nA
 THD, 50 uA at 100 kHz                    -48.9 dB    -48.8 dB
 =======================================  ==========  ==========
 

@@ -332,6 +332,23 @@ of the bench at tt unless another corner is given.
        source was not found.
      - Open. The datasheet states both figures.
      - model bench.
+   * - At 85 C and 1.08 V (tt) the model's THD lay 5.0 dB from the
+       transistors' (-47.8 dB against -42.8 dB) and its gain error was
+       -0.19 % against -1.34 %.
+     - The GX sink leaves its range at -50 uA there and loses up to 1.07 uA
+       into GX, while the model held the loss at GX as one resistance read
+       at 1 kHz.
+     - The static loss at GX is a table read on the DC ramp, less the
+       current into C_GX. The gap is now 0.27 dB (-43.1 dB against
+       -42.8 dB) and the gain error -1.21 % against -1.34 %; at tt the model
+       is unchanged (0.98 dB).
+     - model --corner tt --at vdd=1.08 --at temp=85.
+   * - At ss_cold the model bench's copy found no operating point.
+     - The sensor source of the unpowered follower starts at +10 uA, which
+       the operating point pushed into its dead input.
+     - The source is set to zero before the copy is solved, as the enable
+       source already was.
+     - model --corner ss_cold.
    * - BUSY was low and DONE high during the last STROBE.
      - Both were decoded from the end of the last dwell, one clock ahead of
        STROBE.

@@ -273,7 +273,7 @@ otherwise.
      - The stability bench prints the input loop gain at the centre at
        100 kHz, held to at least 34 dB by the row input_loop_gain (35.0 dB
        to 35.3 dB at the three corners). The model carries the lost current
-       as C_GX dV_GX/dt and its THD lies 0.99 dB from the transistors' at tt.
+       as C_GX dV_GX/dt and its THD lies 0.98 dB from the transistors' at tt.
      - stability (row input_loop_gain); thd on the extracted core; model
        (row model_thd).
    * - P4

@@ -54,7 +54,7 @@ the other blocks from their schematics with estimated wire loads.
 | ipd: power-down supply current | ≤ 100 nA | | | 88 | supply | extracted core, other blocks schematic |
 | stability: least phase margin of six loops | ≥ 45 deg | 51.7 | 51.4 | 52.3 | stability | extracted core, other blocks schematic |
 | startup: bias at 95 % after EN or supply ramp | ≤ 2 us | 0.13 | 0.16 | 0.13 | startup | extracted core, other blocks schematic |
-| model_thd: model THD against the transistors', 50 uA | ≤ 3 dB | 0.99 (model) | | | model | model, against extracted transistors |
+| model_thd: model THD against the transistors', 50 uA | ≤ 3 dB | 0.98 (model) | | | model | model, against extracted transistors |
 | logic_bench: failed checks of the sequencer testbench | 0 | 0 | | | seqtb | RTL in Icarus |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | seqtb | RTL in Icarus |
 | logic_violations: route and KLayout DRC of the sequencer | 0 | 0 | | | flow | routed sequencer, OpenROAD and KLayout |
