@@ -37,6 +37,7 @@ INPUT_WINDOW    = 0.5e-6
 
 GAIN_PLUS  = (6.0e-6, 7.0e-6)
 GAIN_MINUS = (9.0e-6, 10.0e-6)
+GAIN_ZERO  = (3.0e-6, 3.9e-6)
 
 WAKEUP_FINAL = (10.0e-6, 12.0e-6)
 
@@ -112,7 +113,14 @@ def gain(folder):
     span_out = window_mean(t, iout, *GAIN_PLUS) - window_mean(t, iout, *GAIN_MINUS)
     if abs(span_in) < 0.5 * 2 * FULL_SCALE:
         raise MeasureError(f"gain: input span {span_in:.3g} A is not the +-50 uA step")
-    return {"gain_err_pct": 100.0 * (span_out / span_in - 1.0)}, None
+    applied = window_mean(t, iin, *GAIN_ZERO)
+    if abs(applied) > 0.01 * FULL_SCALE:
+        raise MeasureError(f"gain: input {applied:.3g} A in the zero window is not zero")
+    offset = window_mean(t, iout, *GAIN_ZERO) - applied
+    return {
+        "gain_err_pct": 100.0 * (span_out / span_in - 1.0),
+        "offset_ua": 1e6 * offset,
+    }, None
 
 
 def compliance_span(vout, iout, vmid, share=0.01):

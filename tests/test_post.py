@@ -103,10 +103,10 @@ def test_input_excursion_peak_to_peak(tmp_path):
     assert figures["vin_excursion_mv"] == pytest.approx(20.0, abs=1e-6)
 
 
-def gain_record(tmp_path, slope):
-    t = np.linspace(0, 10e-6, 2001)
-    iin = steps(t, [0, 4e-6, 7e-6], [0, 50e-6, -50e-6])
-    write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, slope * iin + 1e-6])
+def gain_record(tmp_path, slope, offset=1e-6):
+    t = np.linspace(0, 14e-6, 2801)
+    iin = steps(t, [0, 6e-6, 9e-6], [0, 50e-6, -50e-6])
+    write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, slope * iin + offset])
 
 
 def test_gain_error_sign(tmp_path):
@@ -116,6 +116,29 @@ def test_gain_error_sign(tmp_path):
     low, _ = post.gain(tmp_path)
     assert high["gain_err_pct"] == pytest.approx(1.5, abs=1e-6)
     assert low["gain_err_pct"] == pytest.approx(-1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.4e-6, -0.8e-6])
+def test_offset_at_zero_input_keeps_its_sign(tmp_path, offset):
+    gain_record(tmp_path, 1.0, offset)
+    figures, _ = post.gain(tmp_path)
+    assert figures["offset_ua"] == pytest.approx(1e6 * offset, abs=1e-6)
+
+
+def test_offset_refuses_input_in_zero_window(tmp_path):
+    t = np.linspace(0, 14e-6, 2801)
+    iin = steps(t, [0, 6e-6, 9e-6], [5e-6, 50e-6, -50e-6])
+    write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, iin])
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+
+
+def test_offset_refuses_short_record(tmp_path):
+    t = np.linspace(5.5e-6, 14e-6, 1701)
+    iin = steps(t, [5.5e-6, 6e-6, 9e-6], [0, 50e-6, -50e-6])
+    write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, iin])
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
 
 
 def test_gain_refuses_missing_step(tmp_path):
