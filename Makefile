@@ -86,7 +86,7 @@ blocks: netlist
 	done
 
 # Sweeps outside CI, each written to doc/sweeps/TARGET.rst
-crossings mismatch sourcecap powerdown centre: netlist layout
+crossings mismatch sensorcap powerdown centre: netlist layout
 	python3 -m keiva.sweep $@
 
 # Datasheet plots in doc/plots: their runs one at a time in build/plots, then the drawing

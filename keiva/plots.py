@@ -24,7 +24,7 @@ CONFIG    = "signoff/keiva.toml"
 LIMITS    = ROOT / "signoff" / "keiva.limits.toml"
 RUNS      = ROOT / "build" / "plots"
 TARGET    = ROOT / "doc" / "plots"
-SOURCECAP = ROOT / "doc" / "sweeps" / "sourcecap.rst"
+SENSORCAP = ROOT / "doc" / "sweeps" / "sensorcap.rst"
 
 SIZE         = (6.4, 4.2)      # in, at DPI
 DPI          = 100
@@ -195,9 +195,9 @@ def table_number(text, where):
     return float(match.group(1))
 
 
-def sourcecap_margins(path, labels):
-    """Phase margins by corner and source capacitance (F), and the bar, from the sourcecap table."""
-    target = sweep.TARGETS["sourcecap"]
+def sensorcap_margins(path, labels):
+    """Phase margins by corner and sensor capacitance (F), and the bar, from the sensorcap table."""
+    target = sweep.TARGETS["sensorcap"]
     header, rows = read_sweep_table(path)
     capacitances = [spice_value(value) for value in target["at"].split("=", 1)[1].split(",")]
     curves = {}
@@ -352,10 +352,10 @@ def draw_wakeup(runs, target):
     return found
 
 
-def draw_pm_sourcecap(table, target):
+def draw_pm_sensorcap(table, target):
     least, input_loop = "least phase margin, deg", "input loop at -50 uA, deg"
-    capacitances, curves, bar = sourcecap_margins(table, (least, input_loop))
-    spec = sweep.TARGETS["sourcecap"]
+    capacitances, curves, bar = sensorcap_margins(table, (least, input_loop))
+    spec = sweep.TARGETS["sensorcap"]
 
     figure, axes = sheet()
     for corner in spec["corners"]:
@@ -367,15 +367,15 @@ def draw_pm_sourcecap(table, target):
     axes.axhline(bar, color="tab:red", linewidth=1.2, label=f"limit {bar:g} deg")
     axes.set_xticks(capacitances * 1e12, [f"{value * 1e12:g}" for value in capacitances])
     axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("source capacitance csen (pF)")
+    axes.set_xlabel("sensor capacitance csen (pF)")
     axes.set_ylabel("phase margin (deg)")
-    axes.set_title("Phase margin against source capacitance", fontsize=10)
+    axes.set_title("Phase margin against sensor capacitance", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
-    caption = (f"make sourcecap: signoff sim {sweep.CONFIG} {' '.join(spec['benches'])} --corner "
+    caption = (f"make sensorcap: signoff sim {sweep.CONFIG} {' '.join(spec['benches'])} --corner "
                f"{','.join(spec['corners'])} --at {spec['at']}\n({CORE}), figures of "
                f"{table.relative_to(ROOT) if table.is_relative_to(ROOT) else table}.")
-    save(figure, target / "pm_sourcecap.png", caption, f"{table.name}, written by make sourcecap")
+    save(figure, target / "pm_sensorcap.png", caption, f"{table.name}, written by make sensorcap")
     return {f"{key}_{corner}": list(values) for key, group in (("pm_min", curves[least]),
             ("pm_gx_minus", curves[input_loop])) for corner, values in group.items()}
 
@@ -384,7 +384,7 @@ FIGURES = {
     "thd_amplitude": lambda args: draw_thd_amplitude(args.runs, args.target),
     "compliance":    lambda args: draw_compliance(args.runs, args.target),
     "wakeup":        lambda args: draw_wakeup(args.runs, args.target),
-    "pm_sourcecap":  lambda args: draw_pm_sourcecap(args.table, args.target),
+    "pm_sensorcap":  lambda args: draw_pm_sensorcap(args.table, args.target),
 }
 
 
@@ -406,7 +406,7 @@ def main(argv=None):
     parser.add_argument("--run", action="store_true", help="run the benches first, one at a time")
     parser.add_argument("--only", action="append", choices=sorted(FIGURES), help="draw this figure only")
     parser.add_argument("--runs", type=Path, default=RUNS)
-    parser.add_argument("--table", type=Path, default=SOURCECAP)
+    parser.add_argument("--table", type=Path, default=SENSORCAP)
     parser.add_argument("--target", type=Path, default=TARGET)
     args = parser.parse_args(argv)
 

@@ -49,6 +49,11 @@ STARTUP_FINAL    = (18e-6, 20e-6)
 STARTUP_COPY     = (24e-6, 25e-6)
 STARTUP_TOL      = 0.05        # of the final bias current
 
+STEP_BEFORE = (3.0e-6, 3.9e-6)
+STEP_EDGES  = (("+50 uA", 4.0e-6, 16.0e-6), ("-50 uA", 16.0e-6, 28.0e-6),
+               ("0 uA", 28.0e-6, 40.0e-6))
+STEP_FINAL  = (1.0e-6, 0.1e-6)   # s before the next edge, the window of each final value
+
 WINDOW_EARLY = (5.0e-6, 6.0e-6)
 WINDOW_LATE  = (1.001e-3, 1.003e-3)
 
@@ -215,6 +220,36 @@ def window(folder):
         figures[f"copy_err_{label}_pct"] = 100.0 * abs(copied - applied) / FULL_SCALE
     figures["copy_err_pct"] = figures.pop("copy_err_late_pct")
     return figures, None
+
+
+def step(folder):
+    data = record(Path(folder) / "step.txt")
+    t, iout = data["time"], data["iout"]
+    previous = window_mean(t, iout, *STEP_BEFORE)
+
+    overshoots = {}
+    settles = {}
+    for label, edge, end in STEP_EDGES:
+        final = window_mean(t, iout, end - STEP_FINAL[0], end - STEP_FINAL[1])
+        size = final - previous
+        if abs(size) < 0.5 * FULL_SCALE:
+            raise MeasureError(f"step: the {label} step moved the output by {size:.3g} A only")
+        inside = (t >= edge) & (t <= end - STEP_FINAL[1])
+        beyond = (iout[inside] - final) * np.sign(size)
+        overshoots[label] = 100.0 * max(float(np.max(beyond)), 0.0) / abs(size)
+        settles[label] = settle_time(t[inside], iout[inside], edge, final, SETTLE_TOL * FULL_SCALE)
+        previous = final
+
+    worst_label = max(settles, key=settles.get)
+    figures = {
+        "overshoot_pct": max(overshoots.values()),
+        "t_settle_us": 1e6 * settles[worst_label],
+    }
+    for label, _, _ in STEP_EDGES:
+        key = {"+50 uA": "plus", "-50 uA": "minus", "0 uA": "zero"}[label]
+        figures[f"overshoot_{key}_pct"] = overshoots[label]
+        figures[f"t_settle_{key}_us"] = 1e6 * settles[label]
+    return figures, f"slowest step to {worst_label}"
 
 
 def first_within(t, y, t0, final, tol):
@@ -442,6 +477,7 @@ BENCHES = {
     "stability": lambda folder, vdd: stability(folder),
     "startup": startup,
     "window": lambda folder, vdd: window(folder),
+    "step": lambda folder, vdd: step(folder),
     "selftest": selftest,
 }
 

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/keiva_sweeps.toml"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -32,16 +34,22 @@ TARGETS = {
                  ("startup", "t_bias_us", "bias start, us", "max", 2),
                  ("startup", "centre_ramp_ua", "centre after ramp, uA", "range", (2.5, 10)),
                  ("startup", "copy_err_ramp_pct", "copy after ramp, %", "max", 2)]),
-    "sourcecap": dict(
-        benches=["stability", "thd"], corners=["tt", "ss_cold"], at="csen=2p,5p,10p,20p", samples=None,
-        title="Phase margin and THD against source capacitance",
+    "sensorcap": dict(
+        benches=["stability", "thd", "step"], corners=["tt", "ss_cold"],
+        at="csen=2p,5p,10p,22p,47p,100p,220p,470p,1000p", samples=None,
+        title="Phase margin, THD and step response against sensor capacitance",
         figures=[("stability", "pm_min_deg", "least phase margin, deg", "min", 45),
                  ("stability", "pm_gx_minus_deg", "input loop at -50 uA, deg", "min", 45),
-                 ("thd", "thd_db", "THD at 50 uA, 100 kHz, dB", "max", -40)]),
+                 ("stability", "t0_db", "input loop gain at 100 kHz, dB", "min", 34),
+                 ("thd", "thd_db", "THD at 50 uA, 100 kHz, dB", "max", -40),
+                 ("step", "overshoot_pct", "step overshoot, %", "none", None),
+                 ("step", "t_settle_us", "step settling to 1 % of 50 uA, us", "max", 10)]),
     "mismatch": dict(
-        benches=["function", "supply", "stability"], corners=["tt"], at=None, samples=30,
+        benches=["function", "gain", "supply", "stability"], corners=["tt"], at=None, samples=30,
         title="Mismatch, 30 fixed-seed samples at tt",
         figures=[("function", "copy_err_pct", "copy error, % of 50 uA", "max", 2),
+                 ("gain", "gain_err_pct", "gain error, %", "range", (-2, 2)),
+                 ("gain", "offset_ua", "offset at zero input, uA", "range", (-1, 1)),
                  ("supply", "centre_ua", "class-AB centre I(MP1), uA", "range", (2.5, 10)),
                  ("stability", "pm_min_deg", "least phase margin, deg", "min", 45)]),
     "powerdown": dict(
@@ -144,15 +152,17 @@ def table(target, out):
                 rows.setdefault(folder.name, {})[bench] = {}
     lines = []
     if spec["samples"]:
-        header = ["Figure", "Samples", "Mean", "Worst", "Bar"]
+        header = ["Figure", "Samples", "Mean", "Sigma", "Worst", "Misses", "Bar"]
         lines.append(header)
         for bench, name, label, kind, bar in spec["figures"]:
             values = [case[bench][name] for case in rows.values() if bench in case and name in case[bench]]
             if len(values) < spec["samples"]:
                 raise SweepError(f"{target}: {len(values)} of {spec['samples']} samples gave {bench}.{name}")
             low_or_high = [worst(values, "max"), worst(values, "min")] if kind == "range" else [worst(values, kind)]
-            shown = " / ".join(f"{v:.4g}" for v in low_or_high)
-            lines.append([label, str(len(values)), f"{sum(values) / len(values):.4g}", shown, bar_text(kind, bar)])
+            shown = " / ".join(f"{v:.4g}" + ("" if meets(v, kind, bar) else " (miss)") for v in low_or_high)
+            misses = sum(not meets(value, kind, bar) for value in values)
+            lines.append([label, str(len(values)), f"{np.mean(values):.4g}", f"{np.std(values, ddof=1):.3g}",
+                          shown, str(misses), bar_text(kind, bar)])
         return spec["title"], lines
     cases = sorted(rows)
     lines.append(["Figure", "Bar"] + cases)

@@ -104,8 +104,8 @@ def test_input_excursion_peak_to_peak(tmp_path):
 
 
 def gain_record(tmp_path, slope, offset=1e-6):
-    t = np.linspace(0, 14e-6, 2801)
-    iin = steps(t, [0, 6e-6, 9e-6], [0, 50e-6, -50e-6])
+    t = np.linspace(0, 12e-6, 2401)
+    iin = steps(t, [0, 4e-6, 7e-6], [0, 50e-6, -50e-6])
     write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, slope * iin + offset])
 
 
@@ -126,16 +126,16 @@ def test_offset_at_zero_input_keeps_its_sign(tmp_path, offset):
 
 
 def test_offset_refuses_input_in_zero_window(tmp_path):
-    t = np.linspace(0, 14e-6, 2801)
-    iin = steps(t, [0, 6e-6, 9e-6], [5e-6, 50e-6, -50e-6])
+    t = np.linspace(0, 12e-6, 2401)
+    iin = steps(t, [0, 4e-6, 7e-6], [5e-6, 50e-6, -50e-6])
     write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, iin])
     with pytest.raises(MeasureError):
         post.gain(tmp_path)
 
 
 def test_offset_refuses_short_record(tmp_path):
-    t = np.linspace(5.5e-6, 14e-6, 1701)
-    iin = steps(t, [5.5e-6, 6e-6, 9e-6], [0, 50e-6, -50e-6])
+    t = np.linspace(3.5e-6, 12e-6, 1701)
+    iin = steps(t, [3.5e-6, 4e-6, 7e-6], [0, 50e-6, -50e-6])
     write(tmp_path / "gain.txt", ["time", "iin", "iout"], [t, iin, iin])
     with pytest.raises(MeasureError):
         post.gain(tmp_path)

@@ -2,6 +2,7 @@
 # test_sweep.py -- sweep tables from run folders of known figures
 # ----------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from keiva import sweep
@@ -64,6 +65,7 @@ def test_table_fails_when_a_bench_did_not_run(tmp_path):
 def test_mismatch_table_needs_every_sample(tmp_path):
     for index in range(3):
         run_folder(tmp_path, "function", f"tt_sample_{index}", ["copy_err_pct = 0.5"])
+        run_folder(tmp_path, "gain", f"tt_sample_{index}", ["gain_err_pct = 0.1", "offset_ua = 0.1"])
         run_folder(tmp_path, "supply", f"tt_sample_{index}", ["centre_ua = 5"])
         run_folder(tmp_path, "stability", f"tt_sample_{index}", ["pm_min_deg = 50"])
     with pytest.raises(sweep.SweepError):
@@ -74,6 +76,7 @@ def test_mismatch_table_gives_mean_and_worst(tmp_path):
     values = [0.2 + 0.05 * index for index in range(30)]
     for index, value in enumerate(values):
         run_folder(tmp_path, "function", f"tt_sample_{index}", [f"copy_err_pct = {value}"])
+        run_folder(tmp_path, "gain", f"tt_sample_{index}", ["gain_err_pct = 0.1", "offset_ua = 0.1"])
         run_folder(tmp_path, "supply", f"tt_sample_{index}", [f"centre_ua = {4 + 0.1 * index}"])
         run_folder(tmp_path, "stability", f"tt_sample_{index}", [f"pm_min_deg = {55 - 0.1 * index}"])
     title, lines = sweep.table("mismatch", tmp_path)
@@ -81,9 +84,29 @@ def test_mismatch_table_gives_mean_and_worst(tmp_path):
     copy = rows["copy error, % of 50 uA"]
     assert copy[1] == "30"
     assert float(copy[2]) == pytest.approx(sum(values) / 30, rel=1e-3)
-    assert float(copy[3]) == pytest.approx(max(values))
-    assert rows["least phase margin, deg"][3] == "52.1"
-    assert rows["class-AB centre I(MP1), uA"][3] == "6.9 / 4"
+    assert float(copy[3]) == pytest.approx(np.std(values, ddof=1), rel=1e-2)
+    assert copy[4] == "1.65"
+    assert copy[5] == "0"
+    assert rows["least phase margin, deg"][4] == "52.1"
+    assert rows["class-AB centre I(MP1), uA"][4] == "6.9 / 4"
+
+
+@pytest.mark.parametrize("offsets, shown, misses", [
+    ([0.2] * 27 + [1.5, -1.2, 0.9], "1.5 (miss) / -1.2 (miss)", "2"),
+    ([-0.2] * 28 + [-1.5, 0.3], "0.3 / -1.5 (miss)", "1"),
+    ([0.3] * 29 + [1.01], "1.01 (miss) / 0.3", "1"),
+])
+def test_mismatch_table_marks_misses(tmp_path, offsets, shown, misses):
+    for index, offset in enumerate(offsets):
+        run_folder(tmp_path, "function", f"tt_sample_{index}", [f"copy_err_pct = {0.5 + 2 * (index == 3)}"])
+        run_folder(tmp_path, "gain", f"tt_sample_{index}", ["gain_err_pct = 0.1", f"offset_ua = {offset}"])
+        run_folder(tmp_path, "supply", f"tt_sample_{index}", ["centre_ua = 5"])
+        run_folder(tmp_path, "stability", f"tt_sample_{index}", ["pm_min_deg = 50"])
+    title, lines = sweep.table("mismatch", tmp_path)
+    rows = {line[0]: line for line in lines}
+    assert rows["offset at zero input, uA"][4:6] == [shown, misses]
+    assert rows["copy error, % of 50 uA"][4:6] == ["2.5 (miss)", "1"]
+    assert rows["least phase margin, deg"][4:6] == ["50", "0"]
 
 
 def test_failed_run_gives_no_figures(tmp_path):
