@@ -8,7 +8,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-LAYOUTS  := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
+CORE_GDS := $(BUILD)/layout/keiva_ncore.gds $(BUILD)/layout/keiva_pcore.gds
+LOOP_GDS := $(BUILD)/layout/keiva_inloop.gds
+LAYOUTS  := $(CORE_GDS) $(LOOP_GDS)
 
 .PHONY: all netlist layout cosim rules test run logic flow signoff blocks plots replot clean
 
@@ -26,13 +28,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
 $(BUILD)/xschem:
 	mkdir -p $@
 
-# Mirror core cells from the Magic script
+# Drawn cells from their Magic scripts
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/keiva_core.tcl
-	rm -f $(LAYOUTS)
+$(CORE_GDS) &: layout/keiva_core.tcl layout/keiva_draw.tcl
+	rm -f $(CORE_GDS)
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/keiva_core.tcl < /dev/null
-	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+	@for gds in $(CORE_GDS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+
+$(LOOP_GDS): layout/keiva_inloop.tcl layout/keiva_draw.tcl layout/extblock.py
+	rm -f $(LOOP_GDS)
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/keiva_inloop.tcl < /dev/null
+	@test -s $@ || { echo "no $@"; exit 1; }
+	python3 layout/extblock.py $@
 
 $(HOME)/.xschem:
 	mkdir -p $@
