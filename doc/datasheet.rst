@@ -73,8 +73,13 @@ switch, and IN is clamped to VSS so that a sensor current flows to ground.
 After EN rises the bias starts and asserts IBOK once every bias line has
 settled. RSTF falls when IBOK and the supply detector are high, the minimum
 time of about 0.4 us has passed and the supply has settled. RSTS falls about
-100 ns later, the sense plates move to the regulated drains, the IN clamp
-opens, and RDY rises.
+100 ns later, the sense plates move to the regulated drains, and RDY rises.
+
+The IN clamp opens at the EN edge. Until RSTS falls, a hold amplifier keeps
+IN at a replica of its operating level and takes the sensor current, so the
+sensor capacitance is already charged at release. MP7's gate sits on VDD
+meanwhile, so its current cannot move GX off the reset level. The hold draws
+no current in power-down or after release.
 
 The supply detector is a replica of the tightest headroom stack (MP1 over
 MN1 at full-scale density) with its own rppd reference, so it does not
@@ -85,9 +90,10 @@ current of 1 pF from VDD with a fraction of the detector reference, so a
 reset is never released while the supply still rises. It plays no part
 once RDY is high, so a later supply step cannot reset the follower.
 
-The plot below shows the wake-up at 10 uA at the three corners. The output
-rings by up to about 120 uA of either sign as RSTS falls and settles within 1 % after
-1.43 us to 1.61 us.
+The plot below shows the wake-up at 10 uA at the three corners. At release
+the output starts near zero, and its largest deviation from the final value
+is that 10 uA step. It settles within 1 % of
+50 uA 0.34 us to 0.39 us after RSTS falls, and 1.44 us to 1.66 us after EN.
 
 .. image:: plots/wakeup.png
    :width: 90 %

@@ -271,6 +271,44 @@ their own notes under doc/blocks.
      - Open: not a row of the specification. Larger reference units or a
        trim would cut it; the datasheet states it.
      - make mismatch (doc/sweeps/mismatch.rst).
+   * - After the wake-up the output deviated by 118 uA to 130 uA and took
+       0.36 us to 0.41 us after RDY to settle within 1 % of 50 uA.
+     - IN was clamped to VSS until RSTS fell, so the 10 pF sensor was
+       recharged to about 0.73 V through the mirror after release.
+     - IN stays on VSS only while EN is low. From the EN edge until RSTS
+       falls a two-stage amplifier holds IN at REF, a replica of MP7 at its
+       own current density, and MP7's gate sits on VDD. The step of V(IN) at
+       release is 5 mV to 15 mV over ±50 uA and the three corners.
+     - inhold at tt, ss_cold and ff_hot with 0 and ±50 uA.
+   * - With MP7's gate on VDD during the hold, the output fell 68 uA below
+       its final value after release.
+     - The gate charge of MP7 went into VB, whose source impedance is the
+       77 kOhm of RB. VB rose to 1.06 V and MP7 stayed off for about 0.1 us
+       while the 12 IB source charged IN.
+     - 0.8 pF (CC9), on VSS while IN is held and on the gate from release
+       on, takes the charge. 2.4 pF overshot and left the gate at 0.10 V.
+     - inhold at tt and 0 uA, with G7 and VB saved.
+   * - Power-down current 100.3 nA at ff_hot with the hold added.
+     - PMOS of 0.13 um leak 4.2 nA/um at ff and 85 C (1.0 nA/um at 0.2 um,
+       0.3 nA/um at 0.5 um). The output device of the hold leaked through
+       its switch into the IN clamp, the NOR gate through its PMOS, and the
+       switch of CC9 across VDD.
+     - A second switch in series with the output device, switches of
+       0.2 um, a 0.3 um PMOS in the NOR gate, CC9 left floating in
+       power-down and Z pulled up only after release: 92.2 nA.
+     - supply at ff_hot with the currents of every device of keiva_inloop
+       saved.
+   * - The release still takes 0.32 us to 0.39 us to settle within 1 % of
+       50 uA at zero input.
+     - The cascode gate of the 12 IB source (PCAS) sits on VDD while RSTS is
+       high and returns to VBPC through the bias line with a time constant
+       near 0.1 us, while MP7 draws its full current at once. The mirror
+       supplies the difference, and the output copies it.
+     - Open. With PCAS left on VBPC through the reset in a copy of the run,
+       the output was within 0.56 uA of final 0.1 us after release. The hold
+       then has to sink the 12 IB source as well.
+     - inhold at tt and 0 uA, rerun with M14, M15 and M19 held in their
+       running state.
 
 2. Model, sequencer and flow
 ----------------------------

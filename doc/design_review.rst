@@ -34,9 +34,11 @@ marked open has no covering run yet.
      - Sensor current present in power-down and at wake-up: stuck output,
        or IN driven above the device limit.
      - function_all, wakeup
-     - IN is clamped to VSS while EN is low and until RSTS falls; the stored
-       state comes from replicas, not from the input.
-     - function wakes with -50 uA present; wakeup runs with 10 uA present.
+     - IN is clamped to VSS while EN is low and held near its operating
+       level from the EN edge until RSTS falls. The stored state comes from
+       replicas, not from the input.
+     - function wakes with -50 uA present; wakeup runs with 10 uA present;
+       inhold runs with -50, 0 and +50 uA present.
    * - DR3
      - Compensation capacitor on GN of 21-32 pF costs 5-13 dB of THD.
      - thd_50u, stability

@@ -41,6 +41,9 @@ GAIN_ZERO  = (3.0e-6, 3.9e-6)
 
 WAKEUP_FINAL = (10.0e-6, 12.0e-6)
 
+HOLD_WINDOW = 50e-9        # s, V(IN) averaged over this span just before release
+HOLD_GUARD  = 10e-9        # s, left out right at the release edge
+
 SUPPLY_ON  = (4.5e-6, 5.5e-6)
 SUPPLY_OFF = (18.0e-6, 20.0e-6)
 
@@ -190,6 +193,29 @@ def wakeup(folder, vdd):
     final = window_mean(t, iout, *WAKEUP_FINAL)
     settle = settle_time(t, iout, edge, final, SETTLE_TOL * abs(final))
     return {"t_settle_us": settle * 1e6}, None
+
+
+def inhold(folder, vdd):
+    data = record(Path(folder) / "inhold.txt")
+    t, iout, vin = data["time"], data["iout"], data["v(in)"]
+    edge = crossing_time(t, data["v(ens)"], t[0], vdd / 2, rising=True) + t[0]
+    release = crossing_time(t, data["rsts"], edge, vdd / 2, rising=False) + edge
+
+    held = window_mean(t, vin, release - HOLD_GUARD - HOLD_WINDOW, release - HOLD_GUARD)
+    settled = window_mean(t, vin, *WAKEUP_FINAL)
+    final = window_mean(t, iout, *WAKEUP_FINAL)
+
+    later = t >= release
+    excess = iout[later] - final
+    worst = int(np.argmax(np.abs(excess)))
+    settle = settle_time(t, iout, release, final, SETTLE_TOL * FULL_SCALE)
+    return {
+        "vin_hold_mv": 1e3 * held,
+        "vin_step_mv": 1e3 * (settled - held),
+        "release_dev_ua": 1e6 * excess[worst],
+        "release_settle_us": 1e6 * settle,
+        "release_us": 1e6 * (release - edge),
+    }, None
 
 
 def supply(folder):
@@ -438,6 +464,7 @@ BENCHES = {
     "gain": lambda folder, vdd: gain(folder),
     "compliance": compliance,
     "wakeup": wakeup,
+    "inhold": inhold,
     "supply": lambda folder, vdd: supply(folder),
     "stability": lambda folder, vdd: stability(folder),
     "startup": startup,
@@ -454,7 +481,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-        if argv[0] in ("compliance", "wakeup", "startup", "selftest") and vdd is None:
+        if argv[0] in ("compliance", "wakeup", "inhold", "startup", "selftest") and vdd is None:
             raise MeasureError("SIGNOFF_VDD is not set")
         figures, note = BENCHES[argv[0]](folder, vdd)
     except (MeasureError, KeyError, ValueError) as error:

@@ -11,7 +11,7 @@ gm near 1.8 mS
 no compensation on GN} -300 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=M7 l=0.5u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 -270 0 1 {name=l1 lab=GX}
-C {lab_pin.sym} -340 -300 0 0 {name=l2 lab=VB}
+C {lab_pin.sym} -340 -300 0 0 {name=l2 lab=G7}
 C {lab_pin.sym} -300 -330 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} -300 -300 0 1 {name=l4 lab=VDD}
 T {GX compensation} -380 -200 0 0 0.3 0.3 {}
@@ -70,11 +70,11 @@ C {lab_pin.sym} 340 160 0 0 {name=l36 lab=RSTSB}
 C {lab_pin.sym} 380 190 0 1 {name=l37 lab=PCAS}
 C {lab_pin.sym} 380 160 0 1 {name=l38 lab=VDD}
 T {Reset switches} 660 -100 0 0 0.3 0.3 {}
-T {IN clamp carries a 50 uA
-sensor current at 75 mV} 760 -60 0 0 0.2 0.2 {}
+T {IN clamp in power-down carries
+a 50 uA sensor current at 75 mV} 760 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 40 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 10 0 1 {name=l39 lab=IN}
-C {lab_pin.sym} 680 40 0 0 {name=l40 lab=RSTS}
+C {lab_pin.sym} 680 40 0 0 {name=l40 lab=ENIB}
 C {lab_pin.sym} 720 70 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 720 40 0 1 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 160 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -197,3 +197,198 @@ C {lab_pin.sym} 1520 170 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=ENIB}
 C {lab_pin.sym} 1520 230 0 1 {name=l137 lab=RTOP}
 C {lab_pin.sym} 1520 200 0 1 {name=l138 lab=VDD}
+T {MP7 gate} 2200 -470 0 0 0.3 0.3 {}
+T {VB while running. MC23 holds the gate on VDD while RSTS is high,
+so MP7 stays off while IN is held and its current cannot
+move GX off the reset level. MC21 and MC22 pass any gate level} 2200 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -300 0 0 {name=MC21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -330 0 1 {name=lC1 lab=G7}
+C {lab_pin.sym} 2220 -300 0 0 {name=lC2 lab=RSTSB}
+C {lab_pin.sym} 2260 -270 0 1 {name=lC3 lab=VB}
+C {lab_pin.sym} 2260 -300 0 1 {name=lC4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MC22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=lC5 lab=G7}
+C {lab_pin.sym} 2380 -300 0 0 {name=lC6 lab=RSTS}
+C {lab_pin.sym} 2420 -270 0 1 {name=lC7 lab=VB}
+C {lab_pin.sym} 2420 -300 0 1 {name=lC8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -300 0 0 {name=MC23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -330 0 1 {name=lC9 lab=G7}
+C {lab_pin.sym} 2540 -300 0 0 {name=lC10 lab=RSTSB}
+C {lab_pin.sym} 2580 -270 0 1 {name=lC11 lab=VDD}
+C {lab_pin.sym} 2580 -300 0 1 {name=lC12 lab=VDD}
+C {capa.sym} 2700 -300 0 0 {name=CC2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 -330 0 0 {name=lC13 lab=G7}
+C {lab_pin.sym} 2700 -270 0 0 {name=lC14 lab=VSS}
+T {Charge balance of the MP7 gate} 2800 -720 0 0 0.3 0.3 {}
+T {0.8 pF, on VSS while IN is held, takes the gate charge of MP7
+at release (about 0.19 pC from VDD to VB). Without it VB rose
+to 1.06 V and MP7 stayed off for 0.1 us. It floats in
+power-down, so MC25 does not leak} 2800 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -560 0 0 {name=MC24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 -590 0 1 {name=lC15 lab=GQ}
+C {lab_pin.sym} 2820 -560 0 0 {name=lC16 lab=HOLD}
+C {lab_pin.sym} 2860 -530 0 1 {name=lC17 lab=VSS}
+C {lab_pin.sym} 2860 -560 0 1 {name=lC18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -560 0 0 {name=MC25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -590 0 1 {name=lC19 lab=G7}
+C {lab_pin.sym} 2980 -560 0 0 {name=lC20 lab=RSTSB}
+C {lab_pin.sym} 3020 -530 0 1 {name=lC21 lab=GQ}
+C {lab_pin.sym} 3020 -560 0 1 {name=lC22 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3160 -560 0 0 {name=CC9 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3160 -590 0 0 {name=lC23 lab=GQ}
+C {lab_pin.sym} 3160 -530 0 0 {name=lC24 lab=VSS}
+C {capa.sym} 3320 -560 0 0 {name=CC3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3320 -590 0 0 {name=lC25 lab=GQ}
+C {lab_pin.sym} 3320 -530 0 0 {name=lC26 lab=VSS}
+T {Hold enable} 2200 -140 0 0 0.3 0.3 {}
+T {HOLD = ENI and RSTS} 2200 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MC1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -30 0 1 {name=lC27 lab=VDD}
+C {lab_pin.sym} 2220 0 0 0 {name=lC28 lab=ENIB}
+C {lab_pin.sym} 2260 30 0 1 {name=lC29 lab=HN}
+C {lab_pin.sym} 2260 0 0 1 {name=lC30 lab=VDD}
+T {0.3 um: a 0.13 um PMOS
+leaks 4 nA/um at ff, 85 C} 2280 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 120 0 0 {name=MC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 90 0 1 {name=lC31 lab=HN}
+C {lab_pin.sym} 2220 120 0 0 {name=lC32 lab=RSTSB}
+C {lab_pin.sym} 2260 150 0 1 {name=lC33 lab=HOLD}
+C {lab_pin.sym} 2260 120 0 1 {name=lC34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MC3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=lC35 lab=HOLD}
+C {lab_pin.sym} 2380 0 0 0 {name=lC36 lab=ENIB}
+C {lab_pin.sym} 2420 30 0 1 {name=lC37 lab=VSS}
+C {lab_pin.sym} 2420 0 0 1 {name=lC38 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=MC4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 90 0 1 {name=lC39 lab=HOLD}
+C {lab_pin.sym} 2380 120 0 0 {name=lC40 lab=RSTSB}
+C {lab_pin.sym} 2420 150 0 1 {name=lC41 lab=VSS}
+C {lab_pin.sym} 2420 120 0 1 {name=lC42 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=MC5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -30 0 1 {name=lC43 lab=VDD}
+C {lab_pin.sym} 2540 0 0 0 {name=lC44 lab=HOLD}
+C {lab_pin.sym} 2580 30 0 1 {name=lC45 lab=HOLDB}
+C {lab_pin.sym} 2580 0 0 1 {name=lC46 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 120 0 0 {name=MC6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 90 0 1 {name=lC47 lab=HOLDB}
+C {lab_pin.sym} 2540 120 0 0 {name=lC48 lab=HOLD}
+C {lab_pin.sym} 2580 150 0 1 {name=lC49 lab=VSS}
+C {lab_pin.sym} 2580 120 0 1 {name=lC50 lab=VSS}
+C {capa.sym} 2700 0 0 0 {name=CC4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 -30 0 0 {name=lC51 lab=HOLD}
+C {lab_pin.sym} 2700 30 0 0 {name=lC52 lab=VSS}
+C {capa.sym} 2700 120 0 0 {name=CC5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 90 0 0 {name=lC53 lab=HOLDB}
+C {lab_pin.sym} 2700 150 0 0 {name=lC54 lab=VSS}
+T {Hold level} 2200 260 0 0 0.3 0.3 {}
+T {MC9 is MP7 at IB in its own current density (8 um a unit),
+so REF tracks V(IN) over process and temperature.
+Resize it with M7. MC26 puts its drain near GX,
+where a drain on VSS read 8 mV low} 2200 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 400 0 0 {name=MC7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 370 0 1 {name=lC55 lab=VDD}
+C {lab_pin.sym} 2220 400 0 0 {name=lC56 lab=HOLDB}
+C {lab_pin.sym} 2260 430 0 1 {name=lC57 lab=RS}
+C {lab_pin.sym} 2260 400 0 1 {name=lC58 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=MC8 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 490 0 1 {name=lC59 lab=RS}
+C {lab_pin.sym} 2220 520 0 0 {name=lC60 lab=VBP}
+C {lab_pin.sym} 2260 550 0 1 {name=lC61 lab=REF}
+C {lab_pin.sym} 2260 520 0 1 {name=lC62 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=MC9 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 490 0 1 {name=lC63 lab=REF}
+C {lab_pin.sym} 2380 520 0 0 {name=lC64 lab=VB}
+C {lab_pin.sym} 2420 550 0 1 {name=lC65 lab=RD}
+C {lab_pin.sym} 2420 520 0 1 {name=lC66 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MC26 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 610 0 1 {name=lC67 lab=RD}
+C {lab_pin.sym} 2380 640 0 0 {name=lC68 lab=RD}
+C {lab_pin.sym} 2420 670 0 1 {name=lC69 lab=VSS}
+C {lab_pin.sym} 2420 640 0 1 {name=lC70 lab=VSS}
+C {capa.sym} 2560 520 0 0 {name=CC6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2560 490 0 0 {name=lC71 lab=REF}
+C {lab_pin.sym} 2560 550 0 0 {name=lC72 lab=VSS}
+T {IN hold amplifier} 2800 -470 0 0 0.3 0.3 {}
+T {Two stages, compensated by CC1 (2 pF) for the 10 pF sensor.
+Off unless HOLD is high. With 100 pF of sensor it slews
+and is still 0.12 V high at release} 2800 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -200 0 0 {name=MC10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 -230 0 1 {name=lC73 lab=Z}
+C {lab_pin.sym} 2820 -200 0 0 {name=lC74 lab=REF}
+C {lab_pin.sym} 2860 -170 0 1 {name=lC75 lab=TAIL}
+C {lab_pin.sym} 2860 -200 0 1 {name=lC76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MC11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 1 {name=lC77 lab=DM}
+C {lab_pin.sym} 2980 -200 0 0 {name=lC78 lab=IN}
+C {lab_pin.sym} 3020 -170 0 1 {name=lC79 lab=TAIL}
+C {lab_pin.sym} 3020 -200 0 1 {name=lC80 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -320 0 0 {name=MC12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -350 0 1 {name=lC81 lab=VDD}
+C {lab_pin.sym} 2980 -320 0 0 {name=lC82 lab=DM}
+C {lab_pin.sym} 3020 -290 0 1 {name=lC83 lab=DM}
+C {lab_pin.sym} 3020 -320 0 1 {name=lC84 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -320 0 0 {name=MC13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 -350 0 1 {name=lC85 lab=VDD}
+C {lab_pin.sym} 2820 -320 0 0 {name=lC86 lab=DM}
+C {lab_pin.sym} 2860 -290 0 1 {name=lC87 lab=Z}
+C {lab_pin.sym} 2860 -320 0 1 {name=lC88 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -80 0 0 {name=MC14 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 -110 0 1 {name=lC89 lab=TAIL}
+C {lab_pin.sym} 2900 -80 0 0 {name=lC90 lab=VBN}
+C {lab_pin.sym} 2940 -50 0 1 {name=lC91 lab=TS}
+C {lab_pin.sym} 2940 -80 0 1 {name=lC92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 40 0 0 {name=MC15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 10 0 1 {name=lC93 lab=TS}
+C {lab_pin.sym} 2900 40 0 0 {name=lC94 lab=HOLD}
+C {lab_pin.sym} 2940 70 0 1 {name=lC95 lab=VSS}
+C {lab_pin.sym} 2940 40 0 1 {name=lC96 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -320 0 0 {name=MC16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -350 0 1 {name=lC97 lab=VDD}
+C {lab_pin.sym} 3140 -320 0 0 {name=lC98 lab=RSTS}
+C {lab_pin.sym} 3180 -290 0 1 {name=lC99 lab=Z}
+C {lab_pin.sym} 3180 -320 0 1 {name=lC100 lab=VDD}
+T {Z on VDD after release} 3200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -320 0 0 {name=MC27 l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3340 -350 0 1 {name=lC101 lab=VDD}
+C {lab_pin.sym} 3300 -320 0 0 {name=lC102 lab=HOLDB}
+C {lab_pin.sym} 3340 -290 0 1 {name=lC103 lab=VO}
+C {lab_pin.sym} 3340 -320 0 1 {name=lC104 lab=VDD}
+T {28 times MC13: one
+density at 70 uA} 3000 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -200 0 0 {name=MC17 l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -230 0 1 {name=lC105 lab=VO}
+C {lab_pin.sym} 3140 -200 0 0 {name=lC106 lab=Z}
+C {lab_pin.sym} 3180 -170 0 1 {name=lC107 lab=XO}
+C {lab_pin.sym} 3180 -200 0 1 {name=lC108 lab=VDD}
+T {MC27 and MC18 keep the
+85 C leakage of MC17 out
+of the IN clamp} 3360 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -80 0 0 {name=MC18 l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -110 0 1 {name=lC109 lab=XO}
+C {lab_pin.sym} 3140 -80 0 0 {name=lC110 lab=HOLDB}
+C {lab_pin.sym} 3180 -50 0 1 {name=lC111 lab=IN}
+C {lab_pin.sym} 3180 -80 0 1 {name=lC112 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3320 -200 0 0 {name=CC1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3320 -230 0 0 {name=lC113 lab=Z}
+C {lab_pin.sym} 3320 -170 0 0 {name=lC114 lab=XO}
+T {sink of 14 bias units, above the 50 uA
+that the sensor can push into IN} 2800 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 340 0 0 {name=MC19 l=2u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 310 0 1 {name=lC115 lab=XS}
+C {lab_pin.sym} 3140 340 0 0 {name=lC116 lab=VBN}
+C {lab_pin.sym} 3180 370 0 1 {name=lC117 lab=VSS}
+C {lab_pin.sym} 3180 340 0 1 {name=lC118 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 220 0 0 {name=MC20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 190 0 1 {name=lC119 lab=IN}
+C {lab_pin.sym} 3140 220 0 0 {name=lC120 lab=HOLD}
+C {lab_pin.sym} 3180 250 0 1 {name=lC121 lab=XS}
+C {lab_pin.sym} 3180 220 0 1 {name=lC122 lab=VSS}
+C {capa.sym} 2840 400 0 0 {name=CC7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2840 370 0 0 {name=lC123 lab=Z}
+C {lab_pin.sym} 2840 430 0 0 {name=lC124 lab=VSS}
+C {capa.sym} 2960 400 0 0 {name=CC8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2960 370 0 0 {name=lC125 lab=XO}
+C {lab_pin.sym} 2960 430 0 0 {name=lC126 lab=VSS}
+C {capa.sym} 3080 400 0 0 {name=CC9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3080 370 0 0 {name=lC127 lab=TAIL}
+C {lab_pin.sym} 3080 430 0 0 {name=lC128 lab=VSS}
