@@ -93,7 +93,7 @@ once RDY is high, so a later supply step cannot reset the follower.
 The plot below shows the wake-up at 10 uA at the three corners. At release
 the output starts near zero, and its largest deviation from the final value
 is that 10 uA step. It settles within 1 % of
-50 uA 0.34 us to 0.39 us after RSTS falls, and 1.44 us to 1.66 us after EN.
+50 uA 0.35 us to 0.41 us after RSTS falls, and 1.44 us to 1.65 us after EN.
 
 .. image:: plots/wakeup.png
    :width: 90 %

@@ -278,7 +278,7 @@ their own notes under doc/blocks.
      - IN stays on VSS only while EN is low. From the EN edge until RSTS
        falls a two-stage amplifier holds IN at REF, a replica of MP7 at its
        own current density, and MP7's gate sits on VDD. The step of V(IN) at
-       release is 5 mV to 15 mV over ±50 uA and the three corners.
+       release is 6 mV to 16 mV over ±50 uA and the three corners.
      - inhold at tt, ss_cold and ff_hot with 0 and ±50 uA.
    * - With MP7's gate on VDD during the hold, the output fell 68 uA below
        its final value after release.
@@ -295,10 +295,18 @@ their own notes under doc/blocks.
        switch of CC9 across VDD.
      - A second switch in series with the output device, switches of
        0.2 um, a 0.3 um PMOS in the NOR gate, CC9 left floating in
-       power-down and Z pulled up only after release: 92.2 nA.
+       power-down and Z pulled up only after release: 92.9 nA.
      - supply at ff_hot with the currents of every device of keiva_inloop
        saved.
-   * - The release still takes 0.32 us to 0.39 us to settle within 1 % of
+   * - With the hold added, the bias settled 0.153 us after EN instead of
+       0.132 us at tt, and RSTS fell 20 ns later.
+     - The hold sink of 28 bias-unit squares (w=28u, l=2u) added 56 um2 of
+       gate to VBN.
+     - Sink of w=20u, l=1u, 71 uA at ss_cold: 0.141 us. At w=14u the hold
+       lost IN by 14 mV with +50 uA at ss_cold.
+     - startup at tt; inhold at ss_cold with +50 uA and the sink current
+       saved.
+   * - The release still takes 0.36 us to 0.41 us to settle within 1 % of
        50 uA at zero input.
      - The cascode gate of the 12 IB source (PCAS) sits on VDD while RSTS is
        high and returns to VBPC through the bias line with a time constant

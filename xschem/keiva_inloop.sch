@@ -371,9 +371,10 @@ C {lab_pin.sym} 3180 -80 0 1 {name=lC112 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3320 -200 0 0 {name=CC1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 -230 0 0 {name=lC113 lab=Z}
 C {lab_pin.sym} 3320 -170 0 0 {name=lC114 lab=XO}
-T {sink of 14 bias units, above the 50 uA
-that the sensor can push into IN} 2800 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3160 340 0 0 {name=MC19 l=2u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink of 71 uA at ss_cold, above the 50 uA that the
+sensor can push into IN. At 1 um its gate adds
+little to VBN, so the bias starts as before} 2800 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 340 0 0 {name=MC19 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 310 0 1 {name=lC115 lab=XS}
 C {lab_pin.sym} 3140 340 0 0 {name=lC116 lab=VBN}
 C {lab_pin.sym} 3180 370 0 1 {name=lC117 lab=VSS}
