@@ -43,17 +43,18 @@ ra_load  ALOAD AMID 5k noisy=0
 ca_load  ALOAD 0 2p
 ea_mid   AMID  0 AVDD 0 0.5
 
-xainloop AVDD 0 AIN AGXI AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG keiva_inloop
-xancore  0 AGX AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
+xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGBI keiva_inloop
+xancore  0 AGB AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
 xancas   AVDD 0 AIN AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
-xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
+xapcore  AVDD 0 AGB AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
 xapcas   AVDD 0 AIN AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
 xainject AVDD 0 AIN 0 0 AENI AVBN AVBNC AVBP AVBPC keiva_inject
 
 * Tian probes: series source from the driving side x to the loaded side,
-* shunt source into x
-vb_gx   AGXI  AGX   dc 0 ac 0
-ib_gx   0     AGXI  dc 0 ac 0
+* shunt source into x. The input loop is broken at the output of the GX
+* buffer, ahead of both batteries.
+vb_gx   AGBI  AGB   dc 0 ac 0
+ib_gx   0     AGBI  dc 0 ac 0
 vb_an3  AAN3I AAN3  dc 0 ac 0
 ib_an3  0     AAN3I dc 0 ac 0
 vb_an4  AAN4I AAN4  dc 0 ac 0
@@ -71,10 +72,10 @@ ib_sa   0     ASAI  dc 0 ac 0
 * keeps the charge that the transient stored, and the pins carry no current
 * at the frequencies of the loops. A pin that follows its plate with gain 1
 * reads false lag near crossover.
-epin_gn  PEGN   0 AGX  0 1
+epin_gn  PEGN   0 AGB  0 1
 vpin_gn  PEGN   PGN   dc 0
 lpin_gn  AGN   PGN   1e9
-epin_gp  PEGP   0 AGX  0 1
+epin_gp  PEGP   0 AGB  0 1
 vpin_gp  PEGP   PGP   dc 0
 lpin_gp  AGP   PGP   1e9
 epin_fn3 PEFN3  0 ASN3 0 1
@@ -96,7 +97,7 @@ lpin_fs  xainloop.fs PFS 1e9
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(in) v(out) v(en) v(rdy) v(xdut.gx) v(xdut.rstf) v(xdut.rsts) i(vin_pin) i(vout_pin)
+save v(vdd) v(in) v(out) v(en) v(rdy) v(xdut.gx) v(xdut.gb) v(xdut.rstf) v(xdut.rsts) i(vin_pin) i(vout_pin)
 +    v(xdut.gn) v(xdut.gp) v(xdut.xnhalf.fn3) v(xdut.xnhalf.fn4) v(xdut.xphalf.fp3) v(xdut.xphalf.fp4)
 +    v(xdut.xinloop.fs) v(xdut.xnhalf.sp3) v(xdut.xnhalf.sp4) v(xdut.xphalf.sp3) v(xdut.xphalf.sp4)
 +    v(xdut.xinloop.sps) v(xdut.xnhalf.dn1) v(xdut.xphalf.dp1) v(xdut.xnhalf.an3) v(xdut.xphalf.ap3)
@@ -131,8 +132,8 @@ let s_fn4 = v(xdut.xnhalf.fn4)
 let s_fp3 = v(xdut.xphalf.fp3)
 let s_fp4 = v(xdut.xphalf.fp4)
 let s_fs  = v(xdut.xinloop.fs)
-let p_gn  = v(xdut.gx)
-let p_gp  = v(xdut.gx)
+let p_gn  = v(xdut.gb)
+let p_gp  = v(xdut.gb)
 let p_fn3 = v(xdut.xnhalf.sp3)
 let p_fn4 = v(xdut.xnhalf.sp4)
 let p_fp3 = v(xdut.xphalf.sp3)
@@ -147,6 +148,7 @@ let n_an3 = v(xdut.xnhalf.an3)
 let n_ap3 = v(xdut.xphalf.ap3)
 let n_gn  = v(xdut.gn)
 let n_gp  = v(xdut.gp)
+let n_gb  = v(xdut.gb)
 
 * Snapshot of each held level
 foreach case zero plus10 minus10 plus50 minus50
@@ -177,7 +179,7 @@ foreach case zero plus10 minus10 plus50 minus50
   foreach line vbn vbnc vbp vbpc vb vdtn vdtp vnq vpq eni enib rstf rstfb rsts rstsb
     meas tran b_{$line}_{$case} find v(xdut.{$line}) at=$at
   end
-  foreach node gx in out dn1 dp1 an3 ap3 gn gp
+  foreach node gx in out dn1 dp1 an3 ap3 gn gp gb
     meas tran t_{$node}_{$case} find n_{$node} at=$at
     let value = t_{$node}_{$case}
     echo "tran $case $node $&value" >> model_nodes.txt
@@ -227,8 +229,8 @@ foreach case zero plus10 minus10 plus50 minus50
   ac lin 1 1meg 1meg
   set acplot = $curplot
   alter ib_gx acmag = 0
-  let k_gn  = real(v(agn)/ v(agx))
-  let k_gp  = real(v(agp)/ v(agx))
+  let k_gn  = real(v(agn)/ v(agb))
+  let k_gp  = real(v(agp)/ v(agb))
   let k_fn3 = real(v(afn3)/ v(asn3))
   let k_fn4 = real(v(afn4)/ v(asn4))
   let k_fp3 = real(v(afp3)/ v(asp3))
@@ -241,7 +243,7 @@ foreach case zero plus10 minus10 plus50 minus50
     alter vpin_{$node} dc = $&value
   end
   op
-  foreach node gx in out dn1 dp1 an3 ap3 gn gp
+  foreach node gx in out dn1 dp1 an3 ap3 gn gp gb
     let value = v(a{$node})
     echo "op $case $node $&value" >> model_nodes.txt
   end
@@ -249,11 +251,11 @@ foreach case zero plus10 minus10 plus50 minus50
   * Input loop by Tian's injections
   alter vb_gx acmag = 1
   ac dec 20 1k 1g
-  wrdata model_loop_{$case}_v.txt v(agxi) i(vb_gx)
+  wrdata model_loop_{$case}_v.txt v(agbi) i(vb_gx)
   alter vb_gx acmag = 0
   alter ib_gx acmag = 1
   ac dec 20 1k 1g
-  wrdata model_loop_{$case}_i.txt v(agxi) i(vb_gx)
+  wrdata model_loop_{$case}_i.txt v(agbi) i(vb_gx)
   alter ib_gx acmag = 0
 
   * Cascode and sink loops at the wake-up level, for the settling after release

@@ -45,17 +45,18 @@ ra_load  ALOAD AMID 5k
 ca_load  ALOAD 0 2p
 ea_mid   AMID  0 AVDD 0 0.5
 
-xainloop AVDD 0 AIN AGXI AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG keiva_inloop
-xancore  0 AGX AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
+xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGBI keiva_inloop
+xancore  0 AGB AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
 xancas   AVDD 0 AIN AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
-xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
+xapcore  AVDD 0 AGB AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
 xapcas   AVDD 0 AIN AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
 xainject AVDD 0 AIN 0 0 AENI AVBN AVBNC AVBP AVBPC keiva_inject
 
 * Tian probes: series source from the driving side x to the loaded side,
-* shunt source into x
-vb_gx   AGXI  AGX   dc 0 ac 0
-ib_gx   0     AGXI  dc 0 ac 0
+* shunt source into x. The input loop is broken at the output of the GX
+* buffer, ahead of both batteries.
+vb_gx   AGBI  AGB   dc 0 ac 0
+ib_gx   0     AGBI  dc 0 ac 0
 vb_an3  AAN3I AAN3  dc 0 ac 0
 ib_an3  0     AAN3I dc 0 ac 0
 vb_an4  AAN4I AAN4  dc 0 ac 0
@@ -73,10 +74,10 @@ ib_sa   0     ASAI  dc 0 ac 0
 * keeps the charge that the transient stored, and the pins carry no current
 * at the frequencies of the loops. A pin that follows its plate with gain 1
 * reads false lag near crossover.
-epin_gn  PEGN   0 AGX  0 1
+epin_gn  PEGN   0 AGB  0 1
 vpin_gn  PEGN   PGN   dc 0
 lpin_gn  AGN   PGN   1e9
-epin_gp  PEGP   0 AGX  0 1
+epin_gp  PEGP   0 AGB  0 1
 vpin_gp  PEGP   PGP   dc 0
 lpin_gp  AGP   PGP   1e9
 epin_fn3 PEFN3  0 ASN3 0 1
@@ -110,22 +111,38 @@ let s_fn4 = v(xdut.xnhalf.fn4)
 let s_fp3 = v(xdut.xphalf.fp3)
 let s_fp4 = v(xdut.xphalf.fp4)
 let s_fs  = v(xdut.xinloop.fs)
-let p_gn  = v(xdut.gx)
-let p_gp  = v(xdut.gx)
+let p_gn  = v(xdut.gb)
+let p_gp  = v(xdut.gb)
 let p_fn3 = v(xdut.xnhalf.sp3)
 let p_fn4 = v(xdut.xnhalf.sp4)
 let p_fp3 = v(xdut.xphalf.sp3)
 let p_fp4 = v(xdut.xphalf.sp4)
 let p_fs  = v(xdut.xinloop.sps)
-let n_gx  = v(xdut.gx)
-let n_in  = v(in)
-let n_out = v(out)
-let n_dn1 = v(xdut.xnhalf.dn1)
-let n_dp1 = v(xdut.xphalf.dp1)
-let n_an3 = v(xdut.xnhalf.an3)
-let n_ap3 = v(xdut.xphalf.ap3)
-let n_gn  = v(xdut.gn)
-let n_gp  = v(xdut.gp)
+
+* Pinned nodes and the operating point of every loop, for the pin check
+let n_gn   = v(xdut.gn)
+let n_gp   = v(xdut.gp)
+let n_fn3  = v(xdut.xnhalf.fn3)
+let n_fn4  = v(xdut.xnhalf.fn4)
+let n_fp3  = v(xdut.xphalf.fp3)
+let n_fp4  = v(xdut.xphalf.fp4)
+let n_fs   = v(xdut.xinloop.fs)
+let n_dn1  = v(xdut.xnhalf.dn1)
+let n_dn2  = v(xdut.xnhalf.dn2)
+let n_dp1  = v(xdut.xphalf.dp1)
+let n_dp2  = v(xdut.xphalf.dp2)
+let n_an3  = v(xdut.xnhalf.an3)
+let n_an4  = v(xdut.xnhalf.an4)
+let n_ap3  = v(xdut.xphalf.ap3)
+let n_ap4  = v(xdut.xphalf.ap4)
+let n_sa   = v(xdut.sreg)
+let n_sink = v(xdut.xinloop.sink)
+let n_in   = v(in)
+let n_out  = v(out)
+let n_gx   = v(xdut.gx)
+let n_gc   = v(xdut.xinloop.gc)
+let n_gb   = v(xdut.gb)
+let n_bq   = v(xdut.xinloop.bq)
 foreach case zero plus minus
   strcmp other $case zero
   if $other = 0
@@ -146,7 +163,7 @@ foreach case zero plus minus
   foreach line vbn vbnc vbp vbpc vb vdtn vdtp vnq vpq eni enib rstf rstfb rsts rstsb
     meas tran b_{$line}_{$case} find v(xdut.{$line}) at=$at
   end
-  foreach node gx in out dn1 dp1 an3 ap3 gn gp
+  foreach node gn gp fn3 fn4 fp3 fp4 fs dn1 dn2 dp1 dp2 an3 an4 ap3 ap4 sa sink in out gx gc gb bq
     meas tran t_{$node}_{$case} find n_{$node} at=$at
     let value = t_{$node}_{$case}
     echo "tran $case $node $&value" >> stability_nodes.txt
@@ -183,8 +200,8 @@ foreach case zero plus minus
   ac lin 1 1meg 1meg
   set acplot = $curplot
   alter ib_gx acmag = 0
-  let k_gn  = real(v(agn)/ v(agx))
-  let k_gp  = real(v(agp)/ v(agx))
+  let k_gn  = real(v(agn)/ v(agb))
+  let k_gp  = real(v(agp)/ v(agb))
   let k_fn3 = real(v(afn3)/ v(asn3))
   let k_fn4 = real(v(afn4)/ v(asn4))
   let k_fp3 = real(v(afp3)/ v(asp3))
@@ -198,18 +215,46 @@ foreach case zero plus minus
     echo "ratio $case $node $&ratio $&value" >> stability_ratios.txt
   end
   op
-  foreach node gx in out dn1 dp1 an3 ap3 gn gp
-    let value = v(a{$node})
+  let o_gn   = v(agn)
+  let o_gp   = v(agp)
+  let o_fn3  = v(afn3)
+  let o_fn4  = v(afn4)
+  let o_fp3  = v(afp3)
+  let o_fp4  = v(afp4)
+  let o_fs   = v(xainloop.fs)
+  let o_dn1  = v(adn1)
+  let o_dn2  = v(adn2)
+  let o_dp1  = v(adp1)
+  let o_dp2  = v(adp2)
+  let o_an3  = v(aan3)
+  let o_an4  = v(aan4)
+  let o_ap3  = v(aap3)
+  let o_ap4  = v(aap4)
+  let o_sa   = v(asai)
+  let o_sink = v(xainloop.sink)
+  let o_in   = v(ain)
+  let o_out  = v(aout)
+  let o_gx   = v(agx)
+  let o_gc   = v(xainloop.gc)
+  let o_gb   = v(agb)
+  let o_bq   = v(xainloop.bq)
+  foreach node gn gp fn3 fn4 fp3 fp4 fs dn1 dn2 dp1 dp2 an3 an4 ap3 ap4 sa sink in out gx gc gb bq
+    let value = o_{$node}
     echo "op $case $node $&value" >> stability_nodes.txt
   end
   foreach loop gx an3 an4 ap3 ap4 sa
+    set probe = a{$loop}i
+    strcmp other $loop gx
+    if $other = 0
+      set probe = agbi
+    end
     alter vb_{$loop} acmag = 1
     ac dec 40 1k 1g
-    wrdata stability_{$loop}_{$case}_v.txt v(a{$loop}i) i(vb_{$loop})
+    wrdata stability_{$loop}_{$case}_v.txt v($probe) i(vb_{$loop})
     alter vb_{$loop} acmag = 0
     alter ib_{$loop} acmag = 1
     ac dec 40 1k 1g
-    wrdata stability_{$loop}_{$case}_i.txt v(a{$loop}i) i(vb_{$loop})
+    wrdata stability_{$loop}_{$case}_i.txt v($probe) i(vb_{$loop})
     alter ib_{$loop} acmag = 0
   end
 end

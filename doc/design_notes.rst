@@ -259,8 +259,9 @@ their own notes under doc/blocks.
    * - Copy error 2.8 % of 50 uA at 85 C and 1.08 V (ff process, -50 uA).
      - At 85 C the 12 IB source, MP7, the GX swing of 0.34 V and the sink
        need about 1.12 V. GX fell to 0.23 V and the sink left saturation.
-     - Open after three attempts (signoff/pending). V(IN) 30 mV higher and
-       the GX reset at 0.41 VDD balance the ends: 1.77 %, 2.55 %, 1.82 %.
+     - V(IN) 30 mV higher and the GX reset at 0.41 VDD balance the ends:
+       1.77 %, 2.55 %, 1.82 %. MP7 at 160 um, which lowers V(IN) by 24 mV
+       and relieves the source into IN, gives 1.28 %, 1.84 %, 1.98 %.
      - function at 1.08 V and 85 C at tt, ss_cold and ff_hot, with the
        node voltages of GX and the sink saved.
    * - Copy error under mismatch up to 8.8 % of 50 uA (mean 2.7 %) over 30
@@ -271,6 +272,26 @@ their own notes under doc/blocks.
      - Open: not a row of the specification. Larger reference units or a
        trim would cut it; the datasheet states it.
      - make mismatch (doc/sweeps/mismatch.rst).
+   * - Input loop margin 9 deg at tt with 2 pF of sensor once a 6 kOhm lead
+       resistor stood in series with the GX capacitor (55 deg at 100 pF).
+     - The lead holds the loop gain at +-50 uA near 7 dB up to 30 MHz, so
+       the crossover moved to 67 MHz, into the pole of the GX buffer
+       (about 50 MHz with the batteries as its load) and the IN pole.
+     - 3 kOhm, and the follower at 160 um by 0.25 um, which brings its pole
+       to about 65 MHz.
+     - stability at tt with csen of 2 pF and 100 pF.
+   * - Quiescent current 201 uA at tt with the GX buffer at 10 bias units.
+     - The buffer drew 63 uA for 11 units of 5 uA. Its reference unit had
+       no cascode and sat at about 0.6 V of drain.
+     - Eight units, and a VBNC cascode over the reference unit: 183 uA.
+     - supply at tt.
+   * - Input loop margin 23 deg at ss_cold with 2 pF of sensor.
+     - The mirror gm at 55 uA is higher at -40 C and RB1 is 10 % higher at
+       wcs, so the crossover at +-50 uA reached 80 MHz.
+     - RB1 at 3 kOhm and C1 at 5.5 pF: 38 deg. Not met. A resistor that
+       keeps 45 deg at 2 pF and ss_cold leaves 35 to 39 deg at 100 pF and
+       ff_hot, where gm7 is lower and the passives are bcs.
+     - stability at ss_cold, csen of 2 pF and 100 pF.
 
 2. Model, sequencer and flow
 ----------------------------

@@ -283,18 +283,6 @@ def gx_node(freq, loop_gain, gm, low, high):
     return 1.0 / (gm * at_low), gm * at_high / (2 * math.pi * high)
 
 
-def second_pole(freq, loop_gain, r_gx, c_gx):
-    """Second pole in Hz from the phase at the unity-gain frequency, beyond the GX pole."""
-    freq = np.asarray(freq, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    f_u = unity_frequency(freq, loop_gain)
-    phase = np.interp(np.log10(f_u), np.log10(freq), np.unwrap(np.angle(loop_gain)))
-    excess = -phase - math.atan(2 * math.pi * f_u * r_gx * c_gx)
-    if not 0 < excess < math.pi / 2:
-        raise MeasureError("second_pole: phase at unity gain is not that of two poles")
-    return float(f_u / math.tan(excess)), float(f_u)
-
-
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------

@@ -148,7 +148,9 @@ def read_levels(path, tag):
 
 def check_pins(table):
     """Largest |op - tran| of the pinned copy, which must stay within PIN_LIMIT."""
-    pinned = pin_error(table)
+    nodes = sorted({node for kind, _, node in table if kind == "tran"})
+    cases = sorted({case for kind, case, _ in table if kind == "tran"})
+    pinned, _, _ = pin_error(table, nodes, cases)
     if pinned > PIN_LIMIT:
         raise MeasureError(f"model: the pinned copy lies {1e3 * pinned:.2f} mV off the transient, "
                            f"more than {1e3 * PIN_LIMIT:g} mV")
@@ -322,15 +324,13 @@ def figures(folder, temp_c, vdd):
         freq, measured = loop_record(folder, f"model_loop_{case}")
         at = gain_at_db(freq, measured, T_FREQUENCY)
         predicted = 20 * math.log10(abs(follower.loop_gain(level, T_FREQUENCY)[0]))
-        pole, unity = model.second_pole(freq, measured, follower.r_gx, follower.c_gx)
+        unity = model.unity_frequency(freq, measured)
         found[f"t_{case}_db"] = predicted
         found[f"t_{case}_tran_db"] = at
-        found[f"p2_{case}_mhz"] = 1e-6 * pole
         found[f"fu_{case}_mhz"] = 1e-6 * unity
         found[f"pm_{case}_deg"] = phase_margin_deg(freq, measured.real, measured.imag)
         worst_gap = max(worst_gap, abs(predicted - at))
     found["t_gap_db"] = worst_gap
-    found["p2_min_mhz"] = min(found[f"p2_{case}_mhz"] for case in CASES)
 
     # Wake-up: the reset sequence, then the slowest loop at +10 uA
     unity = {loop: model.unity_frequency(*loop_record(folder, f"model_wake_{loop}"))

@@ -61,6 +61,11 @@ STABILITY_LOOPS = ("gx", "an3", "an4", "ap3", "ap4", "sa")
 STABILITY_CASES = ("zero", "plus", "minus")
 T0_FREQUENCY = 100e3
 
+# Pinned floating nodes, then the operating point of every loop
+PIN_NODES = ("GN", "GP", "FN3", "FN4", "FP3", "FP4", "FS",
+             "DN1", "DN2", "DP1", "DP2", "AN3", "AN4", "AP3", "AP4", "SA", "SINK",
+             "IN", "OUT", "GX", "GC", "GB", "BQ")
+
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -381,15 +386,22 @@ def read_node_table(path):
     return table
 
 
-def pin_error(table):
-    """Largest |op - tran| over every node and case that the transient recorded."""
-    worst = 0.0
-    for (kind, case, node), value in table.items():
-        if kind != "tran":
-            continue
-        if ("op", case, node) not in table:
-            raise MeasureError(f"stability: no operating point for {node} at {case}")
-        worst = max(worst, abs(table[("op", case, node)] - value))
+def pin_error(table, nodes=PIN_NODES, cases=STABILITY_CASES):
+    """Largest |op - tran| over nodes and cases, with the case and node where it falls.
+
+    Every node must appear in both the transient and the operating point of
+    every case, so a node left out of the bench fails the check."""
+    worst = (-1.0, None, None)
+    for case in cases:
+        for node in nodes:
+            for kind in ("tran", "op"):
+                if (kind, case, node) not in table:
+                    raise MeasureError(f"stability: no {kind} value for {node} at {case}")
+            error = abs(table[("op", case, node)] - table[("tran", case, node)])
+            if error > worst[0]:
+                worst = (error, case, node)
+    if worst[1] is None:
+        raise MeasureError("stability: no node to compare")
     return worst
 
 
@@ -423,8 +435,9 @@ def stability(folder):
     figures = {"pm_min_deg": min(margins.values()), "t0_db": gains["t_gx_zero_db"]}
     figures.update(margins)
     figures.update(gains)
-    figures["pin_error_mv"] = 1e3 * pin_error(read_node_table(folder / "stability_nodes.txt"))
-    return figures, None
+    error, case, node = pin_error(read_node_table(folder / "stability_nodes.txt"))
+    figures["pin_error_mv"] = 1e3 * error
+    return figures, f"largest pin difference at {node}, {case}"
 
 
 # ----------------------------------------------------------------------------

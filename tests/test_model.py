@@ -155,20 +155,6 @@ def test_gx_node_reads_r_and_c():
     assert c == pytest.approx(c_gx, rel=0.01)
 
 
-def test_second_pole_from_the_phase_at_unity_gain():
-    freq = np.logspace(3, 9, 241)
-    loop = two_pole(freq, 6000.0, 20e6, 5e-12, 20e6)
-    pole, unity = model.second_pole(freq, loop, 20e6, 5e-12)
-    assert pole == pytest.approx(20e6, rel=0.03)
-    assert 5e6 < unity < 20e6
-
-
-def test_second_pole_needs_a_crossing():
-    freq = np.logspace(3, 5, 21)
-    with pytest.raises(MeasureError):
-        model.second_pole(freq, two_pole(freq, 1e4, 1e3, 1e-12, 1e9), 1e3, 1e-12)
-
-
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------

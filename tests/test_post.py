@@ -306,19 +306,50 @@ def test_tian_recovers_known_loop_gain():
     assert np.allclose(loop_gain, expected, rtol=1e-9)
 
 
-def test_pin_error_takes_largest_difference():
-    table = {
-        ("tran", "zero", "GX"): 0.45, ("op", "zero", "GX"): 0.452,
-        ("tran", "plus", "IN"): 0.70, ("op", "plus", "IN"): 0.693,
-    }
-    assert post.pin_error(table) == pytest.approx(0.007)
-    table[("op", "plus", "IN")] = 0.70
-    assert post.pin_error(table) == pytest.approx(0.002)
+def node_table(offsets=None, level=0.45):
+    """Transient and operating point of every pinned node and case, the latter moved by offsets."""
+    offsets = offsets or {}
+    table = {}
+    for case in post.STABILITY_CASES:
+        for index, node in enumerate(post.PIN_NODES):
+            value = level + 0.01 * index
+            table[("tran", case, node)] = value
+            table[("op", case, node)] = value + offsets.get((case, node), 0.0)
+    return table
 
 
-def test_pin_error_needs_every_operating_point():
+def test_pin_error_within_limit():
+    table = node_table({("zero", "GX"): 2e-3, ("plus", "FS"): -3.5e-3, ("minus", "SINK"): 1e-3})
+    error, case, node = post.pin_error(table)
+    assert error == pytest.approx(3.5e-3, abs=1e-9)
+    assert (case, node) == ("plus", "FS")
+    assert error <= post.PIN_LIMIT
+
+
+@pytest.mark.parametrize("offset", [6e-3, -6e-3])
+def test_pin_error_catches_dn2_off(offset):
+    table = node_table({("minus", "DN2"): offset, ("zero", "GX"): 1e-3})
+    error, case, node = post.pin_error(table)
+    assert error == pytest.approx(6e-3, abs=1e-9)
+    assert (case, node) == ("minus", "DN2")
+    assert error > post.PIN_LIMIT
+
+
+@pytest.mark.parametrize("node", ["GN", "GP", "FN3", "FN4", "FP3", "FP4", "FS", "DN2", "DP2",
+                                  "AN4", "AP4", "SA", "SINK", "GB"])
+def test_pin_error_covers_node(node):
+    error, _, found = post.pin_error(node_table({("plus", node): 6e-3}))
+    assert found == node
+    assert error == pytest.approx(6e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("missing", [("op", "plus", "FS"), ("tran", "zero", "SINK"),
+                                     ("op", "minus", "DP2")])
+def test_pin_error_needs_every_node(missing):
+    table = node_table()
+    del table[missing]
     with pytest.raises(MeasureError):
-        post.pin_error({("tran", "zero", "GX"): 0.45})
+        post.pin_error(table)
 
 
 def test_node_table_refuses_garbled_line(tmp_path):
@@ -357,8 +388,12 @@ def stability_record(folder, weak_loop, weak_case):
                 write(folder / f"stability_{loop}_{case}_{name}.txt",
                       ["frequency", "v(x)", "v(x)", "i(vb)", "i(vb)"],
                       [freq, vx.real, vx.imag, ix.real, ix.imag])
-    lines = [f"{kind} {case} gx 0.45" for kind in ("tran", "op") for case in post.STABILITY_CASES]
-    (folder / "stability_nodes.txt").write_text("\n".join(lines) + "\n")
+    write_node_table(folder / "stability_nodes.txt", node_table())
+
+
+def write_node_table(path, table):
+    lines = [f"{kind} {case} {node.lower()} {value:.9f}" for (kind, case, node), value in table.items()]
+    path.write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("weak", [("gx", "zero"), ("ap4", "minus")])
@@ -371,6 +406,22 @@ def test_stability_takes_the_least_margin(tmp_path, weak):
               if name.startswith("pm_") and name not in ("pm_min_deg", f"pm_{weak[0]}_{weak[1]}_deg")]
     assert weak_margin < min(others) - 5
     assert figures["pin_error_mv"] == pytest.approx(0.0)
+
+
+def test_stability_pin_figure_names_the_node(tmp_path):
+    stability_record(tmp_path, "gx", "zero")
+    write_node_table(tmp_path / "stability_nodes.txt", node_table({("minus", "DN2"): 6e-3}))
+    figures, note = post.stability(tmp_path)
+    assert figures["pin_error_mv"] == pytest.approx(6.0, abs=1e-4)
+    assert "DN2, minus" in note
+
+
+def test_stability_fails_on_node_table_without_new_nodes(tmp_path):
+    stability_record(tmp_path, "gx", "zero")
+    table = {key: value for key, value in node_table().items() if key[2] != "AP4"}
+    write_node_table(tmp_path / "stability_nodes.txt", table)
+    with pytest.raises(MeasureError):
+        post.stability(tmp_path)
 
 
 def test_loop_gain_at_100_khz_of_one_pole_loop():

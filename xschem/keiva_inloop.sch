@@ -6,19 +6,20 @@ S {}
 E {}
 T {keiva_inloop.sch -- common-gate input loop and its bias} -400 -560 0 0 0.4 0.4 {}
 T {Common gate} -380 -470 0 0 0.3 0.3 {}
-T {weak inversion at 12 IB
-gm near 1.8 mS
+T {12 IB; the width raises gm7 and
+with it the IN pole at 100 pF of sensor
 no compensation on GN} -300 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=M7 l=0.5u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=M7 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 -270 0 1 {name=l1 lab=GX}
 C {lab_pin.sym} -340 -300 0 0 {name=l2 lab=VB}
 C {lab_pin.sym} -300 -330 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} -300 -300 0 1 {name=l4 lab=VDD}
 T {GX compensation} -380 -200 0 0 0.3 0.3 {}
-T {3.75 pF keeps the input loop
-above 45 deg at +-50 uA} -260 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -320 -150 0 0 {name=l5 lab=GX}
+T {lead network with RB1: 5.5 pF keeps
+34 dB at 100 kHz, and the zero near
+10 MHz holds the margin at 100 pF} -260 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -320 -150 0 0 {name=l5 lab=GC}
 C {lab_pin.sym} -320 -90 0 0 {name=l6 lab=VSS}
 T {GX sink} 0 -470 0 0 0.3 0.3 {}
 T {12 bias units; the cascode gate
@@ -197,3 +198,68 @@ C {lab_pin.sym} 1520 170 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=ENIB}
 C {lab_pin.sym} 1520 230 0 1 {name=l137 lab=RTOP}
 C {lab_pin.sym} 1520 200 0 1 {name=l138 lab=VDD}
+T {GX buffer} -400 -1480 0 0 0.3 0.3 {}
+T {PMOS follower drives both batteries, so only
+the lead network is left on GX; its body sits
+on its source for a gain near 1} -400 -1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -1300 0 0 {name=MB1 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 -1330 0 1 {name=lB1 lab=GB}
+C {lab_pin.sym} -340 -1300 0 0 {name=lB2 lab=GX}
+C {lab_pin.sym} -300 -1300 0 1 {name=lB3 lab=GB}
+C {lab_pin.sym} -300 -1270 0 1 {name=lB4 lab=VSS}
+T {8 IB, wide: about 0.1 V is left
+above GB at +50 uA and ss_cold} -160 -1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -1300 0 0 {name=MB2 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -1330 0 1 {name=lB5 lab=BS}
+C {lab_pin.sym} -140 -1300 0 0 {name=lB6 lab=BQ}
+C {lab_pin.sym} -100 -1300 0 1 {name=lB7 lab=VDD}
+C {lab_pin.sym} -100 -1270 0 1 {name=lB8 lab=GB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -1300 0 0 {name=MB3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -1330 0 1 {name=lB9 lab=BS}
+C {lab_pin.sym} 60 -1300 0 0 {name=lB10 lab=BQ}
+C {lab_pin.sym} 100 -1300 0 1 {name=lB11 lab=VDD}
+C {lab_pin.sym} 100 -1270 0 1 {name=lB12 lab=BQ}
+T {one bias unit} 240 -1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1300 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -1330 0 1 {name=lB13 lab=BN}
+C {lab_pin.sym} 260 -1300 0 0 {name=lB14 lab=VBN}
+C {lab_pin.sym} 300 -1270 0 1 {name=lB15 lab=VSS}
+C {lab_pin.sym} 300 -1300 0 1 {name=lB16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1200 0 0 {name=MB6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -1230 0 1 {name=lB31 lab=BQ}
+C {lab_pin.sym} 260 -1200 0 0 {name=lB32 lab=VBNC}
+C {lab_pin.sym} 300 -1170 0 1 {name=lB33 lab=BN}
+C {lab_pin.sym} 300 -1200 0 1 {name=lB34 lab=VSS}
+T {cascode, so the unit sees the
+drain level of the bias reference} 340 -1160 0 0 0.2 0.2 {}
+T {off in power-down; 0.5 um long,
+since 0.13 um leaked 34 nA at ff_hot} 440 -1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -1300 0 0 {name=MB5 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -1330 0 1 {name=lB17 lab=VDD}
+C {lab_pin.sym} 460 -1300 0 0 {name=lB18 lab=ENIB}
+C {lab_pin.sym} 500 -1300 0 1 {name=lB19 lab=VDD}
+C {lab_pin.sym} 500 -1270 0 1 {name=lB20 lab=BS}
+T {GX lead} -400 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -320 -1000 0 0 {name=RB1 w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -320 -1030 0 0 {name=lB21 lab=GX}
+C {lab_pin.sym} -320 -970 0 0 {name=lB22 lab=GC}
+T {3 kOhm in series with C1; more
+lifts the crossover at 2 pF of sensor
+into the buffer pole at ss_cold} -260 -1010 0 0 0.2 0.2 {}
+T {wire load estimate} 620 -1100 0 0 0.2 0.2 {}
+C {capa.sym} 700 -1000 0 0 {name=CB1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 -1030 0 0 {name=lB23 lab=GB}
+C {lab_pin.sym} 700 -970 0 0 {name=lB24 lab=VSS}
+C {capa.sym} 820 -1000 0 0 {name=CB2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 820 -1030 0 0 {name=lB25 lab=GC}
+C {lab_pin.sym} 820 -970 0 0 {name=lB26 lab=VSS}
+C {capa.sym} 940 -1000 0 0 {name=CB3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 940 -1030 0 0 {name=lB27 lab=BQ}
+C {lab_pin.sym} 940 -970 0 0 {name=lB28 lab=VSS}
+C {capa.sym} 1060 -1000 0 0 {name=CB4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1060 -1030 0 0 {name=lB29 lab=BS}
+C {lab_pin.sym} 1060 -970 0 0 {name=lB30 lab=VSS}
+C {capa.sym} 1180 -1000 0 0 {name=CB5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1180 -1030 0 0 {name=lB35 lab=BN}
+C {lab_pin.sym} 1180 -970 0 0 {name=lB36 lab=VSS}
+C {iopin.sym} -560 -760 0 1 {name=p16 lab=GB}
