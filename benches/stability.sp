@@ -99,7 +99,9 @@ lpin_fs  xainloop.fs PFS 1e9
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 10.5u 0 5n uic
+* 4 ns steps: with 5 ns the run at ss_cold with 100 pF of sensor stopped
+* with 'timestep too small' at node sen during the reset, where no node moves
+tran 4n 10.5u 0 4n uic
 set tranplot = $curplot
 let supply = v(vdd)[length(v(vdd)) - 1]
 

@@ -292,6 +292,14 @@ their own notes under doc/blocks.
        keeps 45 deg at 2 pF and ss_cold leaves 35 to 39 deg at 100 pF and
        ff_hot, where gm7 is lower and the passives are bcs.
      - stability at ss_cold, csen of 2 pF and 100 pF.
+   * - The stability bench stopped with 'timestep too small' at node sen at
+       3.34 us, at ss_cold with 100 pF of sensor, while RSTS was still high
+       and no node moved. A netlist that differed only in the size of MB5
+       ran through.
+     - Step control of the solver on the sensor node.
+     - Steps of 4 ns in place of 5 ns. The margins at tt and 10 pF agree to
+       0.01 deg.
+     - stability at ss_cold with csen of 100 pF, and at tt.
 
 2. Model, sequencer and flow
 ----------------------------
