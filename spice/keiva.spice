@@ -12,7 +12,7 @@ xwake   VDD VSS EN IBOK VBP ENI ENIB RSTF RSTFB RSTS RSTSB RDY keiva_wake
 xbias   VDD VSS ENI ENIB IBOK VBN VBNC VBP VBPC VB VDTN VDTP VNQ VPQ keiva_bias
 
 * Input loop and mirror halves
-xinloop VDD VSS IN GX VB VBN VBNC VBP VBPC ENIB RSTS RSTSB RSTF SREG SREG keiva_inloop
+xinloop VDD VSS IN GX VB VBN VBNC VBP VBPC ENIB RSTS RSTSB RSTF SREG SREG ENI keiva_inloop
 xnhalf  VDD VSS IN OUT GX GN VNQ VDTN VBP RSTF RSTS RSTSB ENIB keiva_nhalf
 xphalf  VDD VSS IN OUT GX GP VPQ VDTP VBN RSTF RSTFB RSTS RSTSB ENI keiva_phalf
 

@@ -21,32 +21,34 @@ C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6
 C {lab_pin.sym} -320 -150 0 0 {name=l5 lab=GX}
 C {lab_pin.sym} -320 -90 0 0 {name=l6 lab=VSS}
 T {GX sink} 0 -470 0 0 0.3 0.3 {}
-T {12 bias units; the cascode gate
-is driven by the sink regulator} 80 -400 0 0 0.2 0.2 {}
+T {12 units of the reference array;
+the cascode gate is driven by the
+sink regulator} 80 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -360 0 0 {name=M9 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -390 0 1 {name=l7 lab=GX}
 C {lab_pin.sym} 20 -360 0 0 {name=l8 lab=NCAS}
 C {lab_pin.sym} 60 -330 0 1 {name=l9 lab=SINK}
 C {lab_pin.sym} 60 -360 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -260 0 0 {name=M8 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -260 0 0 {name=M8 l=6u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -290 0 1 {name=l11 lab=SINK}
-C {lab_pin.sym} 20 -260 0 0 {name=l12 lab=VBN}
+C {lab_pin.sym} 20 -260 0 0 {name=l12 lab=NGATE}
 C {lab_pin.sym} 60 -230 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 60 -260 0 1 {name=l14 lab=VSS}
 T {Source into IN} 320 -470 0 0 0.3 0.3 {}
-T {matches the sink, so MP7's
-current never reaches OUT} 400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -360 0 0 {name=M10 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12 units of the reference array.
+V(IN) moves under 20 mV, so no cascode;
+M11 only opens the path during reset} 400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -360 0 0 {name=M10 l=3u w=216u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 1 {name=l15 lab=SOURCE}
-C {lab_pin.sym} 340 -360 0 0 {name=l16 lab=VBP}
+C {lab_pin.sym} 340 -360 0 0 {name=l16 lab=PGATE}
 C {lab_pin.sym} 380 -390 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -360 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -290 0 1 {name=l19 lab=SOURCE}
-C {lab_pin.sym} 340 -260 0 0 {name=l20 lab=PCAS}
+C {lab_pin.sym} 340 -260 0 0 {name=l20 lab=RSTS}
 C {lab_pin.sym} 380 -230 0 1 {name=l21 lab=IN}
 C {lab_pin.sym} 380 -260 0 1 {name=l22 lab=VDD}
-T {Cascode gates} 0 -100 0 0 0.3 0.3 {}
+T {Sink cascode gate} 0 -100 0 0 0.3 0.3 {}
 T {sink and source off while RSTS is high,
 so the GX reset draws no current} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 40 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -59,16 +61,6 @@ C {lab_pin.sym} 60 130 0 1 {name=l27 lab=NCAS}
 C {lab_pin.sym} 20 160 0 0 {name=l28 lab=RSTS}
 C {lab_pin.sym} 60 190 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 60 160 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 40 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 70 0 1 {name=l31 lab=PCAS}
-C {lab_pin.sym} 340 40 0 0 {name=l32 lab=RSTS}
-C {lab_pin.sym} 380 10 0 1 {name=l33 lab=VBPC}
-C {lab_pin.sym} 380 40 0 1 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 160 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 130 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 340 160 0 0 {name=l36 lab=RSTSB}
-C {lab_pin.sym} 380 190 0 1 {name=l37 lab=PCAS}
-C {lab_pin.sym} 380 160 0 1 {name=l38 lab=VDD}
 T {Reset switches} 660 -100 0 0 0.3 0.3 {}
 T {IN clamp carries a 50 uA
 sensor current at 75 mV} 760 -60 0 0 0.2 0.2 {}
@@ -111,11 +103,6 @@ C {lab_pin.sym} 200 10 0 1 {name=l51 lab=SG}
 C {lab_pin.sym} 160 40 0 0 {name=l52 lab=RSTS}
 C {lab_pin.sym} 200 70 0 1 {name=l53 lab=NCAS}
 C {lab_pin.sym} 200 40 0 1 {name=l54 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 40 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 10 0 1 {name=l55 lab=PCAS}
-C {lab_pin.sym} 480 40 0 0 {name=l56 lab=RSTSB}
-C {lab_pin.sym} 520 70 0 1 {name=l57 lab=VBPC}
-C {lab_pin.sym} 520 40 0 1 {name=l58 lab=VSS}
 T {GX reset level} 900 -100 0 0 0.3 0.3 {}
 T {0.4 VDD, on only while reset and enabled;
 12 kOhm settles the GX node in 0.1 us} 900 -60 0 0 0.2 0.2 {}
@@ -136,14 +123,14 @@ C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=82e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1100 190 0 0 {name=l69 lab=VXR}
 C {lab_pin.sym} 1100 250 0 0 {name=l70 lab=VSS}
 T {Sink regulator} 1300 -470 0 0 0.3 0.3 {}
-T {Holds SINK at the bias unit's own drain level, so
+T {Holds SINK at the reference units' drain level, so
 the sink current stays within 0.1 uA over the GX swing.
 A plain cascode lost 0.5 uA to 1.2 uA there.
 Reset as the mirror regulators: the aux device is
 diode-connected while RSTF is high, its sense plate
 on SREF while RSTS is high} 1300 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -260 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 -290 0 1 {name=l101 lab=SA}
+C {lab_pin.sym} 1360 -290 0 1 {name=l101 lab=AUXD}
 C {lab_pin.sym} 1320 -260 0 0 {name=l102 lab=FS}
 C {lab_pin.sym} 1360 -230 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1360 -260 0 1 {name=l104 lab=VSS}
@@ -179,21 +166,137 @@ C {lab_pin.sym} 1680 -90 0 1 {name=l123 lab=SPS}
 C {lab_pin.sym} 1640 -60 0 0 {name=l124 lab=RSTSB}
 C {lab_pin.sym} 1680 -30 0 1 {name=l125 lab=SINK}
 C {lab_pin.sym} 1680 -60 0 1 {name=l126 lab=VSS}
-T {Drain-level replica} 1300 60 0 0 0.3 0.3 {}
-T {one unit under one cascode, as in the bias
-reference; the PMOS switch cuts it in power-down} 1300 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 300 0 0 {name=M27 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 270 0 1 {name=l127 lab=SREF}
-C {lab_pin.sym} 1320 300 0 0 {name=l128 lab=VBN}
-C {lab_pin.sym} 1360 330 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 1360 300 0 1 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 0 {name=M28 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 170 0 1 {name=l131 lab=RTOP}
-C {lab_pin.sym} 1320 200 0 0 {name=l132 lab=VBNC}
-C {lab_pin.sym} 1360 230 0 1 {name=l133 lab=SREF}
-C {lab_pin.sym} 1360 200 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M29 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=ENIB}
-C {lab_pin.sym} 1520 230 0 1 {name=l137 lab=RTOP}
-C {lab_pin.sym} 1520 200 0 1 {name=l138 lab=VDD}
+T {Reference array} -380 420 0 0 0.3 0.3 {}
+T {Source M10 and sink M8 copy one current, so only
+unit mismatch inside the array reaches OUT.
+Identical units, PMOS 18u/3u and NMOS 12u/6u at
+5 uA, drawn common-centroid with M8 and M10} -380 460 0 0 0.2 0.2 {}
+T {PMOS diode} -380 600 0 0 0.3 0.3 {}
+T {fed by two bias units; its own error
+scales source and copy alike} -380 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 900 0 0 {name=MA1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 870 0 1 {name=lA1 lab=PFEED}
+C {lab_pin.sym} -360 900 0 0 {name=lA2 lab=VBN}
+C {lab_pin.sym} -320 930 0 1 {name=lA3 lab=VSS}
+C {lab_pin.sym} -320 900 0 1 {name=lA4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 900 0 0 {name=MA2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 870 0 1 {name=lA5 lab=PFEED}
+C {lab_pin.sym} -200 900 0 0 {name=lA6 lab=VBN}
+C {lab_pin.sym} -160 930 0 1 {name=lA7 lab=VSS}
+C {lab_pin.sym} -160 900 0 1 {name=lA8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 780 0 0 {name=MA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -240 750 0 1 {name=lA9 lab=PGATE}
+C {lab_pin.sym} -280 780 0 0 {name=lA10 lab=ENI}
+C {lab_pin.sym} -240 810 0 1 {name=lA11 lab=PFEED}
+C {lab_pin.sym} -240 780 0 1 {name=lA12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 1100 0 0 {name=MA4 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 1070 0 1 {name=lA13 lab=VDD}
+C {lab_pin.sym} -360 1100 0 0 {name=lA14 lab=PGATE}
+C {lab_pin.sym} -320 1130 0 1 {name=lA15 lab=PGATE}
+C {lab_pin.sym} -320 1100 0 1 {name=lA16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 1100 0 0 {name=MA5 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 1070 0 1 {name=lA17 lab=VDD}
+C {lab_pin.sym} -200 1100 0 0 {name=lA18 lab=PGATE}
+C {lab_pin.sym} -160 1130 0 1 {name=lA19 lab=PGATE}
+C {lab_pin.sym} -160 1100 0 1 {name=lA20 lab=VDD}
+T {PMOS copy, four units} 60 600 0 0 0.3 0.3 {}
+T {drain held at V(IN) by a common gate
+at the density of MP7} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 760 0 0 {name=MA6 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 730 0 1 {name=lA21 lab=VDD}
+C {lab_pin.sym} 80 760 0 0 {name=lA22 lab=PGATE}
+C {lab_pin.sym} 120 790 0 1 {name=lA23 lab=PCOPY}
+C {lab_pin.sym} 120 760 0 1 {name=lA24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 760 0 0 {name=MA7 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 730 0 1 {name=lA25 lab=VDD}
+C {lab_pin.sym} 220 760 0 0 {name=lA26 lab=PGATE}
+C {lab_pin.sym} 260 790 0 1 {name=lA27 lab=PCOPY}
+C {lab_pin.sym} 260 760 0 1 {name=lA28 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 760 0 0 {name=MA8 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 730 0 1 {name=lA29 lab=VDD}
+C {lab_pin.sym} 360 760 0 0 {name=lA30 lab=PGATE}
+C {lab_pin.sym} 400 790 0 1 {name=lA31 lab=PCOPY}
+C {lab_pin.sym} 400 760 0 1 {name=lA32 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 760 0 0 {name=MA9 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 730 0 1 {name=lA33 lab=VDD}
+C {lab_pin.sym} 500 760 0 0 {name=lA34 lab=PGATE}
+C {lab_pin.sym} 540 790 0 1 {name=lA35 lab=PCOPY}
+C {lab_pin.sym} 540 760 0 1 {name=lA36 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 900 0 0 {name=MA10 l=0.5u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 870 0 1 {name=lA37 lab=PCOPY}
+C {lab_pin.sym} 220 900 0 0 {name=lA38 lab=VB}
+C {lab_pin.sym} 260 930 0 1 {name=lA39 lab=NGATE}
+C {lab_pin.sym} 260 900 0 1 {name=lA40 lab=VDD}
+T {NMOS diode, four units} 700 600 0 0 0.3 0.3 {}
+T {the sink's reference; its drain is SREF,
+which the sink regulator copies to SINK.
+The cascode puts SREF near 0.2 V,
+where M8 is saturated at 85 C} 700 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 800 0 0 {name=MA11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 770 0 1 {name=lA41 lab=NGATE}
+C {lab_pin.sym} 720 800 0 0 {name=lA42 lab=ENI}
+C {lab_pin.sym} 760 830 0 1 {name=lA43 lab=NTOP}
+C {lab_pin.sym} 760 800 0 1 {name=lA44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 920 0 0 {name=MA12 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 890 0 1 {name=lA45 lab=NTOP}
+C {lab_pin.sym} 720 920 0 0 {name=lA46 lab=VBNC}
+C {lab_pin.sym} 760 950 0 1 {name=lA47 lab=SREF}
+C {lab_pin.sym} 760 920 0 1 {name=lA48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1060 0 0 {name=MA13 l=6u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 1030 0 1 {name=lA49 lab=SREF}
+C {lab_pin.sym} 720 1060 0 0 {name=lA50 lab=NGATE}
+C {lab_pin.sym} 760 1090 0 1 {name=lA51 lab=VSS}
+C {lab_pin.sym} 760 1060 0 1 {name=lA52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1060 0 0 {name=MA14 l=6u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1030 0 1 {name=lA53 lab=SREF}
+C {lab_pin.sym} 860 1060 0 0 {name=lA54 lab=NGATE}
+C {lab_pin.sym} 900 1090 0 1 {name=lA55 lab=VSS}
+C {lab_pin.sym} 900 1060 0 1 {name=lA56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1060 0 0 {name=MA15 l=6u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 1030 0 1 {name=lA57 lab=SREF}
+C {lab_pin.sym} 1000 1060 0 0 {name=lA58 lab=NGATE}
+C {lab_pin.sym} 1040 1090 0 1 {name=lA59 lab=VSS}
+C {lab_pin.sym} 1040 1060 0 1 {name=lA60 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1060 0 0 {name=MA16 l=6u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1030 0 1 {name=lA61 lab=SREF}
+C {lab_pin.sym} 1140 1060 0 0 {name=lA62 lab=NGATE}
+C {lab_pin.sym} 1180 1090 0 1 {name=lA63 lab=VSS}
+C {lab_pin.sym} 1180 1060 0 1 {name=lA64 lab=VSS}
+T {Power-down} 1300 600 0 0 0.3 0.3 {}
+T {mirror gates to the rails} 1300 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 780 0 0 {name=MA17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 750 0 1 {name=lA65 lab=VDD}
+C {lab_pin.sym} 1320 780 0 0 {name=lA66 lab=ENI}
+C {lab_pin.sym} 1360 810 0 1 {name=lA67 lab=PGATE}
+C {lab_pin.sym} 1360 780 0 1 {name=lA68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 780 0 0 {name=MA18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 750 0 1 {name=lA69 lab=NGATE}
+C {lab_pin.sym} 1480 780 0 0 {name=lA70 lab=ENIB}
+C {lab_pin.sym} 1520 810 0 1 {name=lA71 lab=VSS}
+C {lab_pin.sym} 1520 780 0 1 {name=lA72 lab=VSS}
+T {wire load estimate} 1300 960 0 0 0.2 0.2 {}
+C {capa.sym} 1340 1040 0 0 {name=CA1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1340 1010 0 0 {name=lA73 lab=PGATE}
+C {lab_pin.sym} 1340 1070 0 0 {name=lA74 lab=VSS}
+C {capa.sym} 1460 1040 0 0 {name=CA2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 1010 0 0 {name=lA75 lab=NGATE}
+C {lab_pin.sym} 1460 1070 0 0 {name=lA76 lab=VSS}
+C {capa.sym} 1580 1040 0 0 {name=CA3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1580 1010 0 0 {name=lA77 lab=PCOPY}
+C {lab_pin.sym} 1580 1070 0 0 {name=lA78 lab=VSS}
+C {capa.sym} 1700 1040 0 0 {name=CA4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1700 1010 0 0 {name=lA79 lab=SREF}
+C {lab_pin.sym} 1700 1070 0 0 {name=lA80 lab=VSS}
+C {capa.sym} 1820 1040 0 0 {name=CA5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1820 1010 0 0 {name=lA81 lab=SOURCE}
+C {lab_pin.sym} 1820 1070 0 0 {name=lA82 lab=VSS}
+C {iopin.sym} -560 0 0 1 {name=p16 lab=ENI}
+T {Aux cascode} 1300 1160 0 0 0.3 0.3 {}
+T {holds the aux drain within 40 mV between
+reset and use, so the stored level
+tracks SREF within a few mV} 1300 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1320 0 0 {name=MA19 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 1290 0 1 {name=lA83 lab=SA}
+C {lab_pin.sym} 1320 1320 0 0 {name=lA84 lab=VBNC}
+C {lab_pin.sym} 1360 1350 0 1 {name=lA85 lab=AUXD}
+C {lab_pin.sym} 1360 1320 0 1 {name=lA86 lab=VSS}
