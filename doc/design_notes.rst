@@ -259,8 +259,11 @@ their own notes under doc/blocks.
    * - Copy error 2.8 % of 50 uA at 85 C and 1.08 V (ff process, -50 uA).
      - At 85 C the 12 IB source, MP7, the GX swing of 0.34 V and the sink
        need about 1.12 V. GX fell to 0.23 V and the sink left saturation.
-     - Open after three attempts (signoff/pending). V(IN) 30 mV higher and
-       the GX reset at 0.41 VDD balance the ends: 1.77 %, 2.55 %, 1.82 %.
+     - The source into IN lost its cascode (V(IN) moves under 20 mV), and
+       the sink units and their reference run near 0.22 V of drain with a
+       regulator that tracks that level. Part of the miss was the nominal
+       offset of the two bias references (-0.7 uA at tt). Now 0.25 %,
+       0.83 %, 0.51 % (tt, ss, ff) and 0.38 %, 0.25 % at sf, fs.
      - function at 1.08 V and 85 C at tt, ss_cold and ff_hot, with the
        node voltages of GX and the sink saved.
    * - Copy error under mismatch up to 8.8 % of 50 uA (mean 2.7 %) over 30
@@ -268,9 +271,23 @@ their own notes under doc/blocks.
      - The 12 IB source and sink copy the single-unit PMOS and NMOS
        references of the bias, so a unit's mismatch appears twelve times at
        the input as an offset current.
-     - Open: not a row of the specification. Larger reference units or a
-       trim would cut it; the datasheet states it.
-     - make mismatch (doc/sweeps/mismatch.rst).
+     - Source and sink copy one reference path: a PMOS diode feeds the
+       source and a four-unit PMOS copy, which sets a four-unit NMOS diode
+       for the sink. Units are identical (PMOS 18u/3u, NMOS 12u/6u), so the
+       offset is the mismatch of 16 units against 16. Offset row: mean
+       -0.07 uA, 3 sigma 0.63 uA over the 30 gain samples at tt.
+     - make mismatch (doc/sweeps/mismatch.rst); gain with 30 samples at tt.
+   * - First cut of the reference array: offset +1.8 uA at tt, 85 C and
+       1.08 V (3.6 % of 50 uA at zero input).
+     - The sink regulator held SINK 16 mV below SREF. Its aux device was
+       diode-connected at 0.27 V during reset and ran at 0.48 V in use, and
+       its finite gain moved the stored level. At 0.14 V of drain the
+       12u/6u sink units lose about 3 % of current over 16 mV.
+     - A cascode on the aux drain (MA19, gate VBNC) keeps that drain within
+       40 mV between reset and use, and the reference cascode MA12 was
+       widened to put SREF near 0.22 V. SINK now sits 6 mV below SREF and
+       the offset is 0.03 uA there.
+     - function at tt, 1.08 V and 85 C, with SINK, SREF, SA and FS saved.
 
 2. Model, sequencer and flow
 ----------------------------

@@ -37,7 +37,7 @@ C {lab_pin.sym} 60 -260 0 1 {name=l14 lab=VSS}
 T {Source into IN} 320 -470 0 0 0.3 0.3 {}
 T {12 units of the reference array.
 V(IN) moves under 20 mV, so no cascode;
-M11 only opens the path during reset} 400 -400 0 0 0.2 0.2 {}
+M11 cuts it off during reset} 400 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -360 0 0 {name=M10 l=3u w=216u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 1 {name=l15 lab=SOURCE}
 C {lab_pin.sym} 340 -360 0 0 {name=l16 lab=PGATE}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 260 900 0 1 {name=lA40 lab=VDD}
 T {NMOS diode, four units} 700 600 0 0 0.3 0.3 {}
 T {the sink's reference; its drain is SREF,
 which the sink regulator copies to SINK.
-The cascode puts SREF near 0.2 V,
+The cascode puts SREF near 0.22 V,
 where M8 is saturated at 85 C} 700 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 800 0 0 {name=MA11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 770 0 1 {name=lA41 lab=NGATE}
