@@ -24,7 +24,7 @@ T {GX sink} 0 -470 0 0 0.3 0.3 {}
 T {12 units of the reference array;
 the cascode gate is driven by the
 sink regulator} 80 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -360 0 0 {name=M9 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -360 0 0 {name=M9 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -390 0 1 {name=l7 lab=GX}
 C {lab_pin.sym} 20 -360 0 0 {name=l8 lab=NCAS}
 C {lab_pin.sym} 60 -330 0 1 {name=l9 lab=SINK}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 380 -330 0 1 {name=l15 lab=SOURCE}
 C {lab_pin.sym} 340 -360 0 0 {name=l16 lab=PGATE}
 C {lab_pin.sym} 380 -390 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -360 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -290 0 1 {name=l19 lab=SOURCE}
 C {lab_pin.sym} 340 -260 0 0 {name=l20 lab=RSTS}
 C {lab_pin.sym} 380 -230 0 1 {name=l21 lab=IN}
@@ -104,22 +104,24 @@ C {lab_pin.sym} 160 40 0 0 {name=l52 lab=RSTS}
 C {lab_pin.sym} 200 70 0 1 {name=l53 lab=NCAS}
 C {lab_pin.sym} 200 40 0 1 {name=l54 lab=VDD}
 T {GX reset level} 900 -100 0 0 0.3 0.3 {}
-T {0.4 VDD, on only while reset and enabled;
-12 kOhm settles the GX node in 0.1 us} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 40 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.19 VDD plus 4 IB into 14 kOhm, on only while
+reset and enabled. The level moves 45 mV
+from 1.08 V to 1.32 V, so GX keeps its window
+above the sink at 1.08 V and below V(IN) at 1.32 V} 900 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 40 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 10 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 920 40 0 0 {name=l60 lab=RSTSB}
 C {lab_pin.sym} 960 70 0 1 {name=l61 lab=DIVIDER1}
 C {lab_pin.sym} 960 40 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 160 0 0 {name=M21 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 160 0 0 {name=M21 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 130 0 1 {name=l63 lab=DIVIDER1}
 C {lab_pin.sym} 920 160 0 0 {name=l64 lab=ENIB}
 C {lab_pin.sym} 960 190 0 1 {name=l65 lab=DIVIDER2}
 C {lab_pin.sym} 960 160 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R1 w=1e-6 l=118e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R1 w=1e-6 l=289e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=l67 lab=DIVIDER2}
 C {lab_pin.sym} 1100 130 0 0 {name=l68 lab=VXR}
-C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 190 0 0 {name=l69 lab=VXR}
 C {lab_pin.sym} 1100 250 0 0 {name=l70 lab=VSS}
 T {Sink regulator} 1300 -470 0 0 0.3 0.3 {}
@@ -172,19 +174,20 @@ unit mismatch inside the array reaches OUT.
 Identical units, PMOS 18u/3u and NMOS 12u/6u at
 5 uA, drawn common-centroid with M8 and M10} -380 460 0 0 0.2 0.2 {}
 T {PMOS diode} -380 600 0 0 0.3 0.3 {}
-T {fed by two bias units; its own error
-scales source and copy alike} -380 640 0 0 0.2 0.2 {}
+T {fed by two bias units under their own
+cascode; its error scales source and
+copy alike} -380 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 900 0 0 {name=MA1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -320 870 0 1 {name=lA1 lab=PFEED}
+C {lab_pin.sym} -320 870 0 1 {name=lA1 lab=PTAIL}
 C {lab_pin.sym} -360 900 0 0 {name=lA2 lab=VBN}
 C {lab_pin.sym} -320 930 0 1 {name=lA3 lab=VSS}
 C {lab_pin.sym} -320 900 0 1 {name=lA4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 900 0 0 {name=MA2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -160 870 0 1 {name=lA5 lab=PFEED}
+C {lab_pin.sym} -160 870 0 1 {name=lA5 lab=PTAIL}
 C {lab_pin.sym} -200 900 0 0 {name=lA6 lab=VBN}
 C {lab_pin.sym} -160 930 0 1 {name=lA7 lab=VSS}
 C {lab_pin.sym} -160 900 0 1 {name=lA8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 780 0 0 {name=MA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 780 0 0 {name=MA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 750 0 1 {name=lA9 lab=PGATE}
 C {lab_pin.sym} -280 780 0 0 {name=lA10 lab=ENI}
 C {lab_pin.sym} -240 810 0 1 {name=lA11 lab=PFEED}
@@ -200,8 +203,9 @@ C {lab_pin.sym} -200 1100 0 0 {name=lA18 lab=PGATE}
 C {lab_pin.sym} -160 1130 0 1 {name=lA19 lab=PGATE}
 C {lab_pin.sym} -160 1100 0 1 {name=lA20 lab=VDD}
 T {PMOS copy, four units} 60 600 0 0 0.3 0.3 {}
-T {drain held at V(IN) by a common gate
-at the density of MP7} 60 640 0 0 0.2 0.2 {}
+T {drain held at V(IN) by a common gate at
+the density of MP7; MA21 repeats the
+drop of M11} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 760 0 0 {name=MA6 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=lA21 lab=VDD}
 C {lab_pin.sym} 80 760 0 0 {name=lA22 lab=PGATE}
@@ -223,9 +227,9 @@ C {lab_pin.sym} 500 760 0 0 {name=lA34 lab=PGATE}
 C {lab_pin.sym} 540 790 0 1 {name=lA35 lab=PCOPY}
 C {lab_pin.sym} 540 760 0 1 {name=lA36 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 900 0 0 {name=MA10 l=0.5u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 870 0 1 {name=lA37 lab=PCOPY}
+C {lab_pin.sym} 260 870 0 1 {name=lA37 lab=PDROP}
 C {lab_pin.sym} 220 900 0 0 {name=lA38 lab=VB}
-C {lab_pin.sym} 260 930 0 1 {name=lA39 lab=NGATE}
+C {lab_pin.sym} 260 930 0 1 {name=lA39 lab=NFEED}
 C {lab_pin.sym} 260 900 0 1 {name=lA40 lab=VDD}
 T {NMOS diode, four units} 700 600 0 0 0.3 0.3 {}
 T {the sink's reference; its drain is SREF,
@@ -233,12 +237,12 @@ which the sink regulator copies to SINK.
 The cascode puts SREF near 0.22 V,
 where M8 is saturated at 85 C} 700 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 800 0 0 {name=MA11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 770 0 1 {name=lA41 lab=NGATE}
+C {lab_pin.sym} 760 770 0 1 {name=lA41 lab=NFEED}
 C {lab_pin.sym} 720 800 0 0 {name=lA42 lab=ENI}
-C {lab_pin.sym} 760 830 0 1 {name=lA43 lab=NTOP}
+C {lab_pin.sym} 760 830 0 1 {name=lA43 lab=NGATE}
 C {lab_pin.sym} 760 800 0 1 {name=lA44 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 920 0 0 {name=MA12 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 890 0 1 {name=lA45 lab=NTOP}
+C {lab_pin.sym} 760 890 0 1 {name=lA45 lab=NGATE}
 C {lab_pin.sym} 720 920 0 0 {name=lA46 lab=VBNC}
 C {lab_pin.sym} 760 950 0 1 {name=lA47 lab=SREF}
 C {lab_pin.sym} 760 920 0 1 {name=lA48 lab=VSS}
@@ -263,7 +267,8 @@ C {lab_pin.sym} 1140 1060 0 0 {name=lA62 lab=NGATE}
 C {lab_pin.sym} 1180 1090 0 1 {name=lA63 lab=VSS}
 C {lab_pin.sym} 1180 1060 0 1 {name=lA64 lab=VSS}
 T {Power-down} 1300 600 0 0 0.3 0.3 {}
-T {mirror gates to the rails} 1300 640 0 0 0.2 0.2 {}
+T {mirror gates to the rails; MA11 and
+MA3 open both reference branches} 1300 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 780 0 0 {name=MA17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 750 0 1 {name=lA65 lab=VDD}
 C {lab_pin.sym} 1320 780 0 0 {name=lA66 lab=ENI}
@@ -300,3 +305,45 @@ C {lab_pin.sym} 1360 1290 0 1 {name=lA83 lab=SA}
 C {lab_pin.sym} 1320 1320 0 0 {name=lA84 lab=VBNC}
 C {lab_pin.sym} 1360 1350 0 1 {name=lA85 lab=AUXD}
 C {lab_pin.sym} 1360 1320 0 1 {name=lA86 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 780 0 0 {name=MA20 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 750 0 1 {name=lA87 lab=PFEED}
+C {lab_pin.sym} -120 780 0 0 {name=lA88 lab=VBNC}
+C {lab_pin.sym} -80 810 0 1 {name=lA89 lab=PTAIL}
+C {lab_pin.sym} -80 780 0 1 {name=lA90 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MA21 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=lA91 lab=PCOPY}
+C {lab_pin.sym} 380 900 0 0 {name=lA92 lab=VSS}
+C {lab_pin.sym} 420 930 0 1 {name=lA93 lab=PDROP}
+C {lab_pin.sym} 420 900 0 1 {name=lA94 lab=VDD}
+T {GX reset lift} -380 1180 0 0 0.3 0.3 {}
+T {four bias units into VXR while reset and enabled} -380 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 1300 0 0 {name=MA22 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 1270 0 1 {name=lA95 lab=VDD}
+C {lab_pin.sym} -360 1300 0 0 {name=lA96 lab=VBP}
+C {lab_pin.sym} -320 1330 0 1 {name=lA97 lab=LIFT}
+C {lab_pin.sym} -320 1300 0 1 {name=lA98 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1300 0 0 {name=MA23 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 1270 0 1 {name=lA99 lab=VDD}
+C {lab_pin.sym} -220 1300 0 0 {name=lA100 lab=VBP}
+C {lab_pin.sym} -180 1330 0 1 {name=lA101 lab=LIFT}
+C {lab_pin.sym} -180 1300 0 1 {name=lA102 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 1300 0 0 {name=MA24 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 1270 0 1 {name=lA103 lab=VDD}
+C {lab_pin.sym} -80 1300 0 0 {name=lA104 lab=VBP}
+C {lab_pin.sym} -40 1330 0 1 {name=lA105 lab=LIFT}
+C {lab_pin.sym} -40 1300 0 1 {name=lA106 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1300 0 0 {name=MA25 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 1270 0 1 {name=lA107 lab=VDD}
+C {lab_pin.sym} 60 1300 0 0 {name=lA108 lab=VBP}
+C {lab_pin.sym} 100 1330 0 1 {name=lA109 lab=LIFT}
+C {lab_pin.sym} 100 1300 0 1 {name=lA110 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1300 0 0 {name=MA26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1270 0 1 {name=lA111 lab=LIFT}
+C {lab_pin.sym} 220 1300 0 0 {name=lA112 lab=RSTSB}
+C {lab_pin.sym} 260 1330 0 1 {name=lA113 lab=LIFT2}
+C {lab_pin.sym} 260 1300 0 1 {name=lA114 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1300 0 0 {name=MA27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 1 {name=lA115 lab=LIFT2}
+C {lab_pin.sym} 360 1300 0 0 {name=lA116 lab=ENIB}
+C {lab_pin.sym} 400 1330 0 1 {name=lA117 lab=VXR}
+C {lab_pin.sym} 400 1300 0 1 {name=lA118 lab=VDD}
