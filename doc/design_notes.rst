@@ -288,6 +288,35 @@ their own notes under doc/blocks.
        widened to put SREF near 0.22 V. SINK now sits 6 mV below SREF and
        the offset is 0.03 uA there.
      - function at tt, 1.08 V and 85 C, with SINK, SREF, SA and FS saved.
+   * - Class-A current 67 uA in place of 60 uA at tt, and iq 174 uA.
+     - The two bias units that feed the PMOS diode (MA1, MA2) ran at 0.6 V
+       of drain, against 0.2 V for the bias unit that sets VBN.
+     - A cascode on VBNC over MA1 and MA2 (MA20), as over the bias unit.
+     - Operating point of the reference array alone at tt, and supply at tt.
+   * - ipd 100.6 nA at ff_hot (limit 100 nA).
+     - The source switch M11 was a 0.13 um PMOS (65 nA for 20 um alone at
+       ff, 85 C) behind a source three times wider than before, and the
+       switch MA3 of the PMOS diode leaked 2.6 nA.
+     - M11 of 48u/0.5u as the old cascode, with its drop repeated in the
+       copy branch by MA21, and MA3 of 0.5 um width.
+     - supply at ff_hot, and the power-down operating point of each block
+       with one device shrunk at a time.
+   * - No phase margin printed at ss_hot_lv and sf_hot_lv: the sink
+       regulator loop has a gain of 0.05 to 0.5 at 1 kHz at -50 uA.
+     - At -50 uA GN sits at VSS, so GX rests at VXR less the N battery,
+       0.23 V, only 10 to 20 mV above SINK. M9 is in deep triode and the
+       regulator output SA cannot move SINK.
+     - M9 twice as wide, and the GX reset level lifted at low supply: the
+       divider gives 0.19 VDD and four IB units add 0.28 V through
+       14 kOhm while reset, so VXR is 0.49 V at 1.08 V (0.44 V before) and
+       GX rests at 0.28 V at -50 uA.
+     - stability at ss_hot_lv and sf_hot_lv, with the node table of the
+       bench.
+   * - The first GX lift left VXR at 0.425 V at ss, 85 C and 1.08 V.
+     - Its NMOS switches sat near 0.5 V of source with the body at VSS and
+       passed almost none of the 20 uA, so the units saturated at 0.95 V.
+     - PMOS switches on RSTSB and ENIB.
+     - function at ss_hot_lv with VXR and the lift nodes saved.
 
 2. Model, sequencer and flow
 ----------------------------

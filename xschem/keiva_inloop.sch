@@ -23,7 +23,9 @@ C {lab_pin.sym} -320 -90 0 0 {name=l6 lab=VSS}
 T {GX sink} 0 -470 0 0 0.3 0.3 {}
 T {12 units of the reference array;
 the cascode gate is driven by the
-sink regulator} 80 -400 0 0 0.2 0.2 {}
+sink regulator. M9 is wide so that it
+still carries 12 IB with GX 60 mV above
+SINK at -50 uA, 85 C and 1.08 V} 80 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -360 0 0 {name=M9 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -390 0 1 {name=l7 lab=GX}
 C {lab_pin.sym} 20 -360 0 0 {name=l8 lab=NCAS}
