@@ -297,8 +297,8 @@ their own notes under doc/blocks.
      - The source switch M11 was a 0.13 um PMOS (65 nA for 20 um alone at
        ff, 85 C) behind a source three times wider than before, and the
        switch MA3 of the PMOS diode leaked 2.6 nA.
-     - M11 of 48u/0.5u as the old cascode, with its drop repeated in the
-       copy branch by MA21, and MA3 of 0.5 um width.
+     - M11 of 24u/0.5u, with its drop repeated in the copy branch by MA21,
+       MA3 of 0.5 um width, and 0.5 um switches in the GX reset lift.
      - supply at ff_hot, and the power-down operating point of each block
        with one device shrunk at a time.
    * - No phase margin printed at ss_hot_lv and sf_hot_lv: the sink

@@ -45,7 +45,7 @@ C {lab_pin.sym} 380 -330 0 1 {name=l15 lab=SOURCE}
 C {lab_pin.sym} 340 -360 0 0 {name=l16 lab=PGATE}
 C {lab_pin.sym} 380 -390 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -360 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -290 0 1 {name=l19 lab=SOURCE}
 C {lab_pin.sym} 340 -260 0 0 {name=l20 lab=RSTS}
 C {lab_pin.sym} 380 -230 0 1 {name=l21 lab=IN}
@@ -110,12 +110,12 @@ T {0.19 VDD plus 4 IB into 14 kOhm, on only while
 reset and enabled. The level moves 45 mV
 from 1.08 V to 1.32 V, so GX keeps its window
 above the sink at 1.08 V and below V(IN) at 1.32 V} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 40 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 40 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 10 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 920 40 0 0 {name=l60 lab=RSTSB}
 C {lab_pin.sym} 960 70 0 1 {name=l61 lab=DIVIDER1}
 C {lab_pin.sym} 960 40 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 160 0 0 {name=M21 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 160 0 0 {name=M21 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 130 0 1 {name=l63 lab=DIVIDER1}
 C {lab_pin.sym} 920 160 0 0 {name=l64 lab=ENIB}
 C {lab_pin.sym} 960 190 0 1 {name=l65 lab=DIVIDER2}
@@ -312,7 +312,7 @@ C {lab_pin.sym} -80 750 0 1 {name=lA87 lab=PFEED}
 C {lab_pin.sym} -120 780 0 0 {name=lA88 lab=VBNC}
 C {lab_pin.sym} -80 810 0 1 {name=lA89 lab=PTAIL}
 C {lab_pin.sym} -80 780 0 1 {name=lA90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MA21 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MA21 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=lA91 lab=PCOPY}
 C {lab_pin.sym} 380 900 0 0 {name=lA92 lab=VSS}
 C {lab_pin.sym} 420 930 0 1 {name=lA93 lab=PDROP}
@@ -339,12 +339,12 @@ C {lab_pin.sym} 100 1270 0 1 {name=lA107 lab=VDD}
 C {lab_pin.sym} 60 1300 0 0 {name=lA108 lab=VBP}
 C {lab_pin.sym} 100 1330 0 1 {name=lA109 lab=LIFT}
 C {lab_pin.sym} 100 1300 0 1 {name=lA110 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1300 0 0 {name=MA26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1300 0 0 {name=MA26 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1270 0 1 {name=lA111 lab=LIFT}
 C {lab_pin.sym} 220 1300 0 0 {name=lA112 lab=RSTSB}
 C {lab_pin.sym} 260 1330 0 1 {name=lA113 lab=LIFT2}
 C {lab_pin.sym} 260 1300 0 1 {name=lA114 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 1300 0 0 {name=MA27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1300 0 0 {name=MA27 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 1270 0 1 {name=lA115 lab=LIFT2}
 C {lab_pin.sym} 360 1300 0 0 {name=lA116 lab=ENIB}
 C {lab_pin.sym} 400 1330 0 1 {name=lA117 lab=VXR}
