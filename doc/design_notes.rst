@@ -259,9 +259,11 @@ their own notes under doc/blocks.
    * - Copy error 2.8 % of 50 uA at 85 C and 1.08 V (ff process, -50 uA).
      - At 85 C the 12 IB source, MP7, the GX swing of 0.34 V and the sink
        need about 1.12 V. GX fell to 0.23 V and the sink left saturation.
-     - V(IN) 30 mV higher and the GX reset at 0.41 VDD balance the ends:
-       1.77 %, 2.55 %, 1.82 %. MP7 at 160 um, which lowers V(IN) by 24 mV
-       and relieves the source into IN, gives 1.28 %, 1.84 %, 1.98 %.
+     - The source into IN lost its cascode (V(IN) moves under 20 mV), and
+       the sink units and their reference run near 0.22 V of drain with a
+       regulator that tracks that level. Part of the miss was the nominal
+       offset of the two bias references (-0.7 uA at tt). Now 0.25 %,
+       0.83 %, 0.51 % (tt, ss, ff) and 0.38 %, 0.25 % at sf, fs.
      - function at 1.08 V and 85 C at tt, ss_cold and ff_hot, with the
        node voltages of GX and the sink saved.
    * - Copy error under mismatch up to 8.8 % of 50 uA (mean 2.7 %) over 30
@@ -269,9 +271,12 @@ their own notes under doc/blocks.
      - The 12 IB source and sink copy the single-unit PMOS and NMOS
        references of the bias, so a unit's mismatch appears twelve times at
        the input as an offset current.
-     - Open: not a row of the specification. Larger reference units or a
-       trim would cut it; the datasheet states it.
-     - make mismatch (doc/sweeps/mismatch.rst).
+     - Source and sink copy one reference path: a PMOS diode feeds the
+       source and a four-unit PMOS copy, which sets a four-unit NMOS diode
+       for the sink. Units are identical (PMOS 18u/3u, NMOS 12u/6u), so the
+       offset is the mismatch of 16 units against 16. Offset row: mean
+       -0.07 uA, 3 sigma 0.63 uA over the 30 gain samples at tt.
+     - make mismatch (doc/sweeps/mismatch.rst); gain with 30 samples at tt.
    * - After the wake-up the output deviated by 118 uA to 130 uA and took
        0.36 us to 0.41 us after RDY to settle within 1 % of 50 uA.
      - IN was clamped to VSS until RSTS fell, so the 10 pF sensor was
@@ -346,6 +351,46 @@ their own notes under doc/blocks.
      - Steps of 4 ns in place of 5 ns. The margins at tt and 10 pF agree to
        0.01 deg.
      - stability at ss_cold with csen of 100 pF, and at tt.
+   * - First cut of the reference array: offset +1.8 uA at tt, 85 C and
+       1.08 V (3.6 % of 50 uA at zero input).
+     - The sink regulator held SINK 16 mV below SREF. Its aux device was
+       diode-connected at 0.27 V during reset and ran at 0.48 V in use, and
+       its finite gain moved the stored level. At 0.14 V of drain the
+       12u/6u sink units lose about 3 % of current over 16 mV.
+     - A cascode on the aux drain (MA19, gate VBNC) keeps that drain within
+       40 mV between reset and use, and the reference cascode MA12 was
+       widened to put SREF near 0.22 V. SINK now sits 6 mV below SREF and
+       the offset is 0.03 uA there.
+     - function at tt, 1.08 V and 85 C, with SINK, SREF, SA and FS saved.
+   * - Class-A current 67 uA in place of 60 uA at tt, and iq 174 uA.
+     - The two bias units that feed the PMOS diode (MA1, MA2) ran at 0.6 V
+       of drain, against 0.2 V for the bias unit that sets VBN.
+     - A cascode on VBNC over MA1 and MA2 (MA20), as over the bias unit.
+     - Operating point of the reference array alone at tt, and supply at tt.
+   * - ipd 100.6 nA at ff_hot (limit 100 nA).
+     - The source switch M11 was a 0.13 um PMOS (65 nA for 20 um alone at
+       ff, 85 C) behind a source three times wider than before, and the
+       switch MA3 of the PMOS diode leaked 2.6 nA.
+     - M11 of 24u/0.5u, with its drop repeated in the copy branch by MA21,
+       MA3 of 0.5 um width, and 0.5 um switches in the GX reset lift.
+     - supply at ff_hot, and the power-down operating point of each block
+       with one device shrunk at a time.
+   * - No phase margin printed at ss_hot_lv and sf_hot_lv: the sink
+       regulator loop has a gain of 0.05 to 0.5 at 1 kHz at -50 uA.
+     - At -50 uA GN sits at VSS, so GX rests at VXR less the N battery,
+       0.23 V, only 10 to 20 mV above SINK. M9 is in deep triode and the
+       regulator output SA cannot move SINK.
+     - M9 twice as wide, and the GX reset level lifted at low supply: the
+       divider gives 0.19 VDD and four IB units add 0.28 V through
+       14 kOhm while reset, so VXR is 0.49 V at 1.08 V (0.44 V before) and
+       GX rests at 0.28 V at -50 uA.
+     - stability at ss_hot_lv and sf_hot_lv, with the node table of the
+       bench.
+   * - The first GX lift left VXR at 0.425 V at ss, 85 C and 1.08 V.
+     - Its NMOS switches sat near 0.5 V of source with the body at VSS and
+       passed almost none of the 20 uA, so the units saturated at 0.95 V.
+     - PMOS switches on RSTSB and ENIB.
+     - function at ss_hot_lv with VXR and the lift nodes saved.
 
 2. Model, sequencer and flow
 ----------------------------
