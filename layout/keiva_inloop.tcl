@@ -9,93 +9,198 @@ source [file join [file dirname [file normalize [info script]]] keiva_draw.tcl]
 # ============================================================================
 #  name   pol  S         G       D         w     l     ng
 array set device {
-    M7    {p   IN        VB      GX        96    0.5   8}
-    M8    {n   VSS       VBN     SINK      24    2     12}
-    M9    {n   SINK      NCAS    GX        24    0.5   12}
-    M10   {p   VDD       VBP     SOURCE    48    2     12}
-    M11   {p   SOURCE    PCAS    IN        48    0.5   12}
+    M7    {p   IN        G7      GX        160   0.5   16}
+    M8    {n   VSS       NGATE   SINK      144   6     12}
+    M9    {n   SINK      NCAS    GX        48    0.5   24}
+    M10   {p   VDD       PGATE   SOURCE    216   3     12}
+    M11   {p   SOURCE    RSTS    IN        24    0.5   6}
     M12   {n   SG        RSTSB   NCAS      1     0.13  1}
     M13   {n   VSS       RSTS    NCAS      0.5   0.13  1}
-    M14   {p   VBPC      RSTS    PCAS      1     0.13  1}
-    M15   {p   VDD       RSTSB   PCAS      0.5   0.13  1}
-    M16   {n   VSS       RSTS    IN        2     0.13  1}
+    M16   {n   VSS       ENIB    IN        2     0.13  1}
     M17   {n   VXR       RSTS    GX        2     0.13  1}
     M18   {p   SG        RSTS    NCAS      1     0.13  1}
-    M19   {n   VBPC      RSTSB   PCAS      1     0.13  1}
     M20   {p   VDD       RSTSB   DIVIDER1  2     0.13  1}
     M21   {p   DIVIDER1  ENIB    DIVIDER2  8     0.5   1}
-    M22   {n   VSS       FS      SA        4     1     1}
+    M22   {n   VSS       FS      AUXD      4     1     1}
     M23   {p   VDD       VBP     SA        4     2     1}
     M24   {n   SA        RSTF    FS        0.3   0.13  1}
     M25   {n   SREF      RSTS    SPS       1     0.13  1}
     M26   {n   SINK      RSTSB   SPS       2     0.13  1}
-    M27   {n   VSS       VBN     SREF      2     2     1}
-    M28   {n   SREF      VBNC    RTOP      2     0.5   1}
-    M29   {p   VDD       ENIB    RTOP      1     0.5   1}
+    MA1   {n   VSS       VBN     PTAIL     2     2     1}
+    MA2   {n   VSS       VBN     PTAIL     2     2     1}
+    MA3   {n   PFEED     ENI     PGATE     0.5   0.13  1}
+    MA4   {p   VDD       PGATE   PGATE     18    3     1}
+    MA5   {p   VDD       PGATE   PGATE     18    3     1}
+    MA6   {p   VDD       PGATE   PCOPY     18    3     1}
+    MA7   {p   VDD       PGATE   PCOPY     18    3     1}
+    MA8   {p   VDD       PGATE   PCOPY     18    3     1}
+    MA9   {p   VDD       PGATE   PCOPY     18    3     1}
+    MA10  {p   PDROP     VB      NFEED     36    0.5   3}
+    MA11  {n   NGATE     ENI     NFEED     4     0.13  1}
+    MA12  {n   SREF      VBNC    NGATE     12    1     1}
+    MA13  {n   VSS       NGATE   SREF      12    6     1}
+    MA14  {n   VSS       NGATE   SREF      12    6     1}
+    MA15  {n   VSS       NGATE   SREF      12    6     1}
+    MA16  {n   VSS       NGATE   SREF      12    6     1}
+    MA17  {p   VDD       ENI     PGATE     0.5   0.13  1}
+    MA18  {n   VSS       ENIB    NGATE     0.5   0.13  1}
+    MA19  {n   AUXD      VBNC    SA        4     0.5   1}
+    MA20  {n   PTAIL     VBNC    PFEED     4     0.5   1}
+    MA21  {p   PCOPY     VSS     PDROP     8     0.5   2}
+    MA22  {p   VDD       VBP     LIFT      4     2     1}
+    MA23  {p   VDD       VBP     LIFT      4     2     1}
+    MA24  {p   VDD       VBP     LIFT      4     2     1}
+    MA25  {p   VDD       VBP     LIFT      4     2     1}
+    MA26  {p   LIFT      RSTSB   LIFT2     8     0.5   1}
+    MA27  {p   LIFT2     ENIB    VXR       8     0.5   1}
+    MB1   {p   GB        GX      VSS       160   0.25  16}
+    MB2   {p   BS        BQ      GB        64    0.5   8}
+    MB3   {p   BS        BQ      BQ        8     0.5   1}
+    MB4   {n   VSS       VBN     BN        2     2     1}
+    MB5   {p   VDD       ENIB    BS        20    0.5   4}
+    MB6   {n   BN        VBNC    BQ        2     0.5   1}
+    MC1   {p   VDD       ENIB    HN        0.5   0.3   1}
+    MC2   {p   HN        RSTSB   HOLD      0.5   0.13  1}
+    MC3   {n   VSS       ENIB    HOLD      0.3   0.13  1}
+    MC4   {n   VSS       RSTSB   HOLD      0.3   0.13  1}
+    MC5   {p   VDD       HOLD    HOLDB     0.5   0.13  1}
+    MC6   {n   VSS       HOLD    HOLDB     0.3   0.13  1}
+    MC7   {p   VDD       HOLDB   RS        1     0.13  1}
+    MC8   {p   RS        VBP     REF       4     2     1}
+    MC9   {p   REF       VB      RD        13.3  0.5   1}
+    MC10  {n   TAIL      REF     Z         1     4     1}
+    MC11  {n   TAIL      IN      DM        1     4     1}
+    MC12  {p   VDD       DM      DM        1     0.5   1}
+    MC13  {p   VDD       DM      Z         1     0.5   1}
+    MC14  {n   TS        VBN     TAIL      2     2     1}
+    MC15  {n   VSS       HOLD    TS        1     0.13  1}
+    MC16  {p   VDD       RSTS    Z         0.5   0.13  1}
+    MC17  {p   VO        Z       XO        28    0.5   4}
+    MC18  {p   XO        HOLDB   IN        12    0.2   2}
+    MC19  {n   VSS       VBN     XS        20    1     10}
+    MC20  {n   XS        HOLD    IN        4     0.13  1}
+    MC21  {n   VB        RSTSB   G7        1     0.13  1}
+    MC22  {p   G7        RSTS    VB        1     0.13  1}
+    MC23  {p   G7        RSTSB   VDD       1     0.13  1}
+    MC24  {n   VSS       HOLD    GQ        1     0.13  1}
+    MC25  {n   GQ        RSTSB   G7        1     0.13  1}
+    MC26  {n   VSS       RD      RD        2     2     1}
+    MC27  {p   VDD       HOLDB   VO        12    0.2   2}
 }
 
 # rppd resistors: ends, width, length and the straight segments they are
 # drawn in (um); the segments are joined in series by metal1
 array set resistor {
-    R1    {DIVIDER2  VXR  1.0  118  10}
-    R2    {VXR       VSS  1.0  82   8}
+    R1    {DIVIDER2  VXR  1.0  289   34}
+    R2    {VXR       VSS  1.0  67    4}
+    RB1   {GX        GC   1.0  11.5  2}
 }
 
 # MIM capacitors: top plate, bottom plate, side (um)
 array set capacitor {
-    C1    {GX   VSS  50}
+    C1    {GC   VSS  60.5}
     C2    {FS   VSS  8}
     C3    {FS   SPS  12}
     C4    {SA   VSS  8}
+    CC1   {Z    XO   37}
+    CC9   {GQ   VSS  23}
 }
 
 # ============================================================================
 # Floor plan
 # ============================================================================
-# Strip, left to right: the NMOS part on the substrate, then the PMOS part in
-# one well. Reset switches sit at the outer ends, away from IN and GX.
+# Strip, left to right: switches and logic, the small NMOS, the resistors,
+# the NMOS array of the sink and its reference, then the PMOS in the VDD well
+# with the source array, and the two wells of the GX buffer. In each array
+# the units of the reference (B, C) share the centroid of the copies (A),
+# and a dummy closes each end.
 set strip {
-    {dev M24} {dev M25} {dev M26} {dev M13} {dev M12} {dev M17} {dev M16}
+    {dev M24} {dev M25} {dev M26} {dev M13} {dev M12} {dev M17} {dev MA3} {dev MA11} {dev MA18}
+    {dev MC3} {dev MC4} {dev MC6} {dev MC15} {dev MC24} {dev MC25} {dev MC21}
+    {dev M16} {dev MC20}
     {gap 1.0}
-    {dev M27} {dev M28} {dev M22}
+    {dev M22} {dev MA19} {dev MA1} {dev MA2} {dev MA20} {dev MA12} {dev MB4} {dev MB6}
+    {dev MC26} {dev MC14} {dev MC10} {dev MC11} {dev MC19}
     {gap 1.0}
-    {res R1} {res R2}
+    {res R1} {res R2} {res RB1}
     {gap 1.0}
-    {dev M8}
+    {array DAABAAABAABAAABAAD {A M8 B {MA13 MA14 MA15 MA16} D M8}}
+    {gap 1.0}
     {dev M9}
+    {well VDD}
+    {array DAAACAACAPPACAACAAAD {A M10 C {MA6 MA7 MA8 MA9} P {MA4 MA5} D M10}}
     {gap 1.0}
-    {dev M19}
+    {dev M11} {dev M7} {dev MC9} {dev MC8} {dev MA10} {dev MA21}
+    {dev MA22} {dev MA23} {dev MA24} {dev MA25} {dev MA26} {dev MA27} {dev M20} {dev M21}
+    {dev M23} {dev MB5} {dev M18} {dev MA17}
+    {dev MC22} {dev MC23} {dev MC1} {dev MC2} {dev MC5} {dev MC7} {dev MC12} {dev MC13} {dev MC16}
+    {dev MC27} {dev MC17} {dev MC18}
     {well}
-    {rail VDD}
-    {dev M10}
-    {dev M11}
-    {dev M7}
-    {gap 1.0}
-    {dev M23} {dev M29} {dev M21} {dev M20}
-    {dev M14} {dev M15} {dev M18}
+    {well BS}
+    {dev MB3} {dev MB2}
+    {well}
+    {well GB}
+    {dev MB1}
     {well}
 }
 
-# Channel tracks, bottom to top. The reset lines run at the bottom, IN and
-# GX at the top, with a VSS track between the two groups.
+# Channel tracks, bottom to top. Reset and hold lines run at the bottom; IN,
+# GX and the buffer output at the top, below the capacitors, with VSS
+# tracks between the groups.
 set tracks {
-    RSTF RSTS RSTSB ENIB VBPC SG DIVIDER1 DIVIDER2 VXR NCAS PCAS RTOP SREF SPS FS SA
-    VSS VB VBN VBNC VBP SOURCE SINK VDD VSS IN VSS GX
+    RSTF RSTS RSTSB ENI ENIB HOLD HOLDB HN RS TS XS TAIL DM Z XO VO
+    SG NCAS DIVIDER1 DIVIDER2 LIFT LIFT2 VXR SPS FS SA AUXD
+    PTAIL PFEED NFEED PDROP PCOPY BQ BS BN
+    VSS VBN VBNC VBP VB G7 GQ RD REF SREF NGATE PGATE SOURCE SINK VDD
+    VSS IN VSS GX GC GB
 }
 
-set ports {VDD VSS IN GX VB VBN VBNC VBP VBPC ENIB RSTS RSTSB RSTF SA SG}
+set ports {VDD VSS IN GX VB VBN VBNC VBP ENIB RSTS RSTSB RSTF SA SG GB ENI}
 
 # Capacitors over the channel, left to right
-set cap_order {C1 C3 C2 C4}
+set cap_order {C1 CC1 CC9 C3 C2 C4}
 
 # ============================================================================
 # Cell
 # ============================================================================
+# One device of ng fingers at x, sources and drains alternating from the left.
+# A terminal on the rail (VSS, or the body of the well it sits in) drops to
+# its tap; every other terminal and every gate rises to the channel. Returns
+# the x where the next device may start.
+proc mos {pol x s g d finger l ng body} {
+    upvar risers risers ydev ydev ring_tap ring_tap well_tap well_tap
+    set rail [expr {$pol eq "n" ? "VSS" : $body}]
+    set low [expr {$pol eq "n" ? $ring_tap : $well_tap}]
+    if {$s eq $rail && $g eq $rail && $d eq $rail} {
+        lassign [finger_row $pol $x $ydev $finger $l [list b] 0.30] columns centres right
+        lassign $columns xs xd
+        rect m1 [expr {$xs - 0.13}] $low [expr {$xd + 0.13}] [expr {$ydev - 0.14}]
+        foreach cx $columns {
+            rect m1 [expr {$cx - 0.13}] [expr {$ydev - 0.2}] [expr {$cx + 0.13}] [expr {$ydev + 0.2}]
+        }
+        return [expr {$right + 0.45}]
+    }
+    lassign [finger_row $pol $x $ydev $finger $l [lrepeat $ng t] 0.30] columns centres right
+    set index 0
+    foreach cx $columns {
+        set net [expr {$index % 2 == 0 ? $s : $d}]
+        if {$net eq $rail} {
+            rect m1 [expr {$cx - 0.13}] $low [expr {$cx + 0.13}] [expr {$ydev + 0.2}]
+        } else {
+            lappend risers [list $net $cx [expr {$ydev + 0.07}]]
+        }
+        incr index
+    }
+    foreach gx $centres {
+        lappend risers [list $g $gx [expr {$ydev + $finger + 0.14}]]
+    }
+    return [expr {$right + 0.45}]
+}
+
 proc inloop_cell {} {
     global device resistor capacitor strip tracks ports cap_order
     foreach name $cap_order {
-        set side [lindex $capacitor($name) 2]
-        make_mim keiva_inloop_mim_$side $side
+        make_mim keiva_inloop_mim_$name [lindex $capacitor($name) 2]
     }
     foreach name [array names resistor] {
         lassign $resistor($name) a b w l count
@@ -134,22 +239,24 @@ proc inloop_cell {} {
     set risers {}
     set drops {}
     set wells {}
-    set in_well 0
+    set body ""
     set x 2.0
     foreach item $strip {
         switch [lindex $item 0] {
             gap { set x [expr {$x + [lindex $item 1]}] }
             well {
-                lappend wells $x
-                set in_well [expr {!$in_well}]
-                set x [expr {$x + 2.0}]
-            }
-            rail {
-                set net [lindex $item 1]
-                set low [expr {$in_well ? $well_tap : $ring_tap}]
-                rect m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $ydev
-                lappend risers [list $net $x $ydev]
-                set x [expr {$x + 1.0}]
+                # an n-well island whose tap carries the body net
+                if {$body eq ""} {
+                    set body [lindex $item 1]
+                    set well_start $x
+                    lappend risers [list $body [expr {$x + 1.0}] [expr {$well_tap + 0.3}]]
+                    set x [expr {$x + 2.0}]
+                } else {
+                    set x [expr {$x + 2.0}]
+                    lappend wells [list $well_start $x]
+                    set x [expr {$x + 2.5}]
+                    set body ""
+                }
             }
             res {
                 # segments side by side, joined at alternate ends; both ends
@@ -178,31 +285,40 @@ proc inloop_cell {} {
             dev {
                 set name [lindex $item 1]
                 lassign $device($name) pol s g d w l ng
-                set rail [expr {$pol eq "n" ? "VSS" : "VDD"}]
-                set low [expr {$pol eq "n" ? $ring_tap : $well_tap}]
-                set finger [expr {double($w) / $ng}]
-                lassign [finger_row $pol $x $ydev $finger $l [lrepeat $ng t] 0.30] columns centres right
-                set index 0
-                foreach cx $columns {
-                    set net [expr {$index % 2 == 0 ? $s : $d}]
-                    if {$net eq $rail} {
-                        rect m1 [expr {$cx - 0.13}] $low [expr {$cx + 0.13}] [expr {$ydev + 0.2}]
-                    } else {
-                        lappend risers [list $net $cx [expr {$ydev + 0.07}]]
+                set x [mos $pol $x $s $g $d [expr {double($w) / $ng}] $l $ng $body]
+            }
+            array {
+                # one finger a letter, in the order given; D is a dummy of
+                # the unit size with every terminal on the rail
+                lassign $item - pattern members
+                set used {}
+                foreach letter [split $pattern ""] {
+                    set names [dict get $members $letter]
+                    if {$letter eq "D"} {
+                        lassign $device([lindex $names 0]) pol s g d w l ng
+                        set rail [expr {$pol eq "n" ? "VSS" : $body}]
+                        set x [mos $pol $x $rail $rail $rail [expr {double($w) / $ng}] $l 1 $body]
+                        continue
                     }
-                    incr index
+                    set taken [expr {[dict exists $used $letter] ? [dict get $used $letter] : 0}]
+                    set count 0
+                    foreach name $names {
+                        lassign $device($name) pol s g d w l ng
+                        if {$taken < $count + $ng} { break }
+                        incr count $ng
+                    }
+                    dict set used $letter [expr {$taken + 1}]
+                    set x [mos $pol $x $s $g $d [expr {double($w) / $ng}] $l 1 $body]
                 }
-                foreach gx $centres {
-                    lappend risers [list $g $gx [expr {$ydev + $finger + 0.14}]]
-                }
-                set x [expr {$right + 0.45}]
             }
         }
     }
     set strip_end [expr {$x + 1.0}]
-    lassign $wells w0 w1
-    rect nwell $w0 1.2 $w1 [expr {$chan - 0.2}]
-    tap_strip p [expr {$w0 + 0.4}] $well_tap [expr {$w1 - 0.4}] [expr {$well_tap + 0.6}]
+    foreach well $wells {
+        lassign $well w0 w1
+        rect nwell $w0 1.2 $w1 [expr {$chan - 0.2}]
+        tap_strip p [expr {$w0 + 0.4}] $well_tap [expr {$w1 - 0.4}] [expr {$well_tap + 0.6}]
+    }
 
     # capacitors in a row over the channel. The top plate leaves through a
     # TopMetal1 tab below the cell, the bottom plate through a Metal5 tab on
@@ -212,7 +328,7 @@ proc inloop_cell {} {
     set cap_top $top0
     foreach name $cap_order {
         lassign $capacitor($name) top bottom side
-        set cell "keiva_inloop_mim_$side"
+        set cell "keiva_inloop_mim_$name"
         set half [expr {$side / 2.0 + 0.6}]
         set tabx [expr {$cx0 + 1.2}]
         set bx [expr {$cx0 + 2.4 + $half}]
