@@ -115,22 +115,27 @@ array set capacitor {
 # the units of the reference (B, C) share the centroid of the copies (A),
 # and a dummy closes each end.
 set strip {
-    {dev M24} {dev M25} {dev M26} {dev M13} {dev M12} {dev M17} {dev MA3} {dev MA11} {dev MA18}
+    {dev M24} {dev M25} {dev M26} {dev M13} {dev M12} {dev MA3} {dev MA11} {dev MA18}
     {dev MC3} {dev MC4} {dev MC6} {dev MC15} {dev MC24} {dev MC25} {dev MC21}
     {dev M16} {dev MC20}
     {gap 1.0}
     {dev M22} {dev MA19} {dev MA1} {dev MA2} {dev MA20} {dev MA12} {dev MB4} {dev MB6}
     {dev MC26} {dev MC14} {dev MC10} {dev MC11} {dev MC19}
     {gap 1.0}
-    {res R1} {res R2} {res RB1}
+    {res R1} {res R2}
     {gap 1.0}
     {array DAABAAABAABAAABAAD {A M8 B {MA13 MA14 MA15 MA16} D M8}}
     {gap 1.0}
-    {dev M9}
+    {res RB1} {dev M17} {dev M9}
+    {well GB}
+    {dev MB1}
+    {well}
     {well VDD}
+    {dev M7} {dev M11}
+    {gap 1.0}
     {array DAAACAACAPPACAACAAAD {A M10 C {MA6 MA7 MA8 MA9} P {MA4 MA5} D M10}}
     {gap 1.0}
-    {dev M11} {dev M7} {dev MC9} {dev MC8} {dev MA10} {dev MA21}
+    {dev MC9} {dev MC8} {dev MA10} {dev MA21}
     {dev MA22} {dev MA23} {dev MA24} {dev MA25} {dev MA26} {dev MA27} {dev M20} {dev M21}
     {dev M23} {dev MB5} {dev M18} {dev MA17}
     {dev MC22} {dev MC23} {dev MC1} {dev MC2} {dev MC5} {dev MC7} {dev MC12} {dev MC13} {dev MC16}
@@ -138,9 +143,6 @@ set strip {
     {well}
     {well BS}
     {dev MB3} {dev MB2}
-    {well}
-    {well GB}
-    {dev MB1}
     {well}
 }
 
@@ -157,8 +159,10 @@ set tracks {
 
 set ports {VDD VSS IN GX VB VBN VBNC VBP ENIB RSTS RSTSB RSTF SA SG GB ENI}
 
-# Capacitors over the channel, left to right
-set cap_order {C1 CC1 CC9 C3 C2 C4}
+# Capacitors over the channel, left to right from cap_start (um), so that C1
+# sits over RB1 and the GX devices
+set cap_order {CC9 C3 C2 C4 C1 CC1}
+set cap_start 190.0
 
 # ============================================================================
 # Cell
@@ -198,7 +202,7 @@ proc mos {pol x s g d finger l ng body} {
 }
 
 proc inloop_cell {} {
-    global device resistor capacitor strip tracks ports cap_order
+    global device resistor capacitor strip tracks ports cap_order cap_start
     foreach name $cap_order {
         make_mim keiva_inloop_mim_$name [lindex $capacitor($name) 2]
     }
@@ -324,7 +328,7 @@ proc inloop_cell {} {
     # TopMetal1 tab below the cell, the bottom plate through a Metal5 tab on
     # its left, each 0.8 um or more clear of the MIM for Via4.
     set top0 [expr {$band + 0.6}]
-    set cx0 2.0
+    set cx0 $cap_start
     set cap_top $top0
     foreach name $cap_order {
         lassign $capacitor($name) top bottom side
