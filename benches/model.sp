@@ -43,18 +43,19 @@ ra_load  ALOAD AMID 5k noisy=0
 ca_load  ALOAD 0 2p
 ea_mid   AMID  0 AVDD 0 0.5
 
-xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGBI AENI keiva_inloop
+xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGB AENI keiva_inloop
 xancore  0 AGB AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
-xancas   AVDD 0 AIN AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
-xapcore  AVDD 0 AGB AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
-xapcas   AVDD 0 AIN AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
+xancas   AVDD 0 AINC AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
+xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
+xapcas   AVDD 0 AINC AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
 xainject AVDD 0 AIN 0 0 AENI AVBN AVBNC AVBP AVBPC keiva_inject
 
 * Tian probes: series source from the driving side x to the loaded side,
-* shunt source into x. The input loop is broken at the output of the GX
-* buffer, ahead of both batteries.
-vb_gx   AGBI  AGB   dc 0 ac 0
-ib_gx   0     AGBI  dc 0 ac 0
+* shunt source into x. The input loop is broken at IN, between the mirror
+* cascodes and the rest of the node, since GX reaches the mirrors over two
+* paths (the GX buffer to the N battery, and Cbat to GP).
+vb_gx   AINC  AIN   dc 0 ac 0
+ib_gx   0     AINC  dc 0 ac 0
 vb_an3  AAN3I AAN3  dc 0 ac 0
 ib_an3  0     AAN3I dc 0 ac 0
 vb_an4  AAN4I AAN4  dc 0 ac 0
@@ -75,7 +76,7 @@ ib_sa   0     ASAI  dc 0 ac 0
 epin_gn  PEGN   0 AGB  0 1
 vpin_gn  PEGN   PGN   dc 0
 lpin_gn  AGN   PGN   1e9
-epin_gp  PEGP   0 AGB  0 1
+epin_gp  PEGP   0 AGX  0 1
 vpin_gp  PEGP   PGP   dc 0
 lpin_gp  AGP   PGP   1e9
 epin_fn3 PEFN3  0 ASN3 0 1
@@ -133,7 +134,7 @@ let s_fp3 = v(xdut.xphalf.fp3)
 let s_fp4 = v(xdut.xphalf.fp4)
 let s_fs  = v(xdut.xinloop.fs)
 let p_gn  = v(xdut.gb)
-let p_gp  = v(xdut.gb)
+let p_gp  = v(xdut.gx)
 let p_fn3 = v(xdut.xnhalf.sp3)
 let p_fn4 = v(xdut.xnhalf.sp4)
 let p_fp3 = v(xdut.xphalf.sp3)
@@ -230,7 +231,7 @@ foreach case zero plus10 minus10 plus50 minus50
   set acplot = $curplot
   alter ib_gx acmag = 0
   let k_gn  = real(v(agn)/ v(agb))
-  let k_gp  = real(v(agp)/ v(agb))
+  let k_gp  = real(v(agp)/ v(agx))
   let k_fn3 = real(v(afn3)/ v(asn3))
   let k_fn4 = real(v(afn4)/ v(asn4))
   let k_fp3 = real(v(afp3)/ v(asp3))
@@ -251,11 +252,11 @@ foreach case zero plus10 minus10 plus50 minus50
   * Input loop by Tian's injections
   alter vb_gx acmag = 1
   ac dec 20 1k 1g
-  wrdata model_loop_{$case}_v.txt v(agbi) i(vb_gx)
+  wrdata model_loop_{$case}_v.txt v(ainc) i(vb_gx)
   alter vb_gx acmag = 0
   alter ib_gx acmag = 1
   ac dec 20 1k 1g
-  wrdata model_loop_{$case}_i.txt v(agbi) i(vb_gx)
+  wrdata model_loop_{$case}_i.txt v(ainc) i(vb_gx)
   alter ib_gx acmag = 0
 
   * Cascode and sink loops at the wake-up level, for the settling after release

@@ -45,18 +45,19 @@ ra_load  ALOAD AMID 5k
 ca_load  ALOAD 0 2p
 ea_mid   AMID  0 AVDD 0 0.5
 
-xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGBI AENI keiva_inloop
+xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGB AENI keiva_inloop
 xancore  0 AGB AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
-xancas   AVDD 0 AIN AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
-xapcore  AVDD 0 AGB AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
-xapcas   AVDD 0 AIN AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
+xancas   AVDD 0 AINC AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
+xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore
+xapcas   AVDD 0 AINC AOUT ADP1 ADP2 AAP3 AAP4 AVBN AENI keiva_pcas
 xainject AVDD 0 AIN 0 0 AENI AVBN AVBNC AVBP AVBPC keiva_inject
 
 * Tian probes: series source from the driving side x to the loaded side,
-* shunt source into x. The input loop is broken at the output of the GX
-* buffer, ahead of both batteries.
-vb_gx   AGBI  AGB   dc 0 ac 0
-ib_gx   0     AGBI  dc 0 ac 0
+* shunt source into x. The input loop is broken at IN, between the mirror
+* cascodes and the rest of the node, since GX reaches the mirrors over two
+* paths (the GX buffer to the N battery, and Cbat to GP).
+vb_gx   AINC  AIN   dc 0 ac 0
+ib_gx   0     AINC  dc 0 ac 0
 vb_an3  AAN3I AAN3  dc 0 ac 0
 ib_an3  0     AAN3I dc 0 ac 0
 vb_an4  AAN4I AAN4  dc 0 ac 0
@@ -77,7 +78,7 @@ ib_sa   0     ASAI  dc 0 ac 0
 epin_gn  PEGN   0 AGB  0 1
 vpin_gn  PEGN   PGN   dc 0
 lpin_gn  AGN   PGN   1e9
-epin_gp  PEGP   0 AGB  0 1
+epin_gp  PEGP   0 AGX  0 1
 vpin_gp  PEGP   PGP   dc 0
 lpin_gp  AGP   PGP   1e9
 epin_fn3 PEFN3  0 ASN3 0 1
@@ -114,7 +115,7 @@ let s_fp3 = v(xdut.xphalf.fp3)
 let s_fp4 = v(xdut.xphalf.fp4)
 let s_fs  = v(xdut.xinloop.fs)
 let p_gn  = v(xdut.gb)
-let p_gp  = v(xdut.gb)
+let p_gp  = v(xdut.gx)
 let p_fn3 = v(xdut.xnhalf.sp3)
 let p_fn4 = v(xdut.xnhalf.sp4)
 let p_fp3 = v(xdut.xphalf.sp3)
@@ -203,7 +204,7 @@ foreach case zero plus minus
   set acplot = $curplot
   alter ib_gx acmag = 0
   let k_gn  = real(v(agn)/ v(agb))
-  let k_gp  = real(v(agp)/ v(agb))
+  let k_gp  = real(v(agp)/ v(agx))
   let k_fn3 = real(v(afn3)/ v(asn3))
   let k_fn4 = real(v(afn4)/ v(asn4))
   let k_fp3 = real(v(afp3)/ v(asp3))
@@ -248,7 +249,7 @@ foreach case zero plus minus
     set probe = a{$loop}i
     strcmp other $loop gx
     if $other = 0
-      set probe = agbi
+      set probe = ainc
     end
     alter vb_{$loop} acmag = 1
     ac dec 40 1k 1g

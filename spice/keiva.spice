@@ -11,10 +11,11 @@
 xwake   VDD VSS EN IBOK VBP ENI ENIB RSTF RSTFB RSTS RSTSB RDY keiva_wake
 xbias   VDD VSS ENI ENIB IBOK VBN VBNC VBP VBPC VB VDTN VDTP VNQ VPQ keiva_bias
 
-* Input loop and mirror halves; both batteries hang on the GX buffer (GB)
+* Input loop and mirror halves. The N battery hangs on the GX buffer (GB) and
+* Cbat on GX itself, so the rise of GB at wake-up does not load VPQ
 xinloop VDD VSS IN GX VB VBN VBNC VBP VBPC ENIB RSTS RSTSB RSTF SREG SREG GB ENI keiva_inloop
 xnhalf  VDD VSS IN OUT GB GN VNQ VDTN VBP RSTF RSTS RSTSB ENIB keiva_nhalf
-xphalf  VDD VSS IN OUT GB GP VPQ VDTP VBN RSTF RSTFB RSTS RSTSB ENI keiva_phalf
+xphalf  VDD VSS IN OUT GX GP VPQ VDTP VBN RSTF RSTFB RSTS RSTSB ENI keiva_phalf
 
 * Test injector
 xinject VDD VSS IN TEN TSGN ENI VBN VBNC VBP VBPC keiva_inject

@@ -15,10 +15,11 @@ C {lab_pin.sym} -340 -300 0 0 {name=l2 lab=G7}
 C {lab_pin.sym} -300 -330 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} -300 -300 0 1 {name=l4 lab=VDD}
 T {GX compensation} -380 -200 0 0 0.3 0.3 {}
-T {lead network with RB1: 5.5 pF keeps
-34 dB at 100 kHz, and the zero near
-10 MHz holds the margin at 100 pF} -260 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
+T {lead network with RB1: 3.6 pF keeps
+34 dB at 100 kHz with Cbat on GX,
+and the zero near 15 MHz holds the
+margin at 100 pF} -260 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=49e-6 l=49e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -320 -150 0 0 {name=l5 lab=GC}
 C {lab_pin.sym} -320 -90 0 0 {name=l6 lab=VSS}
 T {GX sink} 0 -470 0 0 0.3 0.3 {}
@@ -107,8 +108,8 @@ C {lab_pin.sym} 160 40 0 0 {name=l52 lab=RSTS}
 C {lab_pin.sym} 200 70 0 1 {name=l53 lab=NCAS}
 C {lab_pin.sym} 200 40 0 1 {name=l54 lab=VDD}
 T {GX reset level} 900 -100 0 0 0.3 0.3 {}
-T {0.19 VDD plus 4 IB into 14 kOhm, on only while
-reset and enabled. The level moves 45 mV
+T {0.15 VDD plus 4 IB into 16 kOhm, on only while
+reset and enabled. The level moves 36 mV
 from 1.08 V to 1.32 V, so GX keeps its window
 above the sink at 1.08 V and below V(IN) at 1.32 V} 900 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 40 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -121,10 +122,10 @@ C {lab_pin.sym} 960 130 0 1 {name=l63 lab=DIVIDER1}
 C {lab_pin.sym} 920 160 0 0 {name=l64 lab=ENIB}
 C {lab_pin.sym} 960 190 0 1 {name=l65 lab=DIVIDER2}
 C {lab_pin.sym} 960 160 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R1 w=1e-6 l=289e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R1 w=1e-6 l=414e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=l67 lab=DIVIDER2}
 C {lab_pin.sym} 1100 130 0 0 {name=l68 lab=VXR}
-C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=R2 w=1e-6 l=73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 190 0 0 {name=l69 lab=VXR}
 C {lab_pin.sym} 1100 250 0 0 {name=l70 lab=VSS}
 T {Sink regulator} 1300 -470 0 0 0.3 0.3 {}
@@ -367,19 +368,21 @@ C {lab_pin.sym} 2960 430 0 0 {name=lC126 lab=VSS}
 C {capa.sym} 3080 400 0 0 {name=CC9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3080 370 0 0 {name=lC127 lab=TAIL}
 C {lab_pin.sym} 3080 430 0 0 {name=lC128 lab=VSS}
-T {GX buffer} -400 -1480 0 0 0.3 0.3 {}
-T {PMOS follower drives both batteries, so only
-the lead network is left on GX; its body sits
-on its source for a gain near 1} -400 -1440 0 0 0.2 0.2 {}
+T {GX buffer} -400 -1560 0 0 0.3 0.3 {}
+T {PMOS follower drives the N battery; its body
+sits on its source for a gain near 1. Cbat stays
+on GX: the 0.9 V rise of GB at wake-up held VPQ
+40 mV high through Cbat when RSTF fell at ss_cold,
+which set the class-AB centre to 1.5 uA} -400 -1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -1300 0 0 {name=MB1 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 -1330 0 1 {name=lB1 lab=GB}
 C {lab_pin.sym} -340 -1300 0 0 {name=lB2 lab=GX}
 C {lab_pin.sym} -300 -1300 0 1 {name=lB3 lab=GB}
 C {lab_pin.sym} -300 -1270 0 1 {name=lB4 lab=VSS}
-T {8 IB, wide: about 0.1 V is left
-above GB at +50 uA and ss_cold;
-bodies on BS save 3 nA in power-down} -160 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 -1300 0 0 {name=MB2 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 IB, wide for a small drop above GB;
+8 IB took iq to 207 uA at tt. Bodies
+on BS save 3 nA in power-down} -160 -1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -1300 0 0 {name=MB2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 -1330 0 1 {name=lB5 lab=BS}
 C {lab_pin.sym} -140 -1300 0 0 {name=lB6 lab=BQ}
 C {lab_pin.sym} -100 -1300 0 1 {name=lB7 lab=BS}
