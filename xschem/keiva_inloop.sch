@@ -379,15 +379,15 @@ C {lab_pin.sym} -300 -1330 0 1 {name=lB1 lab=GB}
 C {lab_pin.sym} -340 -1300 0 0 {name=lB2 lab=GX}
 C {lab_pin.sym} -300 -1300 0 1 {name=lB3 lab=GB}
 C {lab_pin.sym} -300 -1270 0 1 {name=lB4 lab=VSS}
-T {6 IB, wide for a small drop above GB;
-8 IB took iq to 207 uA at tt. Bodies
-on BS save 3 nA in power-down} -160 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 -1300 0 0 {name=MB2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 IB, 64 um wide for a small drop above GB
+at +50 uA; 8 IB took iq to 207 uA at tt.
+Bodies on BS save 3 nA in power-down} -160 -1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -1300 0 0 {name=MB2 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 -1330 0 1 {name=lB5 lab=BS}
 C {lab_pin.sym} -140 -1300 0 0 {name=lB6 lab=BQ}
 C {lab_pin.sym} -100 -1300 0 1 {name=lB7 lab=BS}
 C {lab_pin.sym} -100 -1270 0 1 {name=lB8 lab=GB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -1300 0 0 {name=MB3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -1300 0 0 {name=MB3 l=0.5u w=10.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -1330 0 1 {name=lB9 lab=BS}
 C {lab_pin.sym} 60 -1300 0 0 {name=lB10 lab=BQ}
 C {lab_pin.sym} 100 -1300 0 1 {name=lB11 lab=BS}
