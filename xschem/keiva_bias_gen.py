@@ -90,8 +90,8 @@ def nchain(prefix, count, gate, top, bottom, size):
         nmos(f"{prefix.upper()}{i + 1}", nodes[i], gate, nodes[i + 1], **size)
 
 
-def inverter(suffix, out, inp, wp="0.5u", wn="0.3u"):
-    pmos(f"MPI{suffix}", out, inp, "VDD", w=wp, l="0.13u")
+def inverter(suffix, out, inp, wp="0.5u", wn="0.3u", lp="0.13u"):
+    pmos(f"MPI{suffix}", out, inp, "VDD", w=wp, l=lp)
     nmos(f"MNI{suffix}", out, inp, "VSS", w=wn, l="0.13u")
 
 
@@ -141,7 +141,8 @@ pmos("MPRC", "VBP", "VBPC", "npr", **CAS_P)
 pmos("MPR", "npr", "VBP", "VDD", **UNIT_P)
 
 group("Start-up", ["Feeds vbn1 while the comparator reads a low IB.",
-      "VBPC is held low and VBNC high meanwhile, else VBP runs away before the cascode biases exist"])
+      "VBPC is held low and VBNC high meanwhile, else VBP runs away before the cascode biases exist",
+      "start is low in power-down, so its inverter has a 0.5 um PMOS (2 nA less at ff_hot)"])
 pmos("MST1", "nst", "startb", "VDD", w="0.3u", l="0.13u")
 pmos("MST2", "vbn1", "startb", "nst", w="0.3u", l=P["STL"], note="long, limits the kick")
 pmos("MSTP1", "startb", "okb", "VDD", **SWITCH)
@@ -150,7 +151,7 @@ nmos("MSTN1", "startb", "okb", "nsn", **SWITCH)
 nmos("MSTN2", "nsn", "ENI", "VSS", **SWITCH)
 nmos("MSTBPC", "VBPC", "start", "VSS", w="0.3u", l="0.13u")
 pmos("MSTBNC", "VBNC", "startb", "VDD", w="0.3u", l="0.13u")
-inverter("S", "start", "startb")
+inverter("S", "start", "startb", lp="0.5u")
 wire("CW4", "startb", value="8f")
 
 group("Current comparator", ["Two N units over RK against IB/4. The N side wins at low current, so ok stays low at zero bias",
@@ -167,13 +168,14 @@ inverter("1", "okb", "ok")
 
 group("IBOK timer", ["RT charges CT while ok is high, and IBOK rises when tmr crosses the",
       "inverter threshold. tmr has no keeper, because a regenerative keeper there stopped",
-      "ngspice at the IBOK edge. An RC delay varies less over the corners than a copy of IB would"])
+      "ngspice at the IBOK edge. An RC delay varies less over the corners than a copy of IB would",
+      "IBOK is low in power-down, so its inverter has a 0.5 um PMOS (4 nA less at ff_hot)"])
 pmos("MPTS", "ntc", "okb", "VDD", w="0.3u", l="0.5u", note="long, cuts leakage in power-down")
 res("RT", "ntc", "tmr", P["RT_L"], note="about 350 kOhm")
 nmos("MNTR", "tmr", "okb", "VSS", **SWITCH)
 mim("CT", "tmr", "VSS", P["CT_SIDE"], P["CT_SIDE"], note="about 2 pF")
 inverter("2", "tmrb", "tmr")
-inverter("3", "IBOK", "tmrb", wp="1u", wn="0.5u")
+inverter("3", "IBOK", "tmrb", wp="1u", wn="0.5u", lp="0.5u")
 wire("CW5", "IBOK", value="20f")
 
 group("VB replica of MP7", ["2 I1 in w=4u matches MP7 density (7.5 uA per 12u finger) at tt",
@@ -236,10 +238,11 @@ nmos("MNQPBS", "VPQ", "start", "nnpb", w="1u", l="0.13u")
 pmos("MPQBS", "VPQ", "startb", "npqb2", w="2u", l="0.13u")
 pmos("MPQB", "npqb2", "VPQ", "VDD", w="320u", l="1u", ng=32)
 
-group("Power-down")
-for net in ["VBN", "VBNC", "VNQ", "VDTN", "gtn", "vbn1"]:
+group("Power-down", ["VB is pulled to VSS, because on VDD it leaked 4 nA",
+      "through RB into the off MNBS at ff_hot"])
+for net in ["VBN", "VBNC", "VB", "VNQ", "VDTN", "gtn", "vbn1"]:
     nmos(f"MNPD_{net}", net, "ENIB", "VSS", **SWITCH)
-for net in ["VBP", "VBPC", "VB", "VPQ", "VDTP", "gtp", "vbp1", "nvg"]:
+for net in ["VBP", "VBPC", "VPQ", "VDTP", "gtp", "vbp1", "nvg"]:
     pmos(f"MPPD_{net}", net, "ENI", "VDD", **SWITCH)
 
 # ============================================================================

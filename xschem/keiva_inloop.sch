@@ -40,13 +40,15 @@ C {lab_pin.sym} 60 -260 0 1 {name=l14 lab=VSS}
 T {Source into IN} 320 -470 0 0 0.3 0.3 {}
 T {12 units of the reference array.
 V(IN) moves under 20 mV, so no cascode;
-M11 cuts it off during reset} 400 -400 0 0 0.2 0.2 {}
+M11 cuts it off during reset. M11 is
+12u/1u, 70 mV at 12 IB: 24u/0.5u leaked
+2.3 nA more in power-down at ff_hot} 400 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -360 0 0 {name=M10 l=3u w=216u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 1 {name=l15 lab=SOURCE}
 C {lab_pin.sym} 340 -360 0 0 {name=l16 lab=PGATE}
 C {lab_pin.sym} 380 -390 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -360 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 0 {name=M11 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -290 0 1 {name=l19 lab=SOURCE}
 C {lab_pin.sym} 340 -260 0 0 {name=l20 lab=RSTS}
 C {lab_pin.sym} 380 -230 0 1 {name=l21 lab=IN}
@@ -172,22 +174,24 @@ C {lab_pin.sym} 1640 -60 0 0 {name=l124 lab=RSTSB}
 C {lab_pin.sym} 1680 -30 0 1 {name=l125 lab=SINK}
 C {lab_pin.sym} 1680 -60 0 1 {name=l126 lab=VSS}
 T {MP7 gate} 2200 -470 0 0 0.3 0.3 {}
-T {VB while running. MC23 holds the gate on VDD while RSTS is high,
-so MP7 stays off while IN is held and its current cannot
-move GX off the reset level. MC21 and MC22 pass any gate level} 2200 -430 0 0 0.2 0.2 {}
+T {VB while running. MC23 holds the gate on VDD while IN is held,
+so MP7 stays off and its current cannot move GX off the reset
+level. MC21 and MC22 pass any gate level. In power-down the gate
+floats low with VB, because on VDD the gate current and GIDL
+of MP7 cost 2.9 nA at ff_hot. MC22 and MC23 are long for leakage} 2200 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -300 0 0 {name=MC21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -330 0 1 {name=lC1 lab=G7}
 C {lab_pin.sym} 2220 -300 0 0 {name=lC2 lab=RSTSB}
 C {lab_pin.sym} 2260 -270 0 1 {name=lC3 lab=VB}
 C {lab_pin.sym} 2260 -300 0 1 {name=lC4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MC22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MC22 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=lC5 lab=G7}
 C {lab_pin.sym} 2380 -300 0 0 {name=lC6 lab=RSTS}
 C {lab_pin.sym} 2420 -270 0 1 {name=lC7 lab=VB}
 C {lab_pin.sym} 2420 -300 0 1 {name=lC8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -300 0 0 {name=MC23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -300 0 0 {name=MC23 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -330 0 1 {name=lC9 lab=G7}
-C {lab_pin.sym} 2540 -300 0 0 {name=lC10 lab=RSTSB}
+C {lab_pin.sym} 2540 -300 0 0 {name=lC10 lab=HOLDB}
 C {lab_pin.sym} 2580 -270 0 1 {name=lC11 lab=VDD}
 C {lab_pin.sym} 2580 -300 0 1 {name=lC12 lab=VDD}
 C {capa.sym} 2700 -300 0 0 {name=CC2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -311,18 +315,18 @@ C {lab_pin.sym} 2940 -110 0 1 {name=lC89 lab=TAIL}
 C {lab_pin.sym} 2900 -80 0 0 {name=lC90 lab=VBN}
 C {lab_pin.sym} 2940 -50 0 1 {name=lC91 lab=TS}
 C {lab_pin.sym} 2940 -80 0 1 {name=lC92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 40 0 0 {name=MC15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 40 0 0 {name=MC15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 10 0 1 {name=lC93 lab=TS}
 C {lab_pin.sym} 2900 40 0 0 {name=lC94 lab=HOLD}
 C {lab_pin.sym} 2940 70 0 1 {name=lC95 lab=VSS}
 C {lab_pin.sym} 2940 40 0 1 {name=lC96 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -320 0 0 {name=MC16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 -350 0 1 {name=lC97 lab=VDD}
-C {lab_pin.sym} 3140 -320 0 0 {name=lC98 lab=RSTS}
+C {lab_pin.sym} 3140 -320 0 0 {name=lC98 lab=HOLD}
 C {lab_pin.sym} 3180 -290 0 1 {name=lC99 lab=Z}
 C {lab_pin.sym} 3180 -320 0 1 {name=lC100 lab=VDD}
-T {Z on VDD after release} 3200 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -320 0 0 {name=MC27 l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Z on VDD unless IN is held} 3200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -320 0 0 {name=MC27 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 -350 0 1 {name=lC101 lab=VDD}
 C {lab_pin.sym} 3300 -320 0 0 {name=lC102 lab=HOLDB}
 C {lab_pin.sym} 3340 -290 0 1 {name=lC103 lab=VO}
@@ -336,7 +340,8 @@ C {lab_pin.sym} 3180 -170 0 1 {name=lC107 lab=XO}
 C {lab_pin.sym} 3180 -200 0 1 {name=lC108 lab=VDD}
 T {MC27 and MC18 keep the
 85 C leakage of MC17 out
-of the IN clamp} 3360 -380 0 0 0.2 0.2 {}
+of the IN clamp; MC27 is
+0.5 um long for power-down} 3360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -80 0 0 {name=MC18 l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 -110 0 1 {name=lC109 lab=XO}
 C {lab_pin.sym} 3140 -80 0 0 {name=lC110 lab=HOLDB}
@@ -452,7 +457,7 @@ C {lab_pin.sym} -160 870 0 1 {name=lA5 lab=PTAIL}
 C {lab_pin.sym} -200 900 0 0 {name=lA6 lab=VBN}
 C {lab_pin.sym} -160 930 0 1 {name=lA7 lab=VSS}
 C {lab_pin.sym} -160 900 0 1 {name=lA8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 780 0 0 {name=MA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 780 0 0 {name=MA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 750 0 1 {name=lA9 lab=PGATE}
 C {lab_pin.sym} -280 780 0 0 {name=lA10 lab=ENI}
 C {lab_pin.sym} -240 810 0 1 {name=lA11 lab=PFEED}
@@ -470,7 +475,8 @@ C {lab_pin.sym} -160 1100 0 1 {name=lA20 lab=VDD}
 T {PMOS copy, four units} 60 600 0 0 0.3 0.3 {}
 T {drain held at V(IN) by a common gate at
 the density of MP7; MA21 repeats the
-drop of M11} 60 640 0 0 0.2 0.2 {}
+drop of M11, and is off in power-down,
+since on it passed 3.5 nA at ff_hot} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 760 0 0 {name=MA6 l=3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=lA21 lab=VDD}
 C {lab_pin.sym} 80 760 0 0 {name=lA22 lab=PGATE}
@@ -575,9 +581,9 @@ C {lab_pin.sym} -80 750 0 1 {name=lA87 lab=PFEED}
 C {lab_pin.sym} -120 780 0 0 {name=lA88 lab=VBNC}
 C {lab_pin.sym} -80 810 0 1 {name=lA89 lab=PTAIL}
 C {lab_pin.sym} -80 780 0 1 {name=lA90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MA21 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MA21 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=lA91 lab=PCOPY}
-C {lab_pin.sym} 380 900 0 0 {name=lA92 lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=lA92 lab=ENIB}
 C {lab_pin.sym} 420 930 0 1 {name=lA93 lab=PDROP}
 C {lab_pin.sym} 420 900 0 1 {name=lA94 lab=VDD}
 T {GX reset lift} -380 1180 0 0 0.3 0.3 {}
