@@ -176,9 +176,9 @@ C {lab_pin.sym} 1680 -60 0 1 {name=l126 lab=VSS}
 T {MP7 gate} 2200 -470 0 0 0.3 0.3 {}
 T {VB while running. MC23 holds the gate on VDD while IN is held,
 so MP7 stays off and its current cannot move GX off the reset
-level. MC21 and MC22 pass any gate level. In power-down the gate
-floats low with VB, because on VDD the gate current and GIDL
-of MP7 cost 2.9 nA at ff_hot. MC22 and MC23 are long for leakage} 2200 -430 0 0 0.2 0.2 {}
+level. MC21 and MC22 pass any gate level. In power-down ME1 is off
+and the gate floats low with VB, because on VDD the gate current and
+GIDL of MP7 cost 2.9 nA at ff_hot. MC22, MC23 and ME1 are long for leakage} 2200 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -300 0 0 {name=MC21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -330 0 1 {name=lC1 lab=G7}
 C {lab_pin.sym} 2220 -300 0 0 {name=lC2 lab=RSTSB}
@@ -191,8 +191,8 @@ C {lab_pin.sym} 2420 -270 0 1 {name=lC7 lab=VB}
 C {lab_pin.sym} 2420 -300 0 1 {name=lC8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -300 0 0 {name=MC23 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -330 0 1 {name=lC9 lab=G7}
-C {lab_pin.sym} 2540 -300 0 0 {name=lC10 lab=HOLDB}
-C {lab_pin.sym} 2580 -270 0 1 {name=lC11 lab=VDD}
+C {lab_pin.sym} 2540 -300 0 0 {name=lC10 lab=RSTSB}
+C {lab_pin.sym} 2580 -270 0 1 {name=lC11 lab=GU}
 C {lab_pin.sym} 2580 -300 0 1 {name=lC12 lab=VDD}
 C {capa.sym} 2700 -300 0 0 {name=CC2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2700 -330 0 0 {name=lC13 lab=G7}
@@ -618,3 +618,14 @@ C {lab_pin.sym} 400 1270 0 1 {name=lA115 lab=LIFT2}
 C {lab_pin.sym} 360 1300 0 0 {name=lA116 lab=ENIB}
 C {lab_pin.sym} 400 1330 0 1 {name=lA117 lab=VXR}
 C {lab_pin.sym} 400 1300 0 1 {name=lA118 lab=VDD}
+T {MP7 gate pull-up enable} 3600 -470 0 0 0.3 0.3 {}
+T {off in power-down; MC23 keeps the
+RSTS timing of the release} 3600 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 -300 0 0 {name=ME1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 -330 0 1 {name=lE1 lab=GU}
+C {lab_pin.sym} 3620 -300 0 0 {name=lE2 lab=ENIB}
+C {lab_pin.sym} 3660 -270 0 1 {name=lE3 lab=VDD}
+C {lab_pin.sym} 3660 -300 0 1 {name=lE4 lab=VDD}
+C {capa.sym} 3800 -300 0 0 {name=CE1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3800 -330 0 0 {name=lE5 lab=GU}
+C {lab_pin.sym} 3800 -270 0 0 {name=lE6 lab=VSS}
