@@ -45,7 +45,7 @@ ra_load  ALOAD AMID 5k
 ca_load  ALOAD 0 2p
 ea_mid   AMID  0 AVDD 0 0.5
 
-xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AVBPC AENIB ARSTS ARSTSB ARSTF ASAI ASG AGB AENI keiva_inloop
+xainloop AVDD 0 AIN AGX AVB AVBN AVBNC AVBP AENIB ARSTS ARSTSB ARSTF ASAI ASG AGB AENI keiva_inloop
 xancore  0 AGB AGN ADN1 ADN2 AAN3I AAN4I AFN3 AFN4 ASN3 ASN4 AVNQ AVDTN ARSTF ARSTS ARSTSB keiva_ncore
 xancas   AVDD 0 AINC AOUT ADN1 ADN2 AAN3 AAN4 AVBP AENIB keiva_ncas
 xapcore  AVDD 0 AGX AGP ADP1 ADP2 AAP3I AAP4I AFP3 AFP4 ASP3 ASP4 AVPQ AVDTP ARSTF ARSTFB ARSTS ARSTSB keiva_pcore

@@ -13,7 +13,7 @@ array set device {
     M8    {n   VSS       NGATE   SINK      144   6     12}
     M9    {n   SINK      NCAS    GX        48    0.5   24}
     M10   {p   VDD       PGATE   SOURCE    216   3     12}
-    M11   {p   SOURCE    RSTS    IN        24    0.5   6}
+    M11   {p   SOURCE    RSTS    IN        12    1     3}
     M12   {n   SG        RSTSB   NCAS      1     0.13  1}
     M13   {n   VSS       RSTS    NCAS      0.5   0.13  1}
     M16   {n   VSS       ENIB    IN        2     0.13  1}
@@ -28,7 +28,7 @@ array set device {
     M26   {n   SINK      RSTSB   SPS       2     0.13  1}
     MA1   {n   VSS       VBN     PTAIL     2     2     1}
     MA2   {n   VSS       VBN     PTAIL     2     2     1}
-    MA3   {n   PFEED     ENI     PGATE     0.5   0.13  1}
+    MA3   {n   PFEED     ENI     PGATE     0.3   0.13  1}
     MA4   {p   VDD       PGATE   PGATE     18    3     1}
     MA5   {p   VDD       PGATE   PGATE     18    3     1}
     MA6   {p   VDD       PGATE   PCOPY     18    3     1}
@@ -46,7 +46,7 @@ array set device {
     MA18  {n   VSS       ENIB    NGATE     0.5   0.13  1}
     MA19  {n   AUXD      VBNC    SA        4     0.5   1}
     MA20  {n   PTAIL     VBNC    PFEED     4     0.5   1}
-    MA21  {p   PCOPY     VSS     PDROP     8     0.5   2}
+    MA21  {p   PCOPY     ENIB    PDROP     4     1     1}
     MA22  {p   VDD       VBP     LIFT      4     2     1}
     MA23  {p   VDD       VBP     LIFT      4     2     1}
     MA24  {p   VDD       VBP     LIFT      4     2     1}
@@ -55,7 +55,7 @@ array set device {
     MA27  {p   LIFT2     ENIB    VXR       8     0.5   1}
     MB1   {p   GB        GX      VSS       160   0.25  16}
     MB2   {p   BS        BQ      GB        64    0.5   8}
-    MB3   {p   BS        BQ      BQ        8     0.5   1}
+    MB3   {p   BS        BQ      BQ        10.7  0.5   1}
     MB4   {n   VSS       VBN     BN        2     2     1}
     MB5   {p   VDD       ENIB    BS        20    0.5   4}
     MB6   {n   BN        VBNC    BQ        2     0.5   1}
@@ -73,32 +73,33 @@ array set device {
     MC12  {p   VDD       DM      DM        1     0.5   1}
     MC13  {p   VDD       DM      Z         1     0.5   1}
     MC14  {n   TS        VBN     TAIL      2     2     1}
-    MC15  {n   VSS       HOLD    TS        1     0.13  1}
-    MC16  {p   VDD       RSTS    Z         0.5   0.13  1}
+    MC15  {n   VSS       HOLD    TS        0.3   0.13  1}
+    MC16  {p   VDD       HOLD    Z         0.5   0.13  1}
     MC17  {p   VO        Z       XO        28    0.5   4}
     MC18  {p   XO        HOLDB   IN        12    0.2   2}
     MC19  {n   VSS       VBN     XS        20    1     10}
     MC20  {n   XS        HOLD    IN        4     0.13  1}
     MC21  {n   VB        RSTSB   G7        1     0.13  1}
-    MC22  {p   G7        RSTS    VB        1     0.13  1}
-    MC23  {p   G7        RSTSB   VDD       1     0.13  1}
+    MC22  {p   G7        RSTS    VB        2     0.5   1}
+    MC23  {p   G7        RSTSB   GU        1     0.5   1}
     MC24  {n   VSS       HOLD    GQ        1     0.13  1}
     MC25  {n   GQ        RSTSB   G7        1     0.13  1}
     MC26  {n   VSS       RD      RD        2     2     1}
-    MC27  {p   VDD       HOLDB   VO        12    0.2   2}
+    MC27  {p   VDD       HOLDB   VO        12    0.5   2}
+    ME1   {p   GU        ENIB    VDD       2     0.5   1}
 }
 
 # rppd resistors: ends, width, length and the straight segments they are
 # drawn in (um); the segments are joined in series by metal1
 array set resistor {
-    R1    {DIVIDER2  VXR  1.0  289   34}
-    R2    {VXR       VSS  1.0  67    4}
+    R1    {DIVIDER2  VXR  1.0  414   24}
+    R2    {VXR       VSS  1.0  73    8}
     RB1   {GX        GC   1.0  11.5  2}
 }
 
 # MIM capacitors: top plate, bottom plate, side (um)
 array set capacitor {
-    C1    {GC   VSS  60.5}
+    C1    {GC   VSS  49}
     C2    {FS   VSS  8}
     C3    {FS   SPS  12}
     C4    {SA   VSS  8}
@@ -137,7 +138,7 @@ set strip {
     {gap 1.0}
     {dev MC9} {dev MC8} {dev MA10} {dev MA21}
     {dev MA22} {dev MA23} {dev MA24} {dev MA25} {dev MA26} {dev MA27} {dev M20} {dev M21}
-    {dev M23} {dev MB5} {dev M18} {dev MA17}
+    {dev M23} {dev MB5} {dev M18} {dev MA17} {dev ME1}
     {dev MC22} {dev MC23} {dev MC1} {dev MC2} {dev MC5} {dev MC7} {dev MC12} {dev MC13} {dev MC16}
     {dev MC27} {dev MC17} {dev MC18}
     {well}
@@ -153,7 +154,7 @@ set tracks {
     RSTF RSTS RSTSB ENI ENIB HOLD HOLDB HN RS TS XS TAIL DM Z XO VO
     SG NCAS DIVIDER1 DIVIDER2 LIFT LIFT2 VXR SPS FS SA AUXD
     PTAIL PFEED NFEED PDROP PCOPY BQ BS BN
-    VSS VBN VBNC VBP VB G7 GQ RD REF SREF NGATE PGATE SOURCE SINK VDD
+    VSS VBN VBNC VBP VB GU G7 GQ RD REF SREF NGATE PGATE SOURCE SINK VDD
     VSS IN VSS GX GC GB
 }
 

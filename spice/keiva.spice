@@ -13,7 +13,7 @@ xbias   VDD VSS ENI ENIB IBOK VBN VBNC VBP VBPC VB VDTN VDTP VNQ VPQ keiva_bias
 
 * Input loop and mirror halves. The N battery hangs on the GX buffer (GB) and
 * Cbat on GX itself, so the rise of GB at wake-up does not load VPQ
-xinloop VDD VSS IN GX VB VBN VBNC VBP VBPC ENIB RSTS RSTSB RSTF SREG SREG GB ENI keiva_inloop
+xinloop VDD VSS IN GX VB VBN VBNC VBP ENIB RSTS RSTSB RSTF SREG SREG GB ENI keiva_inloop
 xnhalf  VDD VSS IN OUT GB GN VNQ VDTN VBP RSTF RSTS RSTSB ENIB keiva_nhalf
 xphalf  VDD VSS IN OUT GX GP VPQ VDTP VBN RSTF RSTFB RSTS RSTSB ENI keiva_phalf
 

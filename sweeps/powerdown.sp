@@ -29,7 +29,7 @@ rs_sen  SIN   0     10meg
 rs_load SOUT  SMID  5k
 xs_wake SVW  0 SEN_P SIBOK SVBP SENI SENIB SRSTF SRSTFB SRSTS SRSTSB SRDY keiva_wake
 xs_bias SVB  0 SENI SENIB SIBOK SVBN SVBNC SVBP SVBPC SVB_ SVDTN SVDTP SVNQ SVPQ keiva_bias
-xs_inl  SVI  0 SIN SGX SVB_ SVBN SVBNC SVBP SVBPC SENIB SRSTS SRSTSB SRSTF SSREG SSREG SGB SENI keiva_inloop
+xs_inl  SVI  0 SIN SGX SVB_ SVBN SVBNC SVBP SENIB SRSTS SRSTSB SRSTF SSREG SSREG SGB SENI keiva_inloop
 xs_ncor 0 SGB SGN SDN1 SDN2 SAN3 SAN4 SFN3 SFN4 SSN3 SSN4 SVNQ SVDTN SRSTF SRSTS SRSTSB keiva_ncore
 xs_ncas SVNC 0 SIN SOUT SDN1 SDN2 SAN3 SAN4 SVBP SENIB keiva_ncas
 xs_pcor SVPC 0 SGB SGP SDP1 SDP2 SAP3 SAP4 SFP3 SFP4 SSP3 SSP4 SVPQ SVDTP SRSTF SRSTFB SRSTS SRSTSB keiva_pcore

@@ -80,13 +80,6 @@ C {lab_pin.sym} 720 130 0 1 {name=l43 lab=GX}
 C {lab_pin.sym} 680 160 0 0 {name=l44 lab=RSTS}
 C {lab_pin.sym} 720 190 0 1 {name=l45 lab=VXR}
 C {lab_pin.sym} 720 160 0 1 {name=l46 lab=VSS}
-T {wire load estimate} 620 -360 0 0 0.2 0.2 {}
-C {capa.sym} 700 -300 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 -330 0 0 {name=l47 lab=GX}
-C {lab_pin.sym} 700 -270 0 0 {name=l48 lab=VSS}
-C {capa.sym} 820 -300 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 820 -330 0 0 {name=l49 lab=IN}
-C {lab_pin.sym} 820 -270 0 0 {name=l50 lab=VSS}
 C {iopin.sym} -560 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -560 -280 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -560 -260 0 1 {name=p3 lab=IN}
@@ -95,7 +88,6 @@ C {iopin.sym} -560 -220 0 1 {name=p5 lab=VB}
 C {iopin.sym} -560 -200 0 1 {name=p6 lab=VBN}
 C {iopin.sym} -560 -180 0 1 {name=p7 lab=VBNC}
 C {iopin.sym} -560 -160 0 1 {name=p8 lab=VBP}
-C {iopin.sym} -560 -140 0 1 {name=p9 lab=VBPC}
 C {iopin.sym} -560 -120 0 1 {name=p10 lab=ENIB}
 C {iopin.sym} -560 -100 0 1 {name=p11 lab=RSTS}
 C {iopin.sym} -560 -80 0 1 {name=p12 lab=RSTSB}
@@ -195,9 +187,6 @@ C {lab_pin.sym} 2580 -330 0 1 {name=lC9 lab=G7}
 C {lab_pin.sym} 2540 -300 0 0 {name=lC10 lab=RSTSB}
 C {lab_pin.sym} 2580 -270 0 1 {name=lC11 lab=GU}
 C {lab_pin.sym} 2580 -300 0 1 {name=lC12 lab=VDD}
-C {capa.sym} 2700 -300 0 0 {name=CC2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -330 0 0 {name=lC13 lab=G7}
-C {lab_pin.sym} 2700 -270 0 0 {name=lC14 lab=VSS}
 T {Charge balance of the MP7 gate} 2800 -720 0 0 0.3 0.3 {}
 T {0.8 pF, on VSS while IN is held, takes the gate charge of MP7
 at release (about 0.19 pC from VDD to VB). Without it VB rose
@@ -216,9 +205,6 @@ C {lab_pin.sym} 3020 -560 0 1 {name=lC22 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3160 -560 0 0 {name=CC9 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3160 -590 0 0 {name=lC23 lab=GQ}
 C {lab_pin.sym} 3160 -530 0 0 {name=lC24 lab=VSS}
-C {capa.sym} 3320 -560 0 0 {name=CC3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3320 -590 0 0 {name=lC25 lab=GQ}
-C {lab_pin.sym} 3320 -530 0 0 {name=lC26 lab=VSS}
 T {Hold enable} 2200 -140 0 0 0.3 0.3 {}
 T {HOLD = ENI and RSTS} 2200 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MC1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -253,12 +239,6 @@ C {lab_pin.sym} 2580 90 0 1 {name=lC47 lab=HOLDB}
 C {lab_pin.sym} 2540 120 0 0 {name=lC48 lab=HOLD}
 C {lab_pin.sym} 2580 150 0 1 {name=lC49 lab=VSS}
 C {lab_pin.sym} 2580 120 0 1 {name=lC50 lab=VSS}
-C {capa.sym} 2700 0 0 0 {name=CC4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -30 0 0 {name=lC51 lab=HOLD}
-C {lab_pin.sym} 2700 30 0 0 {name=lC52 lab=VSS}
-C {capa.sym} 2700 120 0 0 {name=CC5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2700 90 0 0 {name=lC53 lab=HOLDB}
-C {lab_pin.sym} 2700 150 0 0 {name=lC54 lab=VSS}
 T {Hold level} 2200 260 0 0 0.3 0.3 {}
 T {MC9 is MP7 at IB in its own current density (13.3 um a unit),
 so REF tracks V(IN) over process and temperature.
@@ -284,9 +264,6 @@ C {lab_pin.sym} 2420 610 0 1 {name=lC67 lab=RD}
 C {lab_pin.sym} 2380 640 0 0 {name=lC68 lab=RD}
 C {lab_pin.sym} 2420 670 0 1 {name=lC69 lab=VSS}
 C {lab_pin.sym} 2420 640 0 1 {name=lC70 lab=VSS}
-C {capa.sym} 2560 520 0 0 {name=CC6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 490 0 0 {name=lC71 lab=REF}
-C {lab_pin.sym} 2560 550 0 0 {name=lC72 lab=VSS}
 T {IN hold amplifier} 2800 -470 0 0 0.3 0.3 {}
 T {Two stages, compensated by CC1 (2 pF) for the 10 pF sensor.
 Off unless HOLD is high. With 100 pF of sensor it slews
@@ -364,15 +341,6 @@ C {lab_pin.sym} 3180 190 0 1 {name=lC119 lab=IN}
 C {lab_pin.sym} 3140 220 0 0 {name=lC120 lab=HOLD}
 C {lab_pin.sym} 3180 250 0 1 {name=lC121 lab=XS}
 C {lab_pin.sym} 3180 220 0 1 {name=lC122 lab=VSS}
-C {capa.sym} 2840 400 0 0 {name=CC7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2840 370 0 0 {name=lC123 lab=Z}
-C {lab_pin.sym} 2840 430 0 0 {name=lC124 lab=VSS}
-C {capa.sym} 2960 400 0 0 {name=CC8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2960 370 0 0 {name=lC125 lab=XO}
-C {lab_pin.sym} 2960 430 0 0 {name=lC126 lab=VSS}
-C {capa.sym} 3080 400 0 0 {name=CC9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3080 370 0 0 {name=lC127 lab=TAIL}
-C {lab_pin.sym} 3080 430 0 0 {name=lC128 lab=VSS}
 T {GX buffer} -400 -1560 0 0 0.3 0.3 {}
 T {PMOS follower drives the N battery; its body
 sits on its source for a gain near 1. Cbat stays
@@ -424,22 +392,6 @@ C {lab_pin.sym} -320 -970 0 0 {name=lB22 lab=GC}
 T {3 kOhm in series with C1; more
 lifts the crossover at 2 pF of sensor
 into the buffer pole at ss_cold} -260 -1010 0 0 0.2 0.2 {}
-T {wire load estimate} 620 -1100 0 0 0.2 0.2 {}
-C {capa.sym} 700 -1000 0 0 {name=CB1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 -1030 0 0 {name=lB23 lab=GB}
-C {lab_pin.sym} 700 -970 0 0 {name=lB24 lab=VSS}
-C {capa.sym} 820 -1000 0 0 {name=CB2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 820 -1030 0 0 {name=lB25 lab=GC}
-C {lab_pin.sym} 820 -970 0 0 {name=lB26 lab=VSS}
-C {capa.sym} 940 -1000 0 0 {name=CB3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 -1030 0 0 {name=lB27 lab=BQ}
-C {lab_pin.sym} 940 -970 0 0 {name=lB28 lab=VSS}
-C {capa.sym} 1060 -1000 0 0 {name=CB4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1060 -1030 0 0 {name=lB29 lab=BS}
-C {lab_pin.sym} 1060 -970 0 0 {name=lB30 lab=VSS}
-C {capa.sym} 1180 -1000 0 0 {name=CB5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1180 -1030 0 0 {name=lB35 lab=BN}
-C {lab_pin.sym} 1180 -970 0 0 {name=lB36 lab=VSS}
 C {iopin.sym} -560 -760 0 1 {name=p16 lab=GB}
 T {Reference array} -380 420 0 0 0.3 0.3 {}
 T {Source M10 and sink M8 copy one current, so only
@@ -553,22 +505,6 @@ C {lab_pin.sym} 1520 750 0 1 {name=lA69 lab=NGATE}
 C {lab_pin.sym} 1480 780 0 0 {name=lA70 lab=ENIB}
 C {lab_pin.sym} 1520 810 0 1 {name=lA71 lab=VSS}
 C {lab_pin.sym} 1520 780 0 1 {name=lA72 lab=VSS}
-T {wire load estimate} 1300 960 0 0 0.2 0.2 {}
-C {capa.sym} 1340 1040 0 0 {name=CA1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1340 1010 0 0 {name=lA73 lab=PGATE}
-C {lab_pin.sym} 1340 1070 0 0 {name=lA74 lab=VSS}
-C {capa.sym} 1460 1040 0 0 {name=CA2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 1010 0 0 {name=lA75 lab=NGATE}
-C {lab_pin.sym} 1460 1070 0 0 {name=lA76 lab=VSS}
-C {capa.sym} 1580 1040 0 0 {name=CA3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1580 1010 0 0 {name=lA77 lab=PCOPY}
-C {lab_pin.sym} 1580 1070 0 0 {name=lA78 lab=VSS}
-C {capa.sym} 1700 1040 0 0 {name=CA4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 1010 0 0 {name=lA79 lab=SREF}
-C {lab_pin.sym} 1700 1070 0 0 {name=lA80 lab=VSS}
-C {capa.sym} 1820 1040 0 0 {name=CA5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1820 1010 0 0 {name=lA81 lab=SOURCE}
-C {lab_pin.sym} 1820 1070 0 0 {name=lA82 lab=VSS}
 C {iopin.sym} -560 0 0 1 {name=p17 lab=ENI}
 T {Aux cascode} 1300 1160 0 0 0.3 0.3 {}
 T {holds the aux drain within 40 mV between
@@ -629,6 +565,3 @@ C {lab_pin.sym} 3660 -330 0 1 {name=lE1 lab=GU}
 C {lab_pin.sym} 3620 -300 0 0 {name=lE2 lab=ENIB}
 C {lab_pin.sym} 3660 -270 0 1 {name=lE3 lab=VDD}
 C {lab_pin.sym} 3660 -300 0 1 {name=lE4 lab=VDD}
-C {capa.sym} 3800 -300 0 0 {name=CE1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3800 -330 0 0 {name=lE5 lab=GU}
-C {lab_pin.sym} 3800 -270 0 0 {name=lE6 lab=VSS}
