@@ -7,9 +7,10 @@ KEIVA class-AB current follower
 
 Preliminary. Every figure comes from transistor-level simulation on IHP
 SG13G2 unless it is marked as coming from the Python model. The mirror core
-(keiva_ncore, keiva_pcore) is drawn and simulated from its extracted
-netlist, and the other blocks are simulated from their schematics with
-estimated wire loads. Each table and plot names the run that made it.
+(keiva_ncore, keiva_pcore) and the input loop (keiva_inloop) are drawn and
+simulated from their extracted netlists, and the other blocks are simulated
+from their schematics with estimated wire loads. Each table and plot names
+the run that made it.
 
 1. Description
 --------------
@@ -19,23 +20,30 @@ high-impedance output on IHP SG13G2 at 1.08 V to 1.32 V and -40 C to 85 C.
 It is the current-input stage of a duty-cycled sensor interface and is
 powered down between measurements.
 
-The input node IN is held near 0.74 V by the common-gate device MP7, which
-carries 12 IB (60 uA at tt) into its drain node GX. A matched source of 12 IB
-feeds IN, so MP7's own current never reaches the output. The cascoded sink
-under GX is regulated: a floating-gate amplifier holds the sink drain at a
-replica of the bias unit's own drain level, so its current stays within
-0.1 uA over the GX swing. GX drives the NMOS mirror gate GN through the N
-battery capacitor and the PMOS mirror gate GP through Cbat. Both mirror gates
-are therefore quasi-floating and can swing to either rail as the class-AB
-output requires. Each mirror drain (DN1, DN2, DP1, DP2) is held at its set
-point VDTN or VDTP by a regulated cascode whose auxiliary amplifier is a
-two-input floating-gate device, as in "Wide-Swing Class AB Regulated Cascode
-Current Mirror" (Garde, Lopez-Martin et al., Section III).
+The input node IN is held near 0.72 V by the common-gate device MP7, which
+carries 12 IB (60 uA at tt) into its drain node GX. A source of 12 IB feeds
+IN and a sink of 12 IB takes GX, so MP7's own current never reaches the
+output. Source and sink copy one reference path inside the input loop: a
+two-unit PMOS diode sets the source and a four-unit PMOS copy, which feeds a
+four-unit NMOS diode for the sink. Every unit is identical (PMOS 18u/3u,
+NMOS 12u/6u) and the units are drawn in one common-centroid row for each
+type, so the offset at zero input is the mismatch of 16 units against 16.
+The sink is regulated: a floating-gate amplifier holds its drain at the
+drain level of the reference diode. GX drives the PMOS mirror gate GP
+through Cbat, and a PMOS source follower of GX drives the NMOS mirror gate GN
+through the N battery. A lead network (3.6 pF in series with 3 kOhm) on GX
+compensates the input loop. Both mirror gates are therefore quasi-floating
+and can swing to either rail as the class-AB output requires. Each mirror
+drain (DN1, DN2, DP1, DP2) is held at its set point VDTN or VDTP by a
+regulated cascode whose auxiliary amplifier is a two-input floating-gate
+device, as in "Wide-Swing Class AB Regulated Cascode Current Mirror" (Garde,
+Lopez-Martin et al., Section III).
 
 The floating gates get their charge from MOS reset switches at every
 wake-up, never from a large resistor. During reset each auxiliary device is
 diode-connected with its sense plate on its set point, GN sits on the NMOS
-quiescent replica VNQ, GP on the PMOS replica VPQ, and GX on 0.41 VDD. When
+quiescent replica VNQ, GP on the PMOS replica VPQ, and GX on 0.15 VDD
+lifted by a bias current, 0.49 V at 1.08 V. When
 the reset ends, each regulated drain returns to its set point for any
 C1/C2, and the class-AB centre is the replicas' current for any input
 present at wake-up.

@@ -391,8 +391,76 @@ their own notes under doc/blocks.
        passed almost none of the 20 uA, so the units saturated at 0.95 V.
      - PMOS switches on RSTSB and ENIB.
      - function at ss_hot_lv with VXR and the lift nodes saved.
+   * - After the class-A path, the GX buffer and the IN hold were joined,
+       the class-AB centre at ss_cold was 1.52 uA and the input loop gain
+       at 100 kHz 27.4 dB.
+     - With both batteries on the buffer output GB, GB rises about 0.9 V at
+       wake-up and pushes charge through Cbat into GP and VPQ. VPQ is a PMOS
+       diode that can only source current, so it still sat 40 mV to 50 mV
+       high when RSTF fell and the P battery stored a short charge.
+     - Cbat back on GX and only the N battery on the buffer; C1 down to
+       3.6 pF for the added Cbat load, which brings the centre to 3.17 uA
+       and the loop gain to 34.7 dB at ss_cold.
+     - supply and stability at ss_cold, with copies that moved one battery
+       or held VXR ideal.
+   * - iq 206 uA at tt after the merge.
+     - The buffer at 8 IB on top of the two reference branches.
+     - Buffer at 6 IB over the full 64 um width: 196.9 uA.
+     - supply at tt.
+   * - V(IN) excursion 20.7 mV at ff_hot with C1 at 3.6 pF.
+     - At +50 uA GX came within 52 mV of IN and MP7 left saturation.
+     - GX reset divider at 0.15 VDD plus the lift: 16.6 mV.
+     - input at ff_hot.
+   * - The stability copy found no operating point at ss_cold and +50 uA
+       with the buffer source 48 um wide.
+     - The source sat deep in triode, and the copy fell back to a transient
+       operating point with the sink regulator's loop open.
+     - The 6 IB source over the full 64 um width.
+     - stability at ss_cold.
+   * - ipd 107.8 nA at ff_hot after the merge.
+     - Leaks added by the three parts: MA21 on in power-down (3.5 nA), M11
+       beside the wide source, MP7's gate current and GIDL with its gate
+       on VDD, and in keiva_bias the VB pull-up feeding the off MNBS
+       through RB (4.3 nA) and two 0.13 um inverter PMOS (6 nA).
+     - MA21 switched by ENIB, M11 at 12u/1u, MP7's gate left floating low
+       through ME1, VB pulled to VSS, 0.5 um inverter PMOS: 90.4 nA.
+     - supply at ff_hot; power-down operating point of each block.
 
-2. Model, sequencer and flow
+2. Layout of keiva_inloop
+-------------------------
+
+Each failure below was met while drawing keiva_inloop with
+layout/keiva_inloop.tcl. The run that showed it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run that showed it
+   * - LVS: the ports VDD and GB shorted.
+     - The well islands of the buffer abutted the VDD well, so the n-wells
+       merged.
+     - 2.5 um between well islands.
+     - signoff run signoff/keiva_inloop.toml (lvs).
+   * - LVS: the port VBPC has no label on a drawn shape.
+     - The reference array left VBPC unused inside the cell.
+     - The port is dropped from keiva_inloop and from every instance.
+     - lvs.
+   * - Magic could not load the MIM cell of C1.
+     - A cell named after its side (60.5 um) holds a dot, which load reads
+       as a file extension.
+     - MIM cells are named after their capacitor.
+     - make layout.
+   * - Input loop gain 33.6 dB at tt with the first drawn cell.
+     - GX ran on a track across the whole 600 um strip, and C1 sat at the
+       far end from RB1.
+     - RB1, M17, M9, MB1 and M7 placed together and C1 drawn over them.
+     - stability at tt, extracted.
+
+3. Model, sequencer and flow
 ----------------------------
 
 The failures below were met while building the model bench, the self-test

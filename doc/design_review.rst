@@ -293,3 +293,136 @@ otherwise.
        (36.6 deg at tt, -50 uA) and moves the model's second pole from
        14.4 MHz to 7.2 MHz and its noise from 48 nA to 18 nA.
      - fault mp7_ratio_4ib in signoff run; model bench with the patch.
+
+5. Review run of the landed design
+----------------------------------
+
+The design with the drawn core was run whole and driven with cases that no
+bench ran then. The table keeps each finding with its case, the fix and the
+run that now covers it. L3, L6, L7 and L8 concern the release and the bias
+loop and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Offset at zero input over 30 samples at tt: sigma 1.52 uA, 12 of 30
+       beyond 1 uA; -0.5 uA on the nominal ss_cold die. Source and sink
+       copied two single-unit references of keiva_bias.
+     - function_all under mismatch
+     - Source M10 and sink M8 copy one reference path inside keiva_inloop:
+       a two-unit PMOS diode, a four-unit PMOS copy and a four-unit NMOS
+       diode, in units of 18u/3u and 12u/6u drawn common-centroid with
+       dummies. Offset 3 sigma 0.63 uA over 30 samples (schematic).
+     - gain with 30 samples (rows offset and gain_err); gain at every
+       corner (row offset_nominal); inloop_tb (row inloop_balance);
+       fault sink_unit_half_width; make mismatch.
+   * - L2
+     - IN clamped to VSS until RSTS fell: the 10 pF sensor was recharged
+       through the mirror after release, 118 uA to 130 uA of deviation.
+     - function, wakeup
+     - IN is on VSS only while EN is low. From the EN edge to RSTS a
+       two-stage amplifier holds IN at a replica of MP7, and MP7's gate is
+       on VDD. V(IN) steps by 6 mV to 16 mV at release over ±50 uA. RDY
+       still follows RSTS and is open under L2's release part.
+     - inhold at every corner with ±50 uA (row inhold_step); supply at
+       ff_hot (row ipd).
+   * - L3
+     - EN tied high through a 100 us supply ramp stores a centre 18 to 34
+       times too large.
+     - iq, class_ab_centre
+     - Open.
+     - none yet
+   * - L4
+     - The loop rang with sensors above 20 pF: 40 deg at 20 pF, 34 % to
+       80 % overshoot at 33 pF to 100 pF.
+     - stability
+     - A PMOS follower of GX drives the N battery, with a lead network on
+       GX. Margin 54 deg or more at 2 pF and 10 pF at every corner; at
+       100 pF 29.7 deg to 36.5 deg, unmet after the attempts in
+       doc/attempts.
+     - stability at 2 pF and 100 pF (rows stability_csen_2p and
+       stability_csen_100p) and 1 nF (stretch); make sensorcap.
+   * - L5
+     - Copy 1.77 % to 2.74 % of 50 uA at 85 C and 1.08 V.
+     - function_hot_low
+     - The source into IN lost its cascode, the sink regulator gained an
+       aux cascode, and a reset lift holds GX at 0.49 V at 1.08 V. Part of
+       the miss was the nominal offset of L1. Copy 0.40 % to 0.64 % at
+       tt, ss and ff (schematic); met at sf and fs.
+     - function at 85 C and 1.08 V (row function_hot_low); make
+       crossings.
+   * - L6
+     - The bias loop is never shown stable; the loop copies use ideal
+       bias lines.
+     - stability
+     - Open.
+     - none yet
+   * - L7
+     - The start-up row reads the first entry into the 5 % band.
+     - startup
+     - Open.
+     - none yet
+   * - L8
+     - The transistor-level self-test cannot fail on a wrong pattern.
+     - selftest_copy
+     - Open.
+     - none yet
+   * - L9
+     - The pin check covered six of nine floating nodes and none of DN2,
+       DP2, AN4, AP4 or the sink regulator.
+     - stability_pins
+     - The check compares every pinned node and every loop's operating
+       point, 23 nodes a case, and names the worst node.
+     - stability at every corner (row stability_pins); tests of
+       pin_error in tests/test_post.py.
+
+6. Review of the second revised plan
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A resistor in series with the GX capacitor cannot hold 45 deg at
+       1 nF, because the batteries load GX with about 1.9 pF beside it.
+     - stability
+     - A buffer of GX drives the N battery, so the lead network sees less
+       of the battery load (section 5, L4).
+     - make sensorcap; rows stability_csen_2p, stability_csen_100p.
+   * - M2
+     - A hold of IN at its level cannot run in power-down: it would draw
+       about 50 uA from VDD.
+     - ipd
+     - IN stays on VSS while EN is low; the hold runs from the EN edge to
+       RSTS only.
+     - supply at ff_hot (row ipd); inhold.
+   * - M3
+     - A hold within 50 mV moves MP7's current by 45 uA to 75 uA into the
+       GX reset.
+     - function, class_ab_centre
+     - MP7's gate G7 is on VDD while IN is held and returns to VB with
+       RSTS; a 0.8 pF capacitor takes its gate charge at release.
+     - inhold with ±50 uA; supply (row class_ab_centre).
+   * - M4
+     - G = 8 with one input unit of today's size misses the gain row.
+     - gain modes
+     - Open: the gain modes are not built.
+     - none yet
+   * - M5
+     - Unused input units leak into the regulated drain at 85 C.
+     - gain modes
+     - Open: the gain modes are not built.
+     - none yet

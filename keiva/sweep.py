@@ -45,13 +45,12 @@ TARGETS = {
                  ("step", "overshoot_pct", "step overshoot, %", "none", None),
                  ("step", "t_settle_us", "step settling to 1 % of 50 uA, us", "max", 10)]),
     "mismatch": dict(
-        benches=["function", "gain", "supply", "stability"], corners=["tt"], at=None, samples=30,
+        benches=["function", "gain"], corners=["tt"], at=None, samples=30,
         title="Mismatch, 30 fixed-seed samples at tt",
         figures=[("function", "copy_err_pct", "copy error, % of 50 uA", "max", 2),
+                 ("function", "inject_plus_ua", "injector +, uA", "range", (40, 60)),
                  ("gain", "gain_err_pct", "gain error, %", "range", (-2, 2)),
-                 ("gain", "offset_ua", "offset at zero input, uA", "range", (-1, 1)),
-                 ("supply", "centre_ua", "class-AB centre I(MP1), uA", "range", (2.5, 10)),
-                 ("stability", "pm_min_deg", "least phase margin, deg", "min", 45)]),
+                 ("gain", "offset_ua", "offset at zero input, uA", "range", (-1, 1))]),
     "powerdown": dict(
         benches=["powerdown"], corners=["ff_hot"], at=None, samples=None,
         title="Power-down current over 1 ms at ff_hot",

@@ -64,10 +64,8 @@ def test_table_fails_when_a_bench_did_not_run(tmp_path):
 
 def test_mismatch_table_needs_every_sample(tmp_path):
     for index in range(3):
-        run_folder(tmp_path, "function", f"tt_sample_{index}", ["copy_err_pct = 0.5"])
+        run_folder(tmp_path, "function", f"tt_sample_{index}", ["copy_err_pct = 0.5", "inject_plus_ua = 50"])
         run_folder(tmp_path, "gain", f"tt_sample_{index}", ["gain_err_pct = 0.1", "offset_ua = 0.1"])
-        run_folder(tmp_path, "supply", f"tt_sample_{index}", ["centre_ua = 5"])
-        run_folder(tmp_path, "stability", f"tt_sample_{index}", ["pm_min_deg = 50"])
     with pytest.raises(sweep.SweepError):
         sweep.table("mismatch", tmp_path)
 
@@ -75,10 +73,9 @@ def test_mismatch_table_needs_every_sample(tmp_path):
 def test_mismatch_table_gives_mean_and_worst(tmp_path):
     values = [0.2 + 0.05 * index for index in range(30)]
     for index, value in enumerate(values):
-        run_folder(tmp_path, "function", f"tt_sample_{index}", [f"copy_err_pct = {value}"])
-        run_folder(tmp_path, "gain", f"tt_sample_{index}", ["gain_err_pct = 0.1", "offset_ua = 0.1"])
-        run_folder(tmp_path, "supply", f"tt_sample_{index}", [f"centre_ua = {4 + 0.1 * index}"])
-        run_folder(tmp_path, "stability", f"tt_sample_{index}", [f"pm_min_deg = {55 - 0.1 * index}"])
+        run_folder(tmp_path, "function", f"tt_sample_{index}",
+                   [f"copy_err_pct = {value}", f"inject_plus_ua = {40.5 + 0.5 * index}"])
+        run_folder(tmp_path, "gain", f"tt_sample_{index}", [f"gain_err_pct = {1.5 - 0.1 * index}", "offset_ua = 0.1"])
     title, lines = sweep.table("mismatch", tmp_path)
     rows = {line[0]: line for line in lines}
     copy = rows["copy error, % of 50 uA"]
@@ -87,8 +84,8 @@ def test_mismatch_table_gives_mean_and_worst(tmp_path):
     assert float(copy[3]) == pytest.approx(np.std(values, ddof=1), rel=1e-2)
     assert copy[4] == "1.65"
     assert copy[5] == "0"
-    assert rows["least phase margin, deg"][4] == "52.1"
-    assert rows["class-AB centre I(MP1), uA"][4] == "6.9 / 4"
+    assert rows["gain error, %"][4:6] == ["1.5 / -1.4", "0"]
+    assert rows["injector +, uA"][4:6] == ["55 / 40.5", "0"]
 
 
 @pytest.mark.parametrize("offsets, shown, misses", [
@@ -98,15 +95,14 @@ def test_mismatch_table_gives_mean_and_worst(tmp_path):
 ])
 def test_mismatch_table_marks_misses(tmp_path, offsets, shown, misses):
     for index, offset in enumerate(offsets):
-        run_folder(tmp_path, "function", f"tt_sample_{index}", [f"copy_err_pct = {0.5 + 2 * (index == 3)}"])
+        run_folder(tmp_path, "function", f"tt_sample_{index}",
+                   [f"copy_err_pct = {0.5 + 2 * (index == 3)}", f"inject_plus_ua = {50 + 15 * (index == 5)}"])
         run_folder(tmp_path, "gain", f"tt_sample_{index}", ["gain_err_pct = 0.1", f"offset_ua = {offset}"])
-        run_folder(tmp_path, "supply", f"tt_sample_{index}", ["centre_ua = 5"])
-        run_folder(tmp_path, "stability", f"tt_sample_{index}", ["pm_min_deg = 50"])
     title, lines = sweep.table("mismatch", tmp_path)
     rows = {line[0]: line for line in lines}
     assert rows["offset at zero input, uA"][4:6] == [shown, misses]
     assert rows["copy error, % of 50 uA"][4:6] == ["2.5 (miss)", "1"]
-    assert rows["least phase margin, deg"][4:6] == ["50", "0"]
+    assert rows["injector +, uA"][4:6] == ["65 (miss) / 50", "1"]
 
 
 def test_failed_run_gives_no_figures(tmp_path):

@@ -16,10 +16,11 @@ the IP.
                         │ IBOK
                    keiva_bias ──► VBN/VBNC, VBP/VBPC, VB, VDTN/VDTP, VNQ/VPQ
 
-  IN ──┬── keiva_inloop (MP7 common gate, 12 IB source, regulated 12 IB sink on GX, IN clamp)
-       │        │ GX
-       │        ├── N battery ──► GN ── keiva_ncore (MN1/MN2, floating-gate MN3/MN4)   drawn
-       │        └── Cbat ───────► GP ── keiva_pcore (MP1/MP2, floating-gate MP3/MP4)   drawn
+  IN ──┬── keiva_inloop (MP7 common gate, 12 IB source and regulated sink from one     drawn
+       │        │            reference array, GX buffer and lead network, IN hold)
+       │        │ GX ── buffer ── GB
+       │        │                  └── N battery ──► GN ── keiva_ncore (MN1/MN2, MN3/MN4)   drawn
+       │        └── Cbat ─────────────────────────► GP ── keiva_pcore (MP1/MP2, MP3/MP4)   drawn
        ├── keiva_ncas (MN5) / keiva_pcas (MP5)        keiva_ncas (MN6) / keiva_pcas (MP6) ──► OUT
        └── keiva_inject (±50 uA test current, TEN/TSGN) ◄── keiva_selftest (tester pattern, RTL)
 ```
@@ -27,8 +28,10 @@ the IP.
 The leaf cells are xschem schematics in `xschem/`, joined by the SPICE levels `keiva_nhalf`, `keiva_phalf`
 and the top `keiva` in `spice/`. `keiva_bias.sch` and `keiva_wake.sch` are typed out by the generators
 beside them (`keiva_bias_gen.py`, `keiva_wake_gen.py`); the other schematics are hand-written. The mirror
-core, `keiva_ncore` and `keiva_pcore`, is drawn by the Magic script `layout/keiva_core.tcl`, and every bench
-of the follower simulates its extracted netlist. The self-test sequencer is `rtl/keiva_selftest.sv`, taken
+core, `keiva_ncore` and `keiva_pcore`, is drawn by the Magic script `layout/keiva_core.tcl` and the input
+loop `keiva_inloop` by `layout/keiva_inloop.tcl`, both with the procedures of `layout/keiva_draw.tcl`
+(`layout/extblock.py` adds the EXTBlock layer over the rppd bodies that Magic writes without it). Every bench
+of the follower simulates the extracted netlists of the three drawn cells. The self-test sequencer is `rtl/keiva_selftest.sv`, taken
 through the stock OpenROAD flow by `flow/run.sh`. The Python model is `keiva/model.py`, and its bench
 `keiva/modelbench.py` takes every parameter from block runs at the corner of the call. The datasheet is
 `doc/datasheet.rst` with its plots in `doc/plots/`, the review table
@@ -97,8 +100,8 @@ test` and `make rules`, and then `signoff run` on every configuration in `signof
 
 | Target | Does |
 |---|---|
-| `make layout` | draws keiva_ncore and keiva_pcore into `build/layout/` |
-| `make rules` | measures LU.b and the wide-metal spacing rules on both drawn cells |
+| `make layout` | draws keiva_ncore, keiva_pcore and keiva_inloop into `build/layout/` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the three drawn cells |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make cosim` | compiles the sequencer for d_cosim into `build/cosim/` (the selftest bench needs it) |
 | `make logic` | runs the sequencer testbench and the Icarus reset test |
@@ -107,8 +110,8 @@ test` and `make rules`, and then `signoff run` on every configuration in `signof
 | `make replot` | redraws `doc/plots/` from the runs in `build/plots/` |
 | `make blocks` | runs the testbenches of keiva_bias, keiva_wake and keiva_inject at tt (notes in `doc/blocks/`) |
 | `make crossings` | function, stability and startup at ten crossings of process, supply, temperature and passives |
-| `make mismatch` | function, supply and stability over 30 fixed-seed samples at tt |
-| `make sourcecap` | stability and thd at tt and ss_cold with 2 pF to 20 pF of source capacitance |
+| `make mismatch` | function and gain (copy, gain error and offset) over 30 fixed-seed samples at tt |
+| `make sensorcap` | stability, thd and the ±50 uA step at tt and ss_cold with 2 pF to 1 nF of sensor |
 | `make powerdown` | power-down current over 1 ms at ff_hot, split by block |
 | `make centre` | class-AB centre after a 60 mV supply drop, over 2 ms at tt and ff_hot |
 
