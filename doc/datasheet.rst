@@ -472,6 +472,24 @@ below are made by layout/plot_core.py from the GDS of `make layout`.
 .. image:: pcore_layout.png
    :width: 45 %
 
+keiva_inloop (575 um x 122 um) is drawn by layout/keiva_inloop.tcl with
+the same procedures. Its devices stand in one strip under a channel of
+metal-2 tracks, with the reset and hold lines at the bottom of the channel
+and IN, GX and the buffer output at the top, each group between VSS
+tracks. The sink M8 and its reference diode form one row of 16 units of
+12u/6u, and the source M10, the PMOS reference diode and its copy one row
+of 18 units of 18u/3u, each in common-centroid order (the reference units
+share the centroid of the copies) with a dummy at each end. MP7, the GX
+buffer in its own wells, RB1 and the GX reset switch stand together under
+C1. The rppd resistors are straight segments in series, and
+layout/extblock.py adds the EXTBlock layer that Magic leaves out. The cell
+passes DRC and LVS in `signoff run signoff/keiva_inloop.toml`, whose row
+inloop_balance holds the class-A balance of the extracted cell alone, and
+`make rules` measures its largest N+ distance to a tie at 14.8 um.
+
+.. image:: inloop_layout.png
+   :width: 95 %
+
 The self-test sequencer is placed and routed by the stock OpenROAD flow
 (flow/run.sh) on a 110 um x 110 um die, shown in
 doc/blocks/keiva_selftest_layout.png.
@@ -494,12 +512,16 @@ function     wakes with -50 uA present, then 0, +10, -10, +50 and -50 uA,
              then the injector at both signs; worst settled copy error
 thd          50 uA sine at 100 kHz, THD of I(OUT) over the last five cycles
 input        V(IN) over steps of 10 uA from -50 uA to +50 uA, peak to peak
-gain         endpoint slope between +50 uA and -50 uA, 30 mismatch samples
+gain         endpoint slope between +50 uA and -50 uA, and I(OUT) - I(IN) at
+             zero input (offset), 30 mismatch samples and every corner
 compliance   I(OUT) against V(OUT) swept from 0 to VDD at ±10 uA
 wakeup       time from EN to I(OUT) within 1 % of final at 10 uA
 supply       supply current after wake-up, class-AB centre, power-down
 stability    Tian loop gain of the input loop, the four cascode loops and
-             the sink regulator at 0 and ±50 uA; input loop gain at 100 kHz
+             the sink regulator at 0 and ±50 uA; input loop gain at 100 kHz;
+             sensor of 10 pF, and of 2 pF, 100 pF and 1 nF for their rows
+inhold       wake-up with -50 uA or +50 uA present: V(IN) held through
+             reset and its step at release, deviation after RSTS falls
 startup      bias current at 95 % of final after an EN edge and after a
              10 us supply ramp with EN high; centre and copy after the ramp
 window       -50 uA held for 1 ms after wake-up
@@ -507,6 +529,10 @@ selftest     the sequencer in Icarus through d_cosim drives TEN and TSGN;
              steps whose copy at STROBE misses 1 uA, every corner
 model        block runs for the model (section 6) and the transistor THD at
              50 uA, 100 kHz; the model's figures and model_thd
+inloop_tb    keiva_inloop alone, extracted, IN and GX held: balance of
+             the class-A source and sink (signoff/keiva_inloop.toml)
+step         ±50 uA sensor steps: overshoot and time to stay within 1 % of
+             50 uA (make sensorcap only)
 seqtb        self-checking testbench and Icarus reset test of the sequencer
 flow         the sequencer through the stock OpenROAD flow, KLayout DRC and
              timing at the slow and fast Liberty corners with a 5 % derate
@@ -514,14 +540,19 @@ flow         the sequencer through the stock OpenROAD flow, KLayout DRC and
 
 The stability bench runs the wake-up transient of the whole follower and
 records each floating node and its driving plate. It then powers a copy of
-the analog core with the follower's bias lines and control levels. Each
+the analog core with the follower's bias lines and control levels. The
+input loop is broken at IN, between the mirror cascodes and the rest of the
+node, because GX reaches the mirrors by two paths (Cbat and the buffer). Each
 floating node of the copy is fed through 1 GH from a source that follows its
 driving plate with the node's own capacitive ratio, read at 1 MHz where the
 pins are open, so the operating point keeps the stored charge and the pins
 carry no current at the frequencies of the loops. The bias network and the
 sequencer are not part of the copy, and their own loops are not in these
-margins. The bench reports the largest difference between the copy's
-operating point and the transient (below 0.03 mV).
+margins. The bench compares the copy's operating point with the transient
+at every pinned node and every loop's operating point, 23 nodes a case
+(GN, GP, FN3, FN4, FP3, FP4, FS, DN1, DN2, DP1, DP2, AN3, AN4, AP3, AP4, SA,
+SINK, IN, OUT, GX, GC, GB and the buffer's reference), and reports the
+largest difference with its node (row stability_pins, at most 5 mV).
 
 10.2 Self-test sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -579,8 +610,10 @@ Fault                  Part             Slip                                    
 cbat_plate_on_vdd      keiva_phalf      Cbat's lower plate on VDD, not GX          function_tt
 vdtn_strong_inversion  keiva_bias       VDTN replica with the strong-inversion     not caught (listed
                                         ratio                                      miss)
-mp7_ratio_4ib          keiva_inloop     GX sink and source written for 4 IB,       stability (36.6 deg
-                                        not 12 IB                                  at tt, -50 uA)
+mp7_ratio_4ib          keiva_inloop     GX sink and source written for 4 IB,       vin_excursion
+                                        not 12 IB, in schematic and layout         (34.2 mV at ff_hot)
+sink_unit_half_width   keiva_inloop     one unit of the sink's reference diode     offset_nominal
+                                        at half width, schematic and layout        (-10.3 uA at tt)
 c2_unit_open           keiva_ncore      one C2 unit left unconnected               lvs
 selftest_sign_order    keiva_selftest   -50 uA and +50 uA steps swapped            logic_bench (38
                                                                                    failures)

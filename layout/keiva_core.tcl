@@ -353,16 +353,7 @@ proc core_cell {pol} {
     set drops [concat $drops $unit_drops]
 
     # channel: a metal2 track a net, risers on metal1, drops on metal4
-    set spans {}
-    foreach item [concat $risers $drops] {
-        lassign $item net xp
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] lo hi
-            dict set spans $net [list [expr {min($lo, $xp)}] [expr {max($hi, $xp)}]]
-        } else {
-            dict set spans $net [list $xp $xp]
-        }
-    }
+    set spans [track_spans [concat $risers $drops]]
     # the two floating gates, and the two sense plates, get tracks of equal span
     foreach pair [list $fgs {SP3 SP4}] {
         lassign $pair one two
@@ -372,25 +363,8 @@ proc core_cell {pol} {
         dict set spans $one $union
         dict set spans $two $union
     }
-    foreach item $risers {
-        lassign $item net xp yp
-        set ty [dict get $track_y $net]
-        rect m1 [expr {$xp - 0.13}] $yp [expr {$xp + 0.13}] [expr {$ty + 0.15}]
-        via12 $xp $ty
-    }
-    foreach item $drops {
-        lassign $item net xp yp
-        set ty [dict get $track_y $net]
-        rect m4 [expr {$xp - 0.15}] [expr {$ty - 0.15}] [expr {$xp + 0.15}] $yp
-        via42 $xp $ty
-    }
     set right [expr {max($strip_end, $array_right) + 1.0}]
-    dict for {net span} $spans {
-        lassign $span lo hi
-        set ty [dict get $track_y $net]
-        rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
-        if {$net in $ports($pol)} { pin $net m2 [expr {$lo - 0.15}] $ty }
-    }
+    channel $risers $drops $track_y $spans $ports($pol)
     lassign [dict get $spans $rail] lo hi
     foreach ty $shields {
         rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]

@@ -158,3 +158,44 @@ proc tap_ring {x1 y1 x2 y2} {
     tap_strip n $x1 $y1 [expr {$x1 + $width}] $y2
     tap_strip n [expr {$x2 - $width}] $y1 $x2 $y2
 }
+
+# ============================================================================
+# Channel
+# ============================================================================
+# Items are {net x y}. Returns a dict of each net's span {lo hi} in x.
+proc track_spans {items} {
+    set spans {}
+    foreach item $items {
+        lassign $item net xp
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $xp)}] [expr {max($hi, $xp)}]]
+        } else {
+            dict set spans $net [list $xp $xp]
+        }
+    }
+    return $spans
+}
+
+# Risers on metal1 up to their track, drops on metal4 down to it, a metal2
+# track over each net's span, and a pin at the left end of each port's track.
+proc channel {risers drops track_y spans ports} {
+    foreach item $risers {
+        lassign $item net xp yp
+        set ty [dict get $track_y $net]
+        rect m1 [expr {$xp - 0.13}] $yp [expr {$xp + 0.13}] [expr {$ty + 0.15}]
+        via12 $xp $ty
+    }
+    foreach item $drops {
+        lassign $item net xp yp
+        set ty [dict get $track_y $net]
+        rect m4 [expr {$xp - 0.15}] [expr {$ty - 0.15}] [expr {$xp + 0.15}] $yp
+        via42 $xp $ty
+    }
+    dict for {net span} $spans {
+        lassign $span lo hi
+        set ty [dict get $track_y $net]
+        rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
+        if {$net in $ports} { pin $net m2 [expr {$lo - 0.15}] $ty }
+    }
+}

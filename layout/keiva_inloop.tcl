@@ -357,34 +357,8 @@ proc inloop_cell {} {
     set caps_end $cx0
 
     # channel: a metal2 track a net, risers on metal1, drops on metal4
-    set spans {}
-    foreach item [concat $risers $drops] {
-        lassign $item net xp
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] lo hi
-            dict set spans $net [list [expr {min($lo, $xp)}] [expr {max($hi, $xp)}]]
-        } else {
-            dict set spans $net [list $xp $xp]
-        }
-    }
-    foreach item $risers {
-        lassign $item net xp yp
-        set ty [dict get $track_y $net]
-        rect m1 [expr {$xp - 0.13}] $yp [expr {$xp + 0.13}] [expr {$ty + 0.15}]
-        via12 $xp $ty
-    }
-    foreach item $drops {
-        lassign $item net xp yp
-        set ty [dict get $track_y $net]
-        rect m4 [expr {$xp - 0.15}] [expr {$ty - 0.15}] [expr {$xp + 0.15}] $yp
-        via42 $xp $ty
-    }
-    dict for {net span} $spans {
-        lassign $span lo hi
-        set ty [dict get $track_y $net]
-        rect m2 [expr {$lo - 0.25}] [expr {$ty - 0.15}] [expr {$hi + 0.25}] [expr {$ty + 0.15}]
-        if {$net in $ports} { pin $net m2 [expr {$lo - 0.15}] $ty }
-    }
+    set spans [track_spans [concat $risers $drops]]
+    channel $risers $drops $track_y $spans $ports
 
     # every VSS track runs the whole span and ties to the ring at its left end
     set right [expr {max($strip_end, $caps_end) + 1.0}]

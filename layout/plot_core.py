@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# plot_core.py -- PNG views of the drawn mirror core cells
+# plot_core.py -- PNG views of the drawn cells
 # ----------------------------------------------------------------------------
-"""Writes doc/ncore_layout.png and doc/pcore_layout.png from the GDS that
-`make layout` builds. Run from the project root with the KLayout Python:
+"""Writes doc/ncore_layout.png, doc/pcore_layout.png and doc/inloop_layout.png
+from the GDS that `make layout` builds. Run from the project root with the KLayout Python:
 $PYTHON_EXE layout/plot_core.py
 """
 
@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keiva.layoutview import save_view  # noqa: E402
 
-CELLS = {"keiva_ncore": "doc/ncore_layout.png", "keiva_pcore": "doc/pcore_layout.png"}
+CELLS = {"keiva_ncore": "doc/ncore_layout.png", "keiva_pcore": "doc/pcore_layout.png",
+         "keiva_inloop": "doc/inloop_layout.png"}
 
 # Activ, GatPoly, Cont, Metal1-5, Via1-4, MIM, TopVia1, TopMetal1, NWell, pSD
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (19, 0), (29, 0),
