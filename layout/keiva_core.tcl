@@ -341,9 +341,7 @@ proc core_cell {pol} {
     place_mim keiva_mim_battery $bx $by $bhalf
     set tab [expr {$bx + $bhalf - 3.0}]
     set pad [expr {$top0 - 0.6 - 0.31}]
-    rect m6 [expr {$tab - 1.0}] [expr {$pad - 0.82}] [expr {$tab + 1.0}] [expr {$by - $bhalf + 1.2}]
-    topvia $tab $pad
-    via54 $tab $pad
+    top_plate_tab $tab $pad [expr {$by - $bhalf}]
     lappend drops [list $gate $tab $pad]
     rect m5 [expr {$bx - 1.0}] [expr {$by - 1.0}] [expr {$bx + 1.0}] [expr {$by + 1.0}]
     pin GX m5 $bx $by

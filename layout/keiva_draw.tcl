@@ -110,6 +110,13 @@ proc make_mim {name side} {
     save $name
 }
 
+# TopMetal1 tab from a MIM top plate down to a via stack at (tab, pad)
+proc top_plate_tab {tab pad plate_bottom} {
+    rect m6 [expr {$tab - 1.0}] [expr {$pad - 0.82}] [expr {$tab + 1.0}] [expr {$plate_bottom + 1.2}]
+    topvia $tab $pad
+    via54 $tab $pad
+}
+
 proc place_mim {name x y half} {
     box values [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um \
         [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um

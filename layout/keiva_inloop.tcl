@@ -346,9 +346,7 @@ proc inloop_cell {} {
 
         set tab [expr {$bx + $half - 1.6}]
         set pad [expr {$top0 - 0.6 - 0.31}]
-        rect m6 [expr {$tab - 1.0}] [expr {$pad - 0.82}] [expr {$tab + 1.0}] [expr {$by - $half + 1.2}]
-        topvia $tab $pad
-        via54 $tab $pad
+        top_plate_tab $tab $pad [expr {$by - $half}]
         lappend drops [list $top $tab $pad]
 
         set cx0 [expr {$bx + $half + 1.0}]
