@@ -419,10 +419,23 @@ and loop gain rather than accuracy.
 7.4 Hot, low supply
 ~~~~~~~~~~~~~~~~~~~
 
-At 85 C and 1.08 V the stack of the 12 IB source, MP7, the GX swing of about
-0.34 V and the sink needs about 1.12 V, so the copy error at ±50 uA reaches
-1.8 % (tt, ff) to 2.7 % (fs) of 50 uA. Below 60 C, or at 1.2 V, the follower
-meets the copy row.
+At 85 C and 1.08 V the source into IN runs without a cascode, the sink and
+its reference diode run near 0.22 V of drain under a regulator that tracks
+that level, and a reset lift holds GX at 0.49 V, so the stack fits and the
+copy holds at every process (0.73 % to 1.36 % of 50 uA in `make crossings`).
+The input loop gain at 100 kHz falls there to 32.6 dB to 33.7 dB, so the
+THD margin to the -46 dB stretch is smaller than at 27 C.
+
+7.5 Offset
+~~~~~~~~~~
+
+The offset at zero input is I(source) - I(sink) of the class-A path plus the
+mismatch of the mirror halves. The table of section 8 (`make mismatch`)
+gives its spread over 30 samples at tt: sigma 0.31 uA about a mean of
+0.10 uA, so mean plus three sigma is 1.04 uA against the 1 uA of row offset,
+and one sample of 30 copies -50 uA with 2.61 % of 50 uA of error. A system
+that needs the function row on every die must trim or calibrate the offset
+at zero input.
 
 8. Corners, crossings and mismatch
 ----------------------------------
