@@ -375,20 +375,30 @@ give 17 % of the noise power of VBN.
 7. Limits of use
 ----------------
 
-7.1 Source capacitance
+7.1 Sensor capacitance
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The input loop is specified with a source of 10 MOhm and 10 pF. A larger
-source capacitance lowers the second pole of the input loop, gm7/C_IN. The
-table below, from `make sourcecap`, gives the least phase margin and THD at
-tt and ss_cold for 2 pF to 20 pF. The margin falls below 45 deg near 20 pF,
-so a source of more than about 15 pF, such as an amperometric electrode of
-several nF, needs an isolation stage ahead of KEIVA.
+The input loop is specified with a sensor of 10 MOhm and 10 pF. A larger
+sensor capacitance lowers the second pole of the input loop, gm7/C_IN. The
+lead network on GX and the buffer that drives the N battery hold the least
+margin above 54 deg from 2 pF to 22 pF at tt and ss_cold, and the step
+response overshoots by 4 % or less up to 10 pF. The margin falls below
+45 deg near 40 pF (41.9 deg at 47 pF at tt), and at 100 pF it is 32.0 deg at
+tt and 35.0 deg at ss_cold, so row stability_csen_100p is not met (three
+attempts in doc/attempts). A ±50 uA step still settles within 1 % of 50 uA
+in 0.53 us at 100 pF and in 2.0 us at 470 pF, but at 1 nF the loop keeps
+ringing at tt and the THD at 50 uA rises to -27 dB. A sensor above about
+40 pF, such as a large photodiode or an amperometric electrode, needs an
+isolation stage ahead of KEIVA.
 
-.. include:: sweeps/sourcecap.rst
+The table below is from `make sensorcap` with the cells extracted. It was
+made with C1 at 3.6 pF, before C1 went to 3.4 pF to keep the input loop gain
+at ss_cold with the wiring of the drawn cell.
+
+.. include:: sweeps/sensorcap.rst
    :start-line: 9
 
-.. image:: plots/pm_sourcecap.png
+.. image:: plots/pm_sensorcap.png
    :width: 90 %
 
 7.2 Active window

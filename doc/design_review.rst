@@ -89,8 +89,9 @@ marked open has no covering run yet.
      - An electrode of 1.6 nF puts the input-loop pole near 38 kHz.
      - limit of use
      - Benches use 10 pF; the datasheet states the range.
-     - make sourcecap (doc/sweeps/sourcecap.rst): stability and thd at tt and
-       ss_cold with 2, 5, 10 and 20 pF.
+     - make sensorcap (doc/sweeps/sensorcap.rst): stability, thd and the
+       ±50 uA step at tt and ss_cold from 2 pF to 1 nF; rows
+       stability_csen_2p and stability_csen_100p.
 
 2. Cases of the second review
 -----------------------------
@@ -223,7 +224,7 @@ otherwise.
      - Pins that follow each node's capacitive ratio (P4). With the
        regulated sink and the new bias the least margin is 51.5 deg.
      - stability at every corner (row stability); make crossings, make
-       sourcecap.
+       sensorcap.
    * - E7
      - Power-down current 81 nA taken 10 us after EN falls.
      - ipd
