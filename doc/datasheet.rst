@@ -31,7 +31,7 @@ type, so the offset at zero input is the mismatch of 16 units against 16.
 The sink is regulated: a floating-gate amplifier holds its drain at the
 drain level of the reference diode. GX drives the PMOS mirror gate GP
 through Cbat, and a PMOS source follower of GX drives the NMOS mirror gate GN
-through the N battery. A lead network (3.6 pF in series with 3 kOhm) on GX
+through the N battery. A lead network (3.4 pF in series with 3 kOhm) on GX
 compensates the input loop. Both mirror gates are therefore quasi-floating
 and can swing to either rail as the class-AB output requires. Each mirror
 drain (DN1, DN2, DP1, DP2) is held at its set point VDTN or VDTP by a

@@ -454,6 +454,12 @@ layout/keiva_inloop.tcl. The run that showed it is named.
        as a file extension.
      - MIM cells are named after their capacitor.
      - make layout.
+   * - Input loop gain 33.99 dB at ss_cold with the drawn cell and C1 at
+       3.6 pF (row input_loop_gain, 34 dB).
+     - The wiring of the drawn cell adds capacitance on GX and GB.
+     - C1 at 3.4 pF (47.5 um): 34.39 dB at ss_cold, margins within 0.1 deg.
+     - stability at ss_cold, extracted, in make sensorcap and again with
+       the smaller C1.
    * - Input loop gain 33.6 dB at tt with the first drawn cell.
      - GX ran on a track across the whole 600 um strip, and C1 sat at the
        far end from RB1.
