@@ -201,15 +201,23 @@ stays within 1 % over 0.86 V of V(OUT) at +10 uA and 0.85 V at -10 uA.
 5. Supply
 ---------
 
-The quiescent current of 138 uA at tt is mostly the 12 IB path from the
-source into IN through MP7 and the GX sink (60 uA), the class-AB centre in
-the input and output branches (10 uA), the auxiliary amplifiers and their
-regulators, the bias (about 30 uA) and the wake-up sequencer (8 uA).
+The quiescent current of 196 uA at tt is mostly the 12 IB path from the
+source into IN through MP7 and the GX sink (60 uA), the reference array of
+that path (two bias units into the PMOS diode and four units of copy into
+the NMOS diode, 30 uA), the GX buffer at 6 IB with its reference (35 uA), the
+class-AB centre in the input and output branches (10 uA), the auxiliary
+amplifiers and their regulators, the bias (about 30 uA) and the wake-up
+sequencer (8 uA). The IN hold draws current only between the EN edge and
+the end of reset.
 
 The power-down current at ff_hot is the steady state. The table below gives
 it over 1 ms after EN falls and its split by block, from `make powerdown`
 (doc/sweeps/powerdown.rst), which holds a second copy of the follower in
-power-down with each block on its own supply ammeter.
+power-down with each block on its own supply ammeter. The table was made
+before the input loop was redrawn and is not rerun. On the present design
+the supply bench gives 88.5 nA at ff_hot, and a power-down operating point
+split by block gave 18.8 nA for keiva_inloop and 18.6 nA for keiva_bias
+after their leaks were cut (design notes, section 1).
 
 .. include:: sweeps/powerdown.rst
    :start-line: 9
@@ -451,28 +459,30 @@ at zero input.
 ----------------------------------
 
 The crossings of process, supply, temperature and passives were run with
-`make crossings` on the function, stability and startup benches; the table
-is in doc/sweeps/crossings.rst. Every crossing wakes, starts its bias within
-0.21 us and stores a class-AB centre of 4.4 uA to 6.1 uA after a supply ramp.
-The misses are all at 85 C and 1.08 V (section 7.4), where the copy reaches
-2.74 % (fs) and the GX sink regulator leaves its range at -50 uA, and the
-input loop gain at ff, 85 C with passives wcs (32.75 dB against 34 dB). Each
-is listed in signoff/pending. Mismatch of the copy, the class-AB centre and
-the phase margin over 30 fixed-seed samples at tt was run with `make
-mismatch`. The table below gives the mean and the worst sample. The locked
-gain row runs its own 30 samples in CI.
+`make crossings` on the function, stability and startup benches, with the
+core and the input loop extracted; the table is in doc/sweeps/crossings.rst.
+Every crossing wakes, copies within 1.36 % of 50 uA, holds a least margin of
+57.6 deg or more, starts its bias within 0.21 us and stores a class-AB
+centre of 4.1 uA to 5.2 uA after a supply ramp. The misses are the input
+loop gain at 100 kHz at 85 C and 1.08 V (32.6 dB to 33.7 dB, section 7.4)
+and at ff, 85 C with passives wcs (32.55 dB), against the 34 dB of row
+input_loop_gain. Each is listed in signoff/pending. These crossings were run
+with C1 at 3.6 pF, before it went to 3.4 pF.
+
+The copy, the injector, the gain error and the offset over 30 fixed-seed
+samples at tt were run with `make mismatch`. The table below gives the mean,
+the sample sigma, the worst sample and the number of samples outside the
+bar. The locked gain row and the offset row run the same 30 samples in CI.
 
 .. include:: sweeps/mismatch.rst
    :start-line: 9
 
-The gain holds under mismatch (mean ± 3 sigma within -1.19 % to +0.86 %),
-but the offset does not: the worst copy error over the samples is 8.8 % of
-50 uA and the mean 2.7 %. The offset comes mostly from the 12 IB source into
-IN and the 12 IB sink under GX, which copy two different single-unit
-references (the NMOS and the PMOS reference of keiva_bias), so a unit's
-mismatch reaches the output at twelve times its size. The untrimmed offset
-current is therefore a few uA, and a system that needs less must trim it or
-measure it with the test injector off.
+The gain holds under mismatch. The offset is now the mismatch of the
+reference array, 16 units against 16, and of the mirror halves: sigma
+0.32 uA about a mean of 0.10 uA, against 1.52 uA when source and sink copied
+two single-unit references of keiva_bias. One sample of 30 still copies
+-50 uA with 2.61 % of 50 uA of error, and mean plus three sigma is 1.04 uA
+against the 1 uA of row offset (section 7.5).
 
 9. Layout
 ---------

@@ -36,7 +36,7 @@ AMPLITUDE_SHARE = 0.1          # I(IN) swing against the amplitude of its case
 WAKEUP_CORNERS  = ("tt", "ss_cold", "ff_hot")
 WAKEUP_SPAN     = (-0.5e-6, 8e-6)
 ZOOM            = 0.04         # of the settled current, each side
-CORE            = "extracted mirror core, rest schematic"
+CORE            = "extracted mirror core and input loop, rest schematic"
 COLOURS         = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 
 # Runs, each in RUNS/NAME
