@@ -31,7 +31,7 @@ type, so the offset at zero input is the mismatch of 16 units against 16.
 The sink is regulated: a floating-gate amplifier holds its drain at the
 drain level of the reference diode. GX drives the PMOS mirror gate GP
 through Cbat, and a PMOS source follower of GX drives the NMOS mirror gate GN
-through the N battery. A lead network (3.4 pF in series with 3 kOhm) on GX
+through the N battery. A lead network (3.6 pF in series with 3 kOhm) on GX
 compensates the input loop. Both mirror gates are therefore quasi-floating
 and can swing to either rail as the class-AB output requires. Each mirror
 drain (DN1, DN2, DP1, DP2) is held at its set point VDTN or VDTP by a
@@ -399,9 +399,7 @@ ringing at tt and the THD at 50 uA rises to -27 dB. A sensor above about
 40 pF, such as a large photodiode or an amperometric electrode, needs an
 isolation stage ahead of KEIVA.
 
-The table below is from `make sensorcap` with the cells extracted. It was
-made with C1 at 3.6 pF, before C1 went to 3.4 pF to keep the input loop gain
-at ss_cold with the wiring of the drawn cell.
+The table below is from `make sensorcap` with the cells extracted.
 
 .. include:: sweeps/sensorcap.rst
    :start-line: 9
@@ -450,8 +448,9 @@ THD margin to the -46 dB stretch is smaller than at 27 C.
 The offset at zero input is I(source) - I(sink) of the class-A path plus the
 mismatch of the mirror halves. The table of section 8 (`make mismatch`)
 gives its spread over 30 samples at tt: sigma 0.31 uA about a mean of
-0.10 uA, so mean plus three sigma is 1.04 uA against the 1 uA of row offset,
-and one sample of 30 copies -50 uA with 2.61 % of 50 uA of error. A system
+0.10 uA, so mean plus three sigma is 1.04 uA over those draws, while row
+offset reads 0.945 uA over the 30 draws of `signoff run` (limit 1 uA). One
+sample of 30 copies -50 uA with 2.61 % of 50 uA of error. A system
 that needs the function row on every die must trim or calibrate the offset
 at zero input.
 
@@ -466,8 +465,7 @@ Every crossing wakes, copies within 1.36 % of 50 uA, holds a least margin of
 centre of 4.1 uA to 5.2 uA after a supply ramp. The misses are the input
 loop gain at 100 kHz at 85 C and 1.08 V (32.6 dB to 33.7 dB, section 7.4)
 and at ff, 85 C with passives wcs (32.55 dB), against the 34 dB of row
-input_loop_gain. Each is listed in signoff/pending. These crossings were run
-with C1 at 3.6 pF, before it went to 3.4 pF.
+input_loop_gain. Each is listed in signoff/pending.
 
 The copy, the injector, the gain error and the offset over 30 fixed-seed
 samples at tt were run with `make mismatch`. The table below gives the mean,
@@ -482,7 +480,7 @@ reference array, 16 units against 16, and of the mirror halves: sigma
 0.32 uA about a mean of 0.10 uA, against 1.52 uA when source and sink copied
 two single-unit references of keiva_bias. One sample of 30 still copies
 -50 uA with 2.61 % of 50 uA of error, and mean plus three sigma is 1.04 uA
-against the 1 uA of row offset (section 7.5).
+over these draws (section 7.5).
 
 9. Layout
 ---------

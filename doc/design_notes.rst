@@ -457,9 +457,12 @@ layout/keiva_inloop.tcl. The run that showed it is named.
    * - Input loop gain 33.99 dB at ss_cold with the drawn cell and C1 at
        3.6 pF (row input_loop_gain, 34 dB).
      - The wiring of the drawn cell adds capacitance on GX and GB.
-     - C1 at 3.4 pF (47.5 um): 34.39 dB at ss_cold, margins within 0.1 deg.
-     - stability at ss_cold, extracted, in make sensorcap and again with
-       the smaller C1.
+     - Open. C1 at 3.4 pF (47.5 um) gave 34.39 dB with margins within
+       0.1 deg, but the function and input benches at ss_cold then stopped
+       with 'timestep too small' at node sen at 3.31 us, so C1 stays at
+       3.6 pF and the row is listed in signoff/pending.
+     - stability at ss_cold, extracted; function and input at ss_cold in
+       signoff run with C1 at 3.4 pF.
    * - Input loop gain 33.6 dB at tt with the first drawn cell.
      - GX ran on a track across the whole 600 um strip, and C1 sat at the
        far end from RB1.

@@ -99,7 +99,7 @@ array set resistor {
 
 # MIM capacitors: top plate, bottom plate, side (um)
 array set capacitor {
-    C1    {GC   VSS  47.5}
+    C1    {GC   VSS  49}
     C2    {FS   VSS  8}
     C3    {FS   SPS  12}
     C4    {SA   VSS  8}

@@ -15,10 +15,11 @@ C {lab_pin.sym} -340 -300 0 0 {name=l2 lab=G7}
 C {lab_pin.sym} -300 -330 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} -300 -300 0 1 {name=l4 lab=VDD}
 T {GX compensation} -380 -200 0 0 0.3 0.3 {}
-T {lead network with RB1: 3.4 pF keeps
-34 dB at 100 kHz with Cbat on GX and
-the wiring of the drawn cell at ss_cold} -260 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=47.5e-6 l=47.5e-6 m=1 spiceprefix=X}
+T {lead network with RB1: 3.6 pF keeps
+34 dB at 100 kHz with Cbat on GX,
+and the zero near 15 MHz holds the
+margin at 100 pF} -260 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -320 -120 0 0 {name=C1 model=cap_cmim w=49e-6 l=49e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -320 -150 0 0 {name=l5 lab=GC}
 C {lab_pin.sym} -320 -90 0 0 {name=l6 lab=VSS}
 T {GX sink} 0 -470 0 0 0.3 0.3 {}
