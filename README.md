@@ -44,14 +44,16 @@ The figures below come from `signoff run signoff/keiva.toml` in `.ci/run` on a f
 each bench named in the table (`signoff sim signoff/keiva.toml BENCH` alone) at the corners named: tt (1.2 V,
 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). The mirror core
 and the input loop are simulated from their extracted layouts and the other blocks from their schematics
-with estimated wire loads. The stability rows come from the run with C1 at 3.6 pF (the committed value); the
-other rows from the same deck set with C1 at 3.4 pF, which moves no DC figure (doc/design_notes.rst).
+with estimated wire loads. The figures come from a run with C1 at 3.6 pF (the committed value), which was
+stopped after the benches up to stability; window, selftest, inhold, model and the ff_hot figures at 2 pF and
+100 pF come from a run with C1 at 3.4 pF (doc/design_notes.rst), and the tt and ss_cold figures at 2 pF and
+100 pF from `make sensorcap`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run (bench) |
 |---|---|---|---|---|---|
 | function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.36 | 0.46 | 0.35 | function |
-| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -50.0 | -48.3 | -53.0 | thd |
-| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 10.7 | 4.9 | 19.9 | input |
+| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -49.6 | -47.9 | -52.6 | thd |
+| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 10.5 | 4.9 | 19.7 | input |
 | gain_err: mean ± 3 sigma, 30 samples | ±2 % | met | | | gain |
 | offset (own row): mean + 3 sigma, 30 samples | ±1 uA | 0.945 | | | gain |
 | offset_nominal (own row) | ±0.25 uA | 0.140 | 0.198 | 0.123 | gain |
