@@ -44,10 +44,8 @@ The figures below come from `signoff run signoff/keiva.toml` in `.ci/run` on a f
 each bench named in the table (`signoff sim signoff/keiva.toml BENCH` alone) at the corners named: tt (1.2 V,
 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). The mirror core
 and the input loop are simulated from their extracted layouts and the other blocks from their schematics
-with estimated wire loads. The figures come from a run with C1 at 3.6 pF (the committed value), which was
-stopped after the benches up to stability; window, selftest, inhold, model and the ff_hot figures at 2 pF and
-100 pF come from a run with C1 at 3.4 pF (doc/design_notes.rst), and the tt and ss_cold figures at 2 pF and
-100 pF from `make sensorcap`.
+with estimated wire loads. The figures come from runs with C1 at 3.6 pF (the committed value); window,
+selftest, inhold and model come from a run with C1 at 3.4 pF (doc/design_notes.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run (bench) |
 |---|---|---|---|---|---|
@@ -62,8 +60,8 @@ stopped after the benches up to stability; window, selftest, inhold, model and t
 | iq: quiescent supply current | ≤ 200 uA | 196 | | | supply |
 | ipd: power-down supply current | ≤ 100 nA | | | 88.5 | supply |
 | stability: least phase margin, 10 pF | ≥ 45 deg | 57.3 | 57.1 | 55.8 | stability |
-| stability_csen_2p (own row) | ≥ 45 deg | 57.3 | 54.6 | 55.6 | stability |
-| stability_csen_100p (own row) | ≥ 45 deg | 32.0 | 35.0 | 28.5 | stability |
+| stability_csen_2p (own row) | ≥ 45 deg | 57.3 | 54.6 | 55.7 | stability |
+| stability_csen_100p (own row) | ≥ 45 deg | 32.0 | 35.0 | 29.4 | stability |
 | input_loop_gain (own row): 100 kHz, centre | ≥ 34 dB | 34.88 | 33.99 | 35.09 | stability |
 | inhold_step (own row): V(IN) step at release, ±50 uA | ±20 mV | 15.9 | 25.6 | 20.8 | inhold |
 | inloop_balance (own row, keiva_inloop alone) | ±0.5 uA | met | met | met | inloop_tb |
