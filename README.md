@@ -53,7 +53,7 @@ selftest, inhold and model come from a run with C1 at 3.4 pF (doc/design_notes.r
 | thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -49.6 | -47.9 | -52.6 | thd |
 | vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 10.5 | 4.9 | 19.7 | input |
 | gain_err: mean ± 3 sigma, 30 samples | ±2 % | met | | | gain |
-| offset (own row): mean + 3 sigma, 30 samples | ±1 uA | 0.945 | | | gain |
+| offset (own row): mean + 3 sigma, 30 samples | ±1 uA | 1.06 | | | gain |
 | offset_nominal (own row) | ±0.25 uA | 0.140 | 0.198 | 0.123 | gain |
 | compliance: span at ±10 uA | ≥ 0.55 V | | 0.848 | | compliance |
 | wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.54 | 1.81 | 1.32 | wakeup |
@@ -73,7 +73,7 @@ selftest, inhold and model come from a run with C1 at 3.4 pF (doc/design_notes.r
 | model_thd: model against transistors | ≤ 3 dB | 1.22 (model) | | | model |
 | logic rows | 0 / ≥ 0 ns | 0, 0, 0, 67.1, 0.19 | | | seqtb, flow |
 
-The stability at 100 pF, the input loop gain at ss_cold, the IN hold step at ss_cold and ff_hot and the
+The offset under mismatch, the stability at 100 pF, the input loop gain at ss_cold, the IN hold step at ss_cold and ff_hot and the
 active window are not met; `signoff/pending` gives their figures, and `doc/attempts/` holds the three attempts
 on the 100 pF row and on the active window. `signoff run signoff/keiva_ncore.toml`, `signoff/keiva_pcore.toml`
 and `signoff/keiva_inloop.toml` sign the drawn cells off alone: DRC, LVS and one row each on the extracted
