@@ -52,6 +52,15 @@ STARTUP_FINAL    = (18e-6, 20e-6)
 STARTUP_COPY     = (24e-6, 25e-6)
 STARTUP_TOL      = 0.05        # of the final bias current
 
+# Windows of ramp.sp after the end of its supply ramp (start, end)
+RAMP_LEVELS = {
+    "0 uA":   (10.0e-6, 14.0e-6),
+    "+50 uA": (18.0e-6, 20.0e-6),
+    "-50 uA": (23.0e-6, 25.0e-6),
+    "+10 uA": (28.0e-6, 30.0e-6),
+}
+RAMP_END_SHARE = 0.999     # of the supply, taken as the end of the ramp
+
 STEP_BEFORE = (3.0e-6, 3.9e-6)
 STEP_EDGES  = (("+50 uA", 4.0e-6, 16.0e-6), ("-50 uA", 16.0e-6, 28.0e-6),
                ("0 uA", 28.0e-6, 40.0e-6))
@@ -333,6 +342,43 @@ def startup(folder, vdd):
     }, None
 
 
+def rising_edges(t, y, level):
+    """Times at which y rises through level, interpolated."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    hits = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
+    share = (level - y[hits]) / (y[hits + 1] - y[hits])
+    return t[hits] + share * (t[hits + 1] - t[hits])
+
+
+def ramp(folder, vdd):
+    data = read_wrdata(Path(folder) / "ramp.txt")
+    t = data["time"]
+    end = crossing_time(t, data["v(vdd)"], t[0], RAMP_END_SHARE * vdd, rising=True) + t[0]
+
+    zero = [end + edge for edge in RAMP_LEVELS["0 uA"]]
+    errors = {}
+    for label, (start, stop) in RAMP_LEVELS.items():
+        copied = window_mean(t, data["iout"], end + start, end + stop)
+        applied = window_mean(t, data["iin"], end + start, end + stop)
+        errors[label] = 100.0 * abs(copied - applied) / FULL_SCALE
+    worst_label, worst = worst_abs(errors)
+
+    rises = rising_edges(t, data["v(rdy)"], vdd / 2)
+    rises = rises[rises < zero[0]]
+    if rises.size == 0:
+        raise MeasureError("ramp: RDY never rose before the zero-input window")
+    supply_at_release = float(np.interp(rises[-1], t, data["v(vdd)"]))
+    return {
+        "iq_ua": 1e6 * window_mean(t, data["isupply"], *zero),
+        "centre_ua": 1e6 * window_mean(t, data["imp1"], *zero),
+        "copy_err_pct": worst,
+        "ready_us": 1e6 * (rises[-1] - end),
+        "release_short_mv": 1e3 * (vdd - supply_at_release),
+        "releases": float(rises.size),
+    }, f"worst copy at {worst_label}"
+
+
 # ----------------------------------------------------------------------------
 # Self-test
 # ----------------------------------------------------------------------------
@@ -516,6 +562,7 @@ BENCHES = {
     "supply": lambda folder, vdd: supply(folder),
     "stability": lambda folder, vdd: stability(folder),
     "startup": startup,
+    "ramp": ramp,
     "window": lambda folder, vdd: window(folder),
     "step": lambda folder, vdd: step(folder),
     "selftest": selftest,
@@ -530,7 +577,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-        if argv[0] in ("compliance", "wakeup", "inhold", "startup", "selftest") and vdd is None:
+        if argv[0] in ("compliance", "wakeup", "inhold", "startup", "ramp", "selftest") and vdd is None:
             raise MeasureError("SIGNOFF_VDD is not set")
         figures, note = BENCHES[argv[0]](folder, vdd)
     except (MeasureError, KeyError, ValueError) as error:

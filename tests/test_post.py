@@ -277,6 +277,87 @@ def test_startup_slow_enable_dominates(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# ramp
+# ----------------------------------------------------------------------------
+
+RAMP_NAMES = ["time", "isupply", "imp1", "iin", "iout", "v(vdd)", "v(rdy)"]
+
+
+def ramp_record(path, ramp, copy_errors, ready=(), vdd=1.2, iq=150e-6, centre=5e-6):
+    """ramp.sp's record: supply ramp from 0 V in ramp, levels after it, RDY rises at ready."""
+    t = np.linspace(0, ramp + 30e-6, 40001)
+    supply = vdd * np.minimum(t / ramp, 1.0)
+    edges = [0] + [ramp + start - 3e-6 for start in (18e-6, 23e-6, 28e-6)]
+    iin = steps(t, edges, [0, 50e-6, -50e-6, 10e-6])
+    iout = iin + steps(t, edges, list(copy_errors))
+    rdy = np.zeros_like(t)
+    for rise, fall in zip(ready, list(ready[1:]) + [np.inf]):
+        high = (t >= rise) & (t < fall - 0.5e-6)
+        rdy[high] = supply[high]
+    columns = [t, np.full_like(t, iq), np.full_like(t, centre), iin, iout, supply, rdy]
+    with open(path / "ramp.txt", "w") as handle:
+        handle.write(" ".join(RAMP_NAMES) + "\n")
+        for row in np.column_stack(columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_ramp_figures_after_the_ramp(tmp_path):
+    ramp_record(tmp_path, 100e-6, [0.1e-6, -0.3e-6, 0.2e-6, 0.05e-6], ready=[101.5e-6])
+    figures, note = post.ramp(tmp_path, 1.2)
+    assert figures["iq_ua"] == pytest.approx(150.0)
+    assert figures["centre_ua"] == pytest.approx(5.0)
+    assert figures["copy_err_pct"] == pytest.approx(0.6, abs=1e-3)
+    assert "+50 uA" in note
+    assert figures["ready_us"] == pytest.approx(1.6, abs=0.01)
+    assert figures["release_short_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ramp_worst_copy_in_either_order(tmp_path):
+    ramp_record(tmp_path, 100e-6, [0, 0.9e-6, -0.4e-6, 0], ready=[101e-6])
+    first, _ = post.ramp(tmp_path, 1.2)
+    ramp_record(tmp_path, 100e-6, [0, 0.4e-6, -0.9e-6, 0], ready=[101e-6])
+    second, _ = post.ramp(tmp_path, 1.2)
+    assert first["copy_err_pct"] == pytest.approx(1.8, abs=1e-3)
+    assert second["copy_err_pct"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_ramp_takes_the_last_release(tmp_path):
+    ramp_record(tmp_path, 100e-6, [0, 0, 0, 0], ready=[40e-6, 70e-6, 99e-6])
+    figures, _ = post.ramp(tmp_path, 1.2)
+    assert figures["ready_us"] == pytest.approx(-0.9, abs=0.01)
+    assert figures["release_short_mv"] == pytest.approx(12.0, abs=0.1)
+    assert figures["releases"] == 3
+
+
+def test_ramp_windows_follow_the_ramp_end(tmp_path):
+    ramp_record(tmp_path, 20e-6, [0.5e-6, 0, 0, 0], ready=[21e-6])
+    figures, note = post.ramp(tmp_path, 1.2)
+    assert figures["ready_us"] == pytest.approx(1.02, abs=0.01)
+    assert figures["copy_err_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert "0 uA" in note
+
+
+def test_ramp_refuses_a_record_without_release(tmp_path):
+    ramp_record(tmp_path, 100e-6, [0, 0, 0, 0])
+    with pytest.raises(MeasureError):
+        post.ramp(tmp_path, 1.2)
+
+
+def test_ramp_refuses_a_supply_that_never_settles(tmp_path):
+    ramp_record(tmp_path, 100e-6, [0, 0, 0, 0], ready=[101e-6])
+    with pytest.raises(MeasureError):
+        post.ramp(tmp_path, 1.32)
+
+
+def test_ramp_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises((MeasureError, OSError)):
+        post.ramp(tmp_path, 1.2)
+    (tmp_path / "ramp.txt").write_text("time isupply\n0 1e-4\n1e-6 garbled\n")
+    with pytest.raises(MeasureError):
+        post.ramp(tmp_path, 1.2)
+
+
+# ----------------------------------------------------------------------------
 # stability
 # ----------------------------------------------------------------------------
 
