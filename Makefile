@@ -94,7 +94,7 @@ blocks: netlist
 	done
 
 # Sweeps outside CI, each written to doc/sweeps/TARGET.rst
-crossings mismatch sensorcap powerdown centre: netlist layout
+crossings mismatch sensorcap powerdown centre ramps: netlist layout
 	python3 -m keiva.sweep $@
 
 # Datasheet plots in doc/plots: their runs one at a time in build/plots, then the drawing

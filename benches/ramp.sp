@@ -26,7 +26,8 @@ xdut VDD 0 IN OUT EN TEN TSGN RDY keiva
 .include load.inc
 
 * I(MP1) is read in its cascode MP5, as in the supply bench
-.tran 5n {tramp+30u} 0 5n uic
+* Steps of at most 5 ns, and tramp/20000 on ramps above 100 us
+.tran 5n {tramp+30u} 0 {max(5n, tramp/20000)} uic
 .control
 set wr_singlescale
 set wr_vecnames

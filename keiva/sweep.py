@@ -51,6 +51,16 @@ TARGETS = {
                  ("function", "inject_plus_ua", "injector +, uA", "range", (40, 60)),
                  ("gain", "gain_err_pct", "gain error, %", "range", (-2, 2)),
                  ("gain", "offset_ua", "offset at zero input, uA", "range", (-1, 1))]),
+    "ramps": dict(
+        benches=["ramp"], corners=["tt", "ss_cold", "ff_hot", "ff_cold_hv", "ss_hot_lv"],
+        at="tramp=1u,10u,100u,1m", samples=None,
+        title="Power-on by a supply ramp with EN high",
+        figures=[("ramp", "iq_ua", "supply current at zero input, uA", "none", None),
+                 ("ramp", "centre_ua", "I(MP1) at zero input, uA", "range", (2.5, 10)),
+                 ("ramp", "copy_err_pct", "worst copy error, % of 50 uA", "max", 2),
+                 ("ramp", "release_short_mv", "supply below final at the last release, mV", "none", None),
+                 ("ramp", "ready_us", "last RDY rise after the ramp, us", "none", None),
+                 ("ramp", "releases", "releases", "none", None)]),
     "powerdown": dict(
         benches=["powerdown"], corners=["ff_hot"], at=None, samples=None,
         title="Power-down current over 1 ms at ff_hot",

@@ -124,10 +124,23 @@ nand("XR4", ["ramp", "rsts_i"], "hold_ok", wn="0.15u", double=True)
 
 # ---------------------------------------------------------------------------
 group("Timer current")
-pmos("MTS", "tim_s", "enable_b", "VDD", "1u", "0.13u")
-pmos("MTU", "tim_g", "VBP", "tim_s", "4u", "2u", note="bias unit copy, 5 uA")
-nmos("MTD", "tim_g", "tim_g", "VSS", "8u", "2u", ng=8, note="eight 1u fingers, 0.63 uA each")
+pmos("MTS", "tim_s", "enable_b", "VDD", "1u", "1u")
+pmos("MTU", "tim_g", "VBP", "tim_s", "1u", "2u", note="quarter of the bias unit, 1.25 uA")
+nmos("MTD", "tim_g", "tim_g", "VSS", "2u", "2u", ng=2, note="two 1u fingers, 0.63 uA each")
+nmos("MTK", "tim_g", "enable_b", "VSS", "0.3u", "0.13u", note="empties the rise sample at power-down")
 wire("CW4", "tim_g", "5f")
+
+# ---------------------------------------------------------------------------
+group("Supply-rise detector")
+cmim("CX", "VDD", p("cxw", "18.3u"), p("cxw", "18.3u"), bottom="rise_x", note="0.5 pF from VDD")
+nmos("MXS1", "rise_x", "rsts_i", "rise_s", "0.3u", "0.13u", note="samples tim_g during reset")
+nmos("MXS2", "rise_s", "tim_c", "tim_g", "0.3u", "0.13u", note="and only while the timer is precharged")
+nmos("MXN", "rise_q", "rise_x", "VSS", "2u", "2u", ng=2, note="two timer fingers")
+pmos("MXP", "rise_q", "VBP", "VDD", p("risewp", "1.5u"), "2u", note="1.5 times their current")
+nmos("MXD", "rise_q", "enable_b", "VSS", "0.3u", "0.13u", note="low in power-down: long NMOS leak most at ff and 85 C")
+wire("CW11", "rise_q", "5f")
+pmos("MDE", "det_e", "enable_b", "VDD", "0.3u", "1u")
+pmos("MDB", "det_x", "rise_q", "det_e", p("detbw", "1u"), "1u", note="a rise pulls DET low, which repeats the reset")
 
 # ---------------------------------------------------------------------------
 group("Minimum timer")

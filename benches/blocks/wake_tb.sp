@@ -20,7 +20,7 @@
 * transient stopped on a too small timestep at timer and detector edges, where
 * stacked off devices leave nodes held by femtoamperes. The 1 TOhm shunt adds
 * about 0.15 nA to the power-down figure.
-.options method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e12 vntol=1e-5
+.options method=gear reltol=1e-4 trtol=1 cshunt=1e-16 rshunt=1e12 vntol=1e-5
 
 * ============================================================================
 * Bias stand-in
@@ -107,6 +107,19 @@ ven8 ens8 0 pwl(0 0 1u 0 1.002u {vdd})
 vib8 ibok8 0 pwl(0 0 1.5u 0 1.502u {vdd})
 x8 vdd8 vbias ens8 ibok8 vbp8 eni8 enib8 rstf8 rstfb8 rsts8 rstsb8 rdy8 tb_cell
 
+* 9  Supply ramp from 0 V to the corner supply in 100 us with EN tied to VDD,
+* slower than the settled hold sees, so the rise detector repeats the reset
+vdd9 vdd9 0 pwl(0 0 100u {vdd})
+ven9 ens9 vdd9 0
+bib9 ibok9 0 v = time > 0.5u ? v(vdd9) : 0
+x9 vdd9 vdd9 ens9 ibok9 vbp9 eni9 enib9 rstf9 rstfb9 rsts9 rstsb9 rdy9 tb_cell
+
+* 10 Supply rising at 4 mV/us from 5 us, after ready, for the rise threshold
+vdd10 vdd10 0 pwl(0 0 0.3u {vdd} 5u {vdd} 20u {vdd+0.06})
+ven10 ens10 0 pwl(0 0 1u 0 1.002u {vdd})
+vib10 ibok10 0 pwl(0 0 1.5u 0 1.502u {vdd})
+x10 vdd10 vdd10 ens10 ibok10 vbp10 eni10 enib10 rstf10 rstfb10 rsts10 rstsb10 rdy10 tb_cell
+
 * ============================================================================
 * Run and figures
 * ============================================================================
@@ -120,7 +133,9 @@ save v(vdd5) v(x5.xdut.det) v(x5.xdut.ramp_q) v(rstf5) v(rsts5) v(rdy5)
 save v(vdd6) v(x6.xdut.det) v(x6.xdut.ramp_q) v(rstf6)
 save v(vdd7) v(x7.xdut.det)
 save v(vdd8) v(x8.xdut.det) v(rstf8) v(rdy8)
-tran 0.5n 54u 0 5n uic
+save v(vdd9) v(rstf9) v(rsts9) v(rdy9)
+save v(vdd10) v(rsts10) v(rdy10)
+tran 0.5n 110u 0 5n uic
 
 let vh = vecmax(v(vdd1))/2
 let lo = vecmax(v(vdd1))/10
@@ -128,6 +143,8 @@ let hi = vecmax(v(vdd1))*0.9
 let half5 = v(vdd5)/2
 let half6 = v(vdd6)/2
 let half7 = v(vdd7)/2
+let half9 = v(vdd9)/2
+let half10 = v(vdd10)/2
 
 * normal wake-up
 meas tran t_en_rstf    trig v(ens1) val=$&vh rise=1 td=15u targ v(rstf1) val=$&vh fall=1 td=15u
@@ -180,6 +197,18 @@ meas tran det8_min min v(x8.xdut.det) from=7.9u to=10u
 meas tran rstf8_max max v(rstf8) from=7.9u to=10u
 meas tran rdy8_min min v(rdy8) from=7.9u to=10u
 
+* slow ramp, last release against the end of the ramp
+meas tran t_rsts9 when v(rsts9)=half9 fall=last
+meas tran v_rsts9 find v(vdd9) when v(rsts9)=half9 fall=last
+
+* rise threshold after ready: VDD at each RDY fall, against the supply at the
+* release before it
+meas tran v_rise10 find v(vdd10) when v(rdy10)=half10 fall=1 from=5u
+meas tran t_rise10 when v(rdy10)=half10 fall=1 from=5u
+meas tran t_back10 when v(rdy10)=half10 rise=1 from=5u
+meas tran v_back10 find v(vdd10) when v(rsts10)=half10 fall=1 from=5u
+meas tran v_next10 find v(vdd10) when v(rdy10)=half10 fall=2 from=5u
+
 * supply current, power-down before EN rises and on after ready
 meas tran i_pd avg i(vdd1) from=18u to=19.9u
 meas tran i_on avg i(vdd1) from=25u to=26.5u
@@ -189,6 +218,11 @@ let t_after_ramp = t_ramp_rstf - 10u
 let t_settle_ramp6 = t_settle6 - 10u
 let t_after_ramp6 = t_ramp_rstf6 - 10u
 let v_hyst7 = v_rise7 - v_fall7
+let t_after_ramp9 = t_rsts9 - 100u
+let dv_release9 = (vecmax(v(vdd9)) - v_rsts9)*1e3
+let dv_rise10 = (v_rise10 - vecmax(v(vdd1)))*1e3
+let t_rereset10 = t_back10 - t_rise10
+let dv_next10 = (v_next10 - v_back10)*1e3
 let i_pd_na = -i_pd*1e9
 let i_on_ua = -i_on*1e6
 echo t_settle_ramp = $&t_settle_ramp
@@ -196,6 +230,11 @@ echo t_after_ramp = $&t_after_ramp
 echo t_settle_ramp6 = $&t_settle_ramp6
 echo t_after_ramp6 = $&t_after_ramp6
 echo v_hyst7 = $&v_hyst7
+echo t_after_ramp9 = $&t_after_ramp9
+echo dv_release9 = $&dv_release9
+echo dv_rise10 = $&dv_rise10
+echo t_rereset10 = $&t_rereset10
+echo dv_next10 = $&dv_next10
 echo i_pd_na = $&i_pd_na
 echo i_on_ua = $&i_on_ua
 .endc
