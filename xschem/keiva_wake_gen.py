@@ -132,14 +132,15 @@ wire("CW4", "tim_g", "5f")
 
 # ---------------------------------------------------------------------------
 group("Supply-rise detector")
-cmim("CX", "VDD", p("cxw", "18.3u"), p("cxw", "18.3u"), bottom="rise_x", note="0.5 pF from VDD")
+cmim("CX", "VDD", p("cxw", "12.9u"), p("cxw", "12.9u"), bottom="rise_x", note="0.25 pF from VDD")
 nmos("MXS1", "rise_x", "rsts_i", "rise_s", "0.3u", "0.13u", note="samples tim_g during reset")
 nmos("MXS2", "rise_s", "tim_c", "tim_g", "0.3u", "0.13u", note="and only while the timer is precharged")
 nmos("MXN", "rise_q", "rise_x", "VSS", "2u", "2u", ng=2, note="two timer fingers")
 pmos("MXP", "rise_q", "VBP", "VDD", p("risewp", "1.5u"), "2u", note="1.5 times their current")
 nmos("MXD", "rise_q", "enable_b", "VSS", "0.3u", "0.13u", note="low in power-down: long NMOS leak most at ff and 85 C")
 wire("CW11", "rise_q", "5f")
-pmos("MDE", "det_e", "enable_b", "VDD", "0.3u", "1u")
+pmos("MDE1", "det_e", "rsts_i", "VDD", "0.3u", "1u", note="after release")
+pmos("MDE2", "det_e", "tim_c", "VDD", "0.3u", "1u", note="or until the timer is precharged again")
 pmos("MDB", "det_x", "rise_q", "det_e", p("detbw", "1u"), "1u", note="a rise pulls DET low, which repeats the reset")
 
 # ---------------------------------------------------------------------------

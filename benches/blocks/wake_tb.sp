@@ -95,7 +95,9 @@ bib6 ibok6 0 v = time > 0.5u ? v(vdd6) : 0
 x6 vdd6 vdd6 ens6 ibok6 vbp6 eni6 enib6 rstf6 rstfb6 rsts6 rstsb6 rdy6 tb_cell
 
 * 7  Slow supply triangle with EN tied to VDD, 0 V to 1.32 V and back to
-* 0.3 V at 44 mV/us, for the rising and falling detector trips
+* 0.3 V at 44 mV/us, for the rising and falling detector trips. The rising
+* trip is read before the first release, since the rise detector pulls DET
+* low again on the rest of the rise.
 vdd7 vdd7 0 pwl(0 0 30u 1.32 53.2u 0.3)
 ven7 ens7 vdd7 0
 bib7 ibok7 0 v = time > 0.5u ? v(vdd7) : 0
@@ -131,7 +133,7 @@ save v(ens3) v(rstf3) v(rsts3) v(rdy3)
 save v(ens4) v(eni4) v(rstf4) v(rsts4) v(rdy4)
 save v(vdd5) v(x5.xdut.det) v(x5.xdut.ramp_q) v(rstf5) v(rsts5) v(rdy5)
 save v(vdd6) v(x6.xdut.det) v(x6.xdut.ramp_q) v(rstf6)
-save v(vdd7) v(x7.xdut.det)
+save v(vdd7) v(x7.xdut.det) v(rstf7)
 save v(vdd8) v(x8.xdut.det) v(rstf8) v(rdy8)
 save v(vdd9) v(rstf9) v(rsts9) v(rdy9)
 save v(vdd10) v(rsts10) v(rdy10)
@@ -189,8 +191,9 @@ meas tran t_settle6 when v(x6.xdut.ramp_q)=half6 rise=last
 meas tran t_ramp_rstf6 when v(rstf6)=half6 fall=last
 
 * slow triangle, detector trips
-meas tran v_rise7 find v(vdd7) when v(x7.xdut.det)=half7 rise=last from=0.1u to=30u
-meas tran v_fall7 find v(vdd7) when v(x7.xdut.det)=half7 fall=1 from=30u
+meas tran t_rel7 when v(rstf7)=half7 fall=1
+meas tran v_rise7 find v(vdd7) when v(x7.xdut.det)=half7 rise=last from=0.1u to=$&t_rel7
+meas tran v_fall7 find v(vdd7) when v(x7.xdut.det)=half7 fall=last from=30u
 
 * supply steps after ready
 meas tran det8_min min v(x8.xdut.det) from=7.9u to=10u
