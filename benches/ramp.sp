@@ -12,6 +12,12 @@ rten    TEN   0     1k
 rtsgn   TSGN  0     1k
 crdy    RDY   0     10f
 
+* Pin loads of the logic inputs. Without them the 1 ms ramp stopped with
+* 'timestep too small' at EN or TEN, nodes of a few ps behind 1 kOhm.
+cen     EN    0     20f
+cten    TEN   0     20f
+ctsgn   TSGN  0     20f
+
 * Sensor: 0 uA until 15 us after the ramp, then +50, -50 and +10 uA for 5 us each
 rsensor SEN   0     10meg
 .param csen = 10p
