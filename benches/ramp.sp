@@ -12,8 +12,7 @@ rten    TEN   0     1k
 rtsgn   TSGN  0     1k
 crdy    RDY   0     10f
 
-* Pin loads of the logic inputs. Without them the 1 ms ramp stopped with
-* 'timestep too small' at EN or TEN, nodes of a few ps behind 1 kOhm.
+* Pin loads of the logic inputs
 cen     EN    0     20f
 cten    TEN   0     20f
 ctsgn   TSGN  0     20f
@@ -32,8 +31,7 @@ xdut VDD 0 IN OUT EN TEN TSGN RDY keiva
 .include load.inc
 
 * I(MP1) is read in its cascode MP5, as in the supply bench
-* Steps of at most 5 ns, and tramp/20000 on ramps above 100 us
-.tran 5n {tramp+30u} 0 {max(5n, tramp/20000)} uic
+.tran 5n {tramp+30u} 0 5n uic
 .control
 set wr_singlescale
 set wr_vecnames
