@@ -66,7 +66,7 @@ test: netlist
 
 # Whole follower at typical, every figure
 run: netlist cosim
-	for bench in function thd input gain compliance wakeup supply stability startup window selftest model; do \
+	for bench in function thd input gain compliance wakeup inhold supply stability startup ramp window selftest model; do \
 	  signoff sim signoff/keiva.toml $$bench --corner tt || exit 1; \
 	done
 

@@ -53,13 +53,13 @@ TARGETS = {
                  ("gain", "offset_ua", "offset at zero input, uA", "range", (-1, 1))]),
     "ramps": dict(
         benches=["ramp"], corners=["tt", "ss_cold", "ff_hot", "ff_cold_hv", "ss_hot_lv"],
-        at="tramp=1u,10u,100u,1m", samples=None,
+        at="tramp=1u,10u,100u,1m", samples=None, by_case=True,
         title="Power-on by a supply ramp with EN high",
-        figures=[("ramp", "iq_ua", "supply current at zero input, uA", "none", None),
-                 ("ramp", "centre_ua", "I(MP1) at zero input, uA", "range", (2.5, 10)),
-                 ("ramp", "copy_err_pct", "worst copy error, % of 50 uA", "max", 2),
-                 ("ramp", "release_short_mv", "supply below final at the last release, mV", "none", None),
-                 ("ramp", "ready_us", "last RDY rise after the ramp, us", "none", None),
+        figures=[("ramp", "iq_ua", "I(VDD), uA", "none", None),
+                 ("ramp", "centre_ua", "I(MP1), uA", "range", (2.5, 10)),
+                 ("ramp", "copy_err_pct", "copy, %", "max", 2),
+                 ("ramp", "release_short_mv", "short, mV", "none", None),
+                 ("ramp", "ready_us", "RDY, us", "none", None),
                  ("ramp", "releases", "releases", "none", None)]),
     "powerdown": dict(
         benches=["powerdown"], corners=["ff_hot"], at=None, samples=None,
@@ -174,6 +174,8 @@ def table(target, out):
                           shown, str(misses), bar_text(kind, bar)])
         return spec["title"], lines
     cases = sorted(rows)
+    if spec.get("by_case"):
+        return spec["title"], case_rows(spec, rows)
     lines.append(["Figure", "Bar"] + cases)
     for bench, name, label, kind, bar in spec["figures"]:
         cells = []
@@ -185,6 +187,32 @@ def table(target, out):
                 cells.append(f"{value:.4g}" + ("" if meets(value, kind, bar) else " (miss)"))
         lines.append([label, bar_text(kind, bar)] + cells)
     return spec["title"], lines
+
+
+def case_order(spec, names):
+    """Cases in the order of the target's corners, then of its parameter values."""
+    param, values = spec["at"].split("=")
+    order = [f"{corner}_{param}_{value}" for corner in spec["corners"] for value in values.split(",")]
+    known = [name for name in order if name in names]
+    return known + sorted(set(names) - set(known))
+
+
+def case_rows(spec, rows):
+    """One line a case, one column a figure, misses marked as in the other tables."""
+    header = ["Case"]
+    for bench, name, label, kind, bar in spec["figures"]:
+        header.append(label if kind == "none" else f"{label} ({bar_text(kind, bar)})")
+    lines = [header]
+    for case in case_order(spec, rows):
+        cells = [case]
+        for bench, name, label, kind, bar in spec["figures"]:
+            value = rows[case].get(bench, {}).get(name)
+            if value is None:
+                cells.append("no value")
+            else:
+                cells.append(f"{value:.4g}" + ("" if meets(value, kind, bar) else " (miss)"))
+        lines.append(cells)
+    return lines
 
 
 def bar_text(kind, bar):

@@ -127,3 +127,23 @@ def test_rows_with_their_own_crossing_stay_out_of_the_table(tmp_path):
     run_folder(tmp_path, "startup", "tt_hot_lv", ["t_bias_us = 0.2"])
     title, lines = sweep.table("crossings", tmp_path)
     assert lines[0] == ["Figure", "Bar", "tt_hot_lv"]
+
+
+def ramp_lines(iq, centre, copy):
+    return [f"iq_ua = {iq}", f"centre_ua = {centre}", f"copy_err_pct = {copy}",
+            "release_short_mv = 3", "ready_us = 0.5", "releases = 4"]
+
+
+def test_ramp_table_has_a_line_a_case_in_corner_then_ramp_order(tmp_path):
+    run_folder(tmp_path, "ramp", "tt_tramp_1u", ramp_lines(195, 4.7, 0.3))
+    run_folder(tmp_path, "ramp", "tt_tramp_1m", ramp_lines(199, 12.5, 0.3))
+    run_folder(tmp_path, "ramp", "ss_cold_tramp_1u", ramp_lines(176, 4.1, 2.4))
+    run_folder(tmp_path, "ramp", "ff_hot_tramp_1m", ["Timestep too small", "iq_ua = 1"])
+    title, lines = sweep.table("ramps", tmp_path)
+    assert lines[0][:4] == ["Case", "I(VDD), uA", "I(MP1), uA (2.5 to 10)", "copy, % (<= 2)"]
+    assert [line[0] for line in lines[1:]] == ["tt_tramp_1u", "tt_tramp_1m", "ss_cold_tramp_1u",
+                                               "ff_hot_tramp_1m"]
+    assert lines[1][1:4] == ["195", "4.7", "0.3"]
+    assert lines[2][2] == "12.5 (miss)"
+    assert lines[3][3] == "2.4 (miss)"
+    assert lines[4][1:] == ["no value"] * 6
