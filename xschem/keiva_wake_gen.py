@@ -150,7 +150,7 @@ inv_lo("XR2", "run_b", "run", lp="1u")
 pmos("MTP", "tim_c", "run", "VDD", "0.5u", "0.13u")
 nmos2("MTR", "tim_c", "run", "tim_m", "0.15u")
 nmos("MTB", "tim_m", "tim_g", "VSS", "1u", "2u", note="one finger")
-cmim("CT", "tim_c", p("ctw", "15.9u"), p("ctw", "15.9u"))
+cmim("CT", "tim_c", p("ctw", "22.5u"), p("ctw", "22.5u"), note="0.76 pF: a repeated reset must last as long as the first")
 inv_lo("XT1", "tim_c", "tdone", note="threshold near 0.55 V at every corner")
 wire("CW7", "tdone", "5f")
 
