@@ -147,7 +147,7 @@ pmos("MDB", "det_x", "rise_q", "det_e", p("detbw", "1u"), "1u", note="a rise pul
 group("Minimum timer")
 nand("XR1", ["enable", "det", "hold_ok"], "run_b", wn="0.15u", double=True)
 inv_lo("XR2", "run_b", "run", lp="1u")
-pmos("MTP", "tim_c", "run", "VDD", "0.5u", "0.13u")
+pmos("MTP", "tim_c", "run", "VDD", "2u", "0.13u", note="precharges CT before a repeated reset lets DET rise")
 nmos2("MTR", "tim_c", "run", "tim_m", "0.15u")
 nmos("MTB", "tim_m", "tim_g", "VSS", "1u", "2u", note="one finger")
 cmim("CT", "tim_c", p("ctw", "22.5u"), p("ctw", "22.5u"), note="0.76 pF: a repeated reset must last as long as the first")
