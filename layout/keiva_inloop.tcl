@@ -67,7 +67,7 @@ array set device {
     MC6   {n   VSS       HOLD    HOLDB     0.3   0.13  1}
     MC7   {p   VDD       HOLDB   RS        1     0.13  1}
     MC8   {p   RS        VBP     REF       4     2     1}
-    MC9   {p   REF       VB      RD        13.3  0.5   1}
+    MC9   {p   REF       VB      RD        10    0.5   1}
     MC10  {n   TAIL      REF     Z         1     4     1}
     MC11  {n   TAIL      IN      DM        1     4     1}
     MC12  {p   VDD       DM      DM        1     0.5   1}

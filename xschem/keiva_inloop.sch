@@ -240,10 +240,10 @@ C {lab_pin.sym} 2540 120 0 0 {name=lC48 lab=HOLD}
 C {lab_pin.sym} 2580 150 0 1 {name=lC49 lab=VSS}
 C {lab_pin.sym} 2580 120 0 1 {name=lC50 lab=VSS}
 T {Hold level} 2200 260 0 0 0.3 0.3 {}
-T {MC9 is MP7 at IB in its own current density (13.3 um a unit),
-so REF tracks V(IN) over process and temperature.
-Resize it with M7. MC26 puts its drain near GX,
-where a drain on VSS read 8 mV low} 2200 300 0 0 0.2 0.2 {}
+T {MC9 is MP7 at IB, so REF tracks V(IN) over process and temperature.
+10 um, not MP7's 13.3 um a unit: at that density REF sat 13 mV to
+21 mV below V(IN) at zero input. Resize it with M7. MC26 puts its
+drain near GX, where a drain on VSS read 8 mV low} 2200 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 400 0 0 {name=MC7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 370 0 1 {name=lC55 lab=VDD}
 C {lab_pin.sym} 2220 400 0 0 {name=lC56 lab=HOLDB}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2260 490 0 1 {name=lC59 lab=RS}
 C {lab_pin.sym} 2220 520 0 0 {name=lC60 lab=VBP}
 C {lab_pin.sym} 2260 550 0 1 {name=lC61 lab=REF}
 C {lab_pin.sym} 2260 520 0 1 {name=lC62 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=MC9 l=0.5u w=13.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=MC9 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 490 0 1 {name=lC63 lab=REF}
 C {lab_pin.sym} 2380 520 0 0 {name=lC64 lab=VB}
 C {lab_pin.sym} 2420 550 0 1 {name=lC65 lab=RD}
