@@ -41,11 +41,14 @@ DONE   out   high from the clock after the last STROBE until the next START or r
 3.1 Pattern
 -----------
 
-The pattern holds the seven steps below. The expected I(OUT) is the injected current copied by
-the follower, and the tester compares it with the function limit of 2 % of 50 uA (1 uA).
+The pattern holds the seven steps below. The nominal I(OUT) is the injected current copied by
+the follower. The injector is 10 IB and follows the bias over the corners, so the tester takes
+each injector step against the off steps and requires it to lie within 40 uA to 60 uA of the
+sign in the table, the injector rows of the datasheet. Each off step must lie within the
+function limit of 2 % of 50 uA (1 uA).
 
 ==== ===== ====== =================== ==============
-Step TEN   TSGN   Injector            Expected I(OUT)
+Step TEN   TSGN   Injector            Nominal I(OUT)
 ==== ===== ====== =================== ==============
 0    0     0      off                 0 uA
 1    1     1      sources into IN     +50 uA
