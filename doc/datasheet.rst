@@ -80,7 +80,7 @@ While EN is low every bias is off, every floating gate is held by its reset
 switch, and IN is clamped to VSS so that a sensor current flows to ground.
 After EN rises the bias starts and asserts IBOK once every bias line has
 settled. RSTF falls when IBOK and the supply detector are high, the minimum
-time of about 0.4 us has passed and the supply has settled. RSTS falls about
+time of about 0.8 us has passed and the supply has settled. RSTS falls about
 100 ns later, the sense plates move to the regulated drains, and RDY rises.
 
 The IN clamp opens at the EN edge. Until RSTS falls, a hold amplifier keeps
@@ -91,17 +91,35 @@ no current in power-down or after release.
 
 The supply detector is a replica of the tightest headroom stack (MP1 over
 MN1 at full-scale density) with its own rppd reference, so it does not
-depend on the starting bias. Its rising trip lies between 0.49 V and
-0.955 V over the processes and temperatures of doc/blocks/keiva_wake.rst,
-with at least 44 mV of hysteresis. The supply-settled hold compares the
-current of 1 pF from VDD with a fraction of the detector reference, so a
-reset is never released while the supply still rises. It plays no part
-once RDY is high, so a later supply step cannot reset the follower.
+depend on the starting bias. Its rising trip lies between 0.49 V and 0.957 V
+over the processes and temperatures of doc/blocks/keiva_wake.rst, with at
+least 46 mV of hysteresis. The supply-settled hold compares the current of
+1 pF from VDD with a fraction of the detector reference and keeps the reset
+through a ramp faster than its threshold slope, which is highest at ff,
+-40 C and 1.32 V (about 0.07 V/us). A slower ramp is covered by the
+supply-rise detector, which samples the supply in each reset and returns the
+follower to reset, with RDY low, whenever VDD has since risen by more than
+its threshold. The threshold is 26 mV at tt and 17 mV to 37 mV over process
+and temperature, with a sigma of 2.6 mV over 30 mismatch samples at tt
+(keiva_wake testbench, schematic). The charge of every floating gate is
+therefore stored within that rise of the settled supply after any power-on
+ramp with EN high. The table below, from `make ramps`, gives the figures
+after linear ramps of 1 us to 1 ms: the supply current and I(MP1) at zero
+input, the worst copy of 0, +50, -50 and +10 uA, the final supply less the
+supply at the last RDY rise (short), the time of that rise after the end
+of the ramp (negative before it) and the number of RDY rises.
+
+.. include:: sweeps/ramps.rst
+   :start-line: 9
+
+A rise of the supply by more than the threshold during an active window
+repeats the reset in the same way (RDY is low for 0.83 us at tt). A supply
+that falls after release does not reset the follower (section 7.3).
 
 The plot below shows the wake-up at 10 uA at the three corners. At release
-the output starts near zero, and its largest deviation from the final value
-is that 10 uA step. It settles within 1 % of
-50 uA 0.35 us to 0.41 us after RSTS falls, and 1.44 us to 1.65 us after EN.
+the output starts near zero. It settles within 1 % of
+its final value 0.48 us to 0.70 us after RSTS falls, and 1.41 us to 1.94 us
+after EN.
 
 .. image:: plots/wakeup.png
    :width: 90 %
@@ -156,44 +174,55 @@ gives the timing of every output edge.
 The table below gives the rows of the specification and the project's own
 rows at the three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
 passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). Each figure comes
-from `signoff run signoff/keiva.toml`, with the mirror core extracted and the
-other blocks from their schematics. A dash marks a corner that the row does
-not name.
+from the one run of `signoff run signoff/keiva.toml` that gives the README's
+results, with the mirror core and the input loop extracted and the other
+blocks from their schematics. A dash marks a corner that the row does not
+name.
 
-===================================  ==============  =========  =========  =========
-Row                                  Limit           tt         ss_cold    ff_hot
-===================================  ==============  =========  =========  =========
-Copy error, worst of 0, ±10, ±50 uA  ≤ 2 % of 50 uA  0.38 %     1.00 %     0.28 %
-THD, 50 uA at 100 kHz                ≤ -40 dB        -49.8 dB   -49.5 dB   -52.8 dB
-V(IN) excursion over ±50 uA          ≤ 20 mV         5.7 mV     3.7 mV     10.5 mV
-Gain error, mean ± 3 sigma, 30 runs  ±2 %            -1.19 %    --         --
-                                                     to +0.86 %
-Compliance span at ±10 uA            ≥ 0.55 V        --         0.847 V    --
-Wake-up to 1 % at 10 uA              ≤ 5 us          1.49 us    1.61 us    1.43 us
-Quiescent supply current             ≤ 200 uA        138 uA     --         --
-Power-down supply current            ≤ 100 nA        --         --         88 nA
-Least phase margin, six loops        ≥ 45 deg        51.7 deg   51.4 deg   52.3 deg
-Input loop gain at 100 kHz           ≥ 34 dB         35.0 dB    35.3 dB    35.4 dB
-Bias start-up to 95 %                ≤ 2 us          0.13 us    0.16 us    0.13 us
-Injector step, TSGN high             40 to 60 uA     49.5 uA    46.7 uA    52.5 uA
-Injector step, TSGN low              -60 to -40 uA   -49.7 uA   -47.2 uA   -52.5 uA
-Class-AB centre I(MP1)               2.5 to 10 uA    4.97 uA    4.31 uA    6.10 uA
-Centre after a supply ramp           2.5 to 10 uA    5.01 uA    4.58 uA    5.98 uA
-Copy after a supply ramp             ≤ 2 %           0.21 %     0.85 %     0.19 %
-Copy at 85 C and 1.08 V              ≤ 2 %           1.77 %     2.55 %     1.82 %
-Copy of -50 uA after 1 ms            ≤ 2 %           --         --         8.3 %
-Steps outside 1 uA, self-test        0               0          0          0
-Model THD against transistors        ≤ 3 dB          0.98 dB    --         --
-===================================  ==============  =========  =========  =========
+===================================  ==============  ===========  =========  =========
+Row                                  Limit           tt           ss_cold    ff_hot
+===================================  ==============  ===========  =========  =========
+Copy error, worst of 0, ±10, ±50 uA  ≤ 2 % of 50 uA  0.37 %       0.47 %     0.38 %
+THD, 50 uA at 100 kHz                ≤ -40 dB        -50.1 dB     -49.6 dB   -52.7 dB
+V(IN) excursion over ±50 uA          ≤ 20 mV         11.1 mV      5.4 mV     18.8 mV
+Gain error, mean ± 3 sigma, 30 runs  ±2 %            -1.33 %      --         --
+                                                     to +1.07 %
+Offset, mean ± 3 sigma, 30 runs      ±1 uA           -0.53 uA     --         --
+                                                     to +0.92 uA
+Offset, nominal die                  ±0.25 uA        0.14 uA      0.19 uA    0.13 uA
+Compliance span at ±10 uA            ≥ 0.55 V        --           0.848 V    --
+Wake-up to 1 % at 10 uA              ≤ 5 us          1.64 us      1.94 us    1.41 us
+Quiescent supply current             ≤ 200 uA        194.6 uA     --         --
+Power-down supply current            ≤ 100 nA        --           --         89.1 nA
+Least phase margin, six loops        ≥ 45 deg        55.9 deg     58.6 deg   55.4 deg
+Least phase margin, 2 pF sensor      ≥ 45 deg        55.9 deg     56.0 deg   55.3 deg
+Input loop gain at 100 kHz           ≥ 34 dB         35.2 dB      35.1 dB    35.2 dB
+IN hold step at release, ±50 uA      ±20 mV          2.6 mV       10.0 mV    13.5 mV
+Bias start-up to 95 %                ≤ 2 us          0.13 us      0.16 us    0.12 us
+Injector step, TSGN high             40 to 60 uA     49.5 uA      46.7 uA    52.4 uA
+Injector step, TSGN low              -60 to -40 uA   -49.7 uA     -47.2 uA   -52.5 uA
+Class-AB centre I(MP1)               2.5 to 10 uA    4.59 uA      3.63 uA    5.40 uA
+Centre after a 10 us supply ramp     2.5 to 10 uA    4.74 uA      4.16 uA    5.43 uA
+Copy after a 10 us supply ramp       ≤ 2 %           0.23 %       0.33 %     0.23 %
+Supply current after a 100 us ramp   ≤ 200 uA        196.1 uA     --         --
+Centre after a 100 us ramp           2.5 to 10 uA    5.23 uA      4.17 uA    6.73 uA
+Copy after a 100 us ramp             ≤ 2 %           0.33 %       0.43 %     0.37 %
+Copy at 85 C and 1.08 V              ≤ 2 %           0.92 %       1.17 %     0.89 %
+Copy of -50 uA after 1 ms            ≤ 2 %           --           --         2.24 %
+Steps outside 1 uA, self-test        0               0            0          0
+Model THD against transistors        ≤ 3 dB          1.30 dB      --         --
+===================================  ==============  ===========  =========  =========
 
-The last two rows are not met and stand in signoff/pending with their
-attempts (section 7). The hot, low-supply row uses the process of each named
-corner at 85 C and 1.08 V. The THD stretch of -46 dB and the wake-up stretch
-of 2 us are met at every corner. The self-test row comes from the selftest
-bench (section 10.2) and the model row from the model bench (section 6).
+The copy of -50 uA after 1 ms is not met. With one row that the table leaves
+out, the least phase margin with a 100 pF sensor (29.4 deg at ff_hot against
+45 deg), it stands in signoff/pending with its figures and attempts
+(section 7). The hot, low-supply row uses the process of each named corner at
+85 C and 1.08 V. The THD stretch of -46 dB and the wake-up stretch of 2 us are
+met at every corner. The self-test row comes from the selftest bench (section
+10.2) and the model row from the model bench (section 6).
 
 The output characteristic at ss_cold and 1.08 V is plotted below. I(OUT)
-stays within 1 % over 0.86 V of V(OUT) at +10 uA and 0.85 V at -10 uA.
+stays within 1 % over 0.88 V of V(OUT) at +10 uA and 0.85 V at -10 uA.
 
 .. image:: plots/compliance.png
    :width: 90 %
@@ -201,13 +230,13 @@ stays within 1 % over 0.86 V of V(OUT) at +10 uA and 0.85 V at -10 uA.
 5. Supply
 ---------
 
-The quiescent current of 196 uA at tt is mostly the 12 IB path from the
+The quiescent current of 194 uA at tt is mostly the 12 IB path from the
 source into IN through MP7 and the GX sink (60 uA), the reference array of
 that path (two bias units into the PMOS diode and four units of copy into
 the NMOS diode, 30 uA), the GX buffer at 6 IB with its reference (35 uA), the
 class-AB centre in the input and output branches (10 uA), the auxiliary
 amplifiers and their regulators, the bias (about 30 uA) and the wake-up
-sequencer (8 uA). The IN hold draws current only between the EN edge and
+sequencer (6 uA). The IN hold draws current only between the EN edge and
 the end of reset.
 
 The power-down current at ff_hot is the steady state. The table below gives
@@ -275,18 +304,19 @@ which the loop gain, C_GX, r_GX and the noise are read. The copy's operating
 point must match the transient within 5 mV and the lone bias generator's
 lines within 10 mV, or the bench fails. The same bench runs benches/thd.sp on
 the whole follower for the transistor THD. The parameters at tt are listed
-below (`signoff sim signoff/keiva.toml model --corner tt`).
+below, from the model bench of the `signoff run` that gives the README's
+results.
 
-=============================  ==============  ==============================
-Parameter                      tt              Run
-=============================  ==============  ==============================
-Fit of the halves, rms in ln I 0.018, 0.016    DC ramp
-C_GX                           5.63 pF         loop at 0 uA, 1/T at 100 kHz
-r_GX                           9.52 MOhm       loop at 0 uA, 1/T at 1 kHz
-Static loss I_L(v)             30 bins         DC ramp, less C_GX dV(GX)/dt
-I_loop                         -101 nA         hold at 0 uA
-Class-AB centre I_N(v_0)       4.75 uA         DC ramp
-=============================  ==============  ==============================
+==============================  ==============  ==============================
+Parameter                       tt              Run
+==============================  ==============  ==============================
+Fit of the halves, rms in ln I  0.018, 0.017    DC ramp
+C_GX                            5.24 pF         loop at 0 uA, 1/T at 100 kHz
+r_GX                            6.28 MOhm       loop at 0 uA, 1/T at 1 kHz
+Static loss I_L(v)              30 bins         DC ramp, less C_GX dV(GX)/dt
+I_loop                          +134 nA         hold at 0 uA
+Class-AB centre I_N(v_0)        4.62 uA         DC ramp
+==============================  ==============  ==============================
 
 6.3 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,53 +328,57 @@ bench's own transient (holds at ±50 uA and 0 uA, and the wake-up at +10 uA).
 ===================================  ==========  ===========
 Figure                               Model       Transistors
 ===================================  ==========  ===========
-Gain error, ±50 uA endpoints         -0.11 %     -0.13 %
-Offset current at zero input         -109 nA     -103 nA
-Wake-up to 1 % at +10 uA             1.09 us     1.49 us
-Loop gain at 100 kHz, 0 uA           35.0 dB     35.0 dB
-Loop gain at 100 kHz, +10 uA         37.1 dB     36.7 dB
-Loop gain at 100 kHz, -10 uA         36.5 dB     36.3 dB
-Loop gain at 100 kHz, +50 uA         44.5 dB     42.6 dB
-Loop gain at 100 kHz, -50 uA         43.7 dB     42.3 dB
-THD, 50 uA at 100 kHz                -48.9 dB    -49.8 dB
+Gain error, ±50 uA endpoints         -0.13 %     -0.16 %
+Offset current at zero input         +124 nA     +132 nA
+Wake-up to 1 % at +10 uA             1.15 us     1.64 us
+Loop gain at 100 kHz, 0 uA           35.2 dB     35.2 dB
+Loop gain at 100 kHz, +10 uA         37.4 dB     37.2 dB
+Loop gain at 100 kHz, -10 uA         36.8 dB     36.4 dB
+Loop gain at 100 kHz, +50 uA         44.8 dB     41.0 dB
+Loop gain at 100 kHz, -50 uA         44.4 dB     42.7 dB
+THD, 50 uA at 100 kHz                -48.8 dB    -50.1 dB
 ===================================  ==========  ===========
 
-The model's THD lies 0.98 dB from the transistors' (row model_thd, at most
-3 dB). The same bench was run at ss_cold and at tt with 85 C and 1.08 V
-(`--corner ss_cold`, and `--corner tt --at vdd=1.08 --at temp=85`). The THD
-gap is 0.76 dB (-48.8 dB against -49.5 dB) and 0.27 dB (-43.1 dB against
--42.8 dB), and the gain error -0.10 % against -0.12 % and -1.21 % against
--1.34 %. At 85 C and 1.08 V the GX sink loses up to 1.07 uA at -50 uA,
-which the loss table carries. Its loop gain at ±50 uA is up to 1.9 dB high, because the EKV halves
-overstate gm at the ends of the swing. Its wake-up is 0.4 us short: after
-RSTS falls the transistor output rings through about -75 uA and then settles
-with a tail of about 0.15 us that no small-signal loop of the model carries.
+The table comes from the model bench of the `signoff run` that gives the
+README's results. The model's THD lies 1.30 dB from the transistors' (row
+model_thd, at most 3 dB). The same bench was run at ss_cold and at tt with
+85 C and 1.08 V (`--corner ss_cold`, and `--corner tt --at vdd=1.08 --at
+temp=85`): the THD gap is 1.08 dB (-48.5 dB against -49.6 dB) and 1.70 dB
+(-47.4 dB against -49.1 dB), and the gain error -0.11 % against -0.14 % and
+-0.27 % against -0.33 %. Its loop gain at ±50 uA is up
+to 3.9 dB high, because the EKV halves overstate gm at the ends of the swing.
+Its wake-up is 0.49 us short: after RSTS falls the transistor output rings
+and settles with a tail that no small-signal loop of the model carries.
 
-The second pole of the input loop lies at 13.9 MHz to 16.8 MHz over the five
-levels, with unity-gain frequencies of 5.4 MHz (0 uA) to 11.4 MHz (+50 uA).
+Taking one pole at GX and one more, the phase margin at each unity-gain
+frequency puts the second pole of the input loop at 34 MHz to 41 MHz over the
+five levels, with unity-gain frequencies of 5.9 MHz (0 uA) to 14.3 MHz
+(-50 uA).
 
 6.4 Distortion
 ~~~~~~~~~~~~~~
 
 Records too long for CI come from the model. The tables below give its THD
-against amplitude at 100 kHz and against frequency at 50 uA, at tt.
+against amplitude at 100 kHz and against frequency at 50 uA, at tt, from the
+model bench of the `signoff run` that gives the README's results.
 
 =================  ======  ======  ======  ======  ======  ======  ======
 Amplitude (uA)     5       10      20      30      50      70      100
 =================  ======  ======  ======  ======  ======  ======  ======
-THD (dB), model    -68.8   -60.3   -53.4   -50.7   -48.9   -48.3   -48.3
+THD (dB), model    -68.3   -59.7   -53.0   -50.6   -48.8   -48.4   -48.4
 =================  ======  ======  ======  ======  ======  ======  ======
 
 =================  ======  ======  ======  ======  ======
 Frequency (kHz)    10      30      100     300     1000
 =================  ======  ======  ======  ======  ======
-THD (dB), model    -67.8   -59.2   -48.9   -39.4   -29.6
+THD (dB), model    -66.6   -59.0   -48.8   -39.4   -29.6
 =================  ======  ======  ======  ======  ======
 
 The plot below adds transistor points from the thd bench at 5 uA to 100 uA
 (`signoff sim signoff/keiva.toml thd --corner tt --at amp=...`). Up to
-50 uA the model lies within 1.5 dB of them. At 100 uA, twice the specified
-range, the transistors give -35.2 dB, where the model stays near -48 dB,
+50 uA the model lies within 1.3 dB of them (`make plots`). At 100 uA, twice
+the specified range, the transistors give -35.3 dB, where the model stays
+near -48 dB,
 because the model carries neither the mirror drains leaving their set
 points nor the GX sink leaving its range.
 
@@ -354,7 +388,7 @@ points nor the GX sink leaving its range.
 The THD rises by about 20 dB a decade of frequency, as the lost current
 C_GX dV_GX/dt does, and levels out above 50 uA, where the halves leave weak
 inversion. The large-signal model leaves out the second pole of the input
-loop (about 14 MHz), and its THD was compared with transistors at 50 uA and
+loop (34 MHz to 41 MHz, section 6.3), and its THD was compared with transistors at 50 uA and
 100 kHz only.
 
 6.5 Noise
@@ -369,15 +403,16 @@ each release is not included.
 =======================================  ==================
 Figure (tt, input-referred)              Model
 =======================================  ==================
-Spot noise at 10 kHz                     116 pA/rtHz
-Spot noise at 100 kHz                    52 pA/rtHz
-rms, 1 kHz to 1 MHz                      48 nA
-rms of the core alone, 1 kHz to 1 MHz    7.5 nA
+Spot noise at 10 kHz                     20.9 pA/rtHz
+Spot noise at 100 kHz                    12.2 pA/rtHz
+rms, 1 kHz to 1 MHz                      14.3 nA
+rms of the core alone, 1 kHz to 1 MHz    11.5 nA
 =======================================  ==================
 
-The bias lines carry most of it, because the 12 IB source into IN and the
-12 IB sink under GX copy their noise to the input at twelve times a unit's
-current. The rppd resistors of the bias generator make noise in .noise: they
+The figures come from the model bench of the same run. The core gives
+11.5 nA of the 14.3 nA; the bias lines add the rest, through the 12 IB source
+into IN and the 12 IB sink under GX, which copy their noise to the input at
+twelve times a unit's current. The rppd resistors of the bias generator make noise in .noise: they
 give 17 % of the noise power of VBN.
 
 7. Limits of use
@@ -413,11 +448,12 @@ The table below is from `make sensorcap` with the cells extracted.
 The mirror gates GN and GP are quasi-floating and hold their charge only for
 a limited active window. At 85 C the gate tunnelling of the PMOS mirror pair
 (about 0.33 nA each at 50 uA, ff) moves GX at about 170 mV/ms while a large
-current is held. With -50 uA held at ff_hot the copy stays within 2 % of
-50 uA for 0.41 ms after wake-up and reaches 8.3 % after 1 ms (window bench).
-At tt the error after 1 ms is 0.12 uA. Each wake-up resets the charge, so a
-duty cycle whose active windows stay below 0.4 ms is covered at every
-corner.
+current is held. With -50 uA held at ff_hot the copy error reaches 2.24 %
+of 50 uA after 1 ms (window bench, signoff/pending), and with +50 uA held
+at ff_hot the copy drifts faster and fails the 2 % limit after 1 ms. The
+window bench reads the copy only just after wake-up and after 1 ms. Each
+wake-up resets the charge, so at 85 C the follower is to be woken again
+before an active window reaches 1 ms.
 
 7.3 Supply steps during an active window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -426,8 +462,11 @@ The class-AB centre is stored against the supply present at release. A slow
 supply drop after release moves it by about exp(-dV/(2 n UT)) per side, and
 the pseudo-resistors restore it only with their own time constant. The
 table below, from `make centre`, gives I(MP1) at zero input for a drop of
-60 mV. The copy itself is held by the mirrors, so a supply step costs THD
-and loop gain rather than accuracy.
+60 mV. A supply that moves after release shifts the copy as well. After a
+wake-up at 1.32 V, a drop to 1.08 V fails the 2 % copy limit, so a supply
+that moves by more than the 60 mV of the table during an active window needs
+a new wake-up. A rise by more than the threshold of the supply-rise
+detector starts that reset by itself (section 3.1); a drop does not.
 
 .. include:: sweeps/centre.rst
    :start-line: 9
@@ -449,7 +488,7 @@ The offset at zero input is I(source) - I(sink) of the class-A path plus the
 mismatch of the mirror halves. The table of section 8 (`make mismatch`)
 gives its spread over 30 samples at tt: sigma 0.31 uA about a mean of
 0.10 uA, so mean plus three sigma is 1.04 uA over those draws, while row
-offset reads 0.945 uA over the 30 draws of `signoff run` (limit 1 uA). One
+offset reads 0.92 uA over the 30 draws of `signoff run` (limit 1 uA). One
 sample of 30 copies -50 uA with 2.61 % of 50 uA of error. A system
 that needs the function row on every die must trim or calibrate the offset
 at zero input.
@@ -555,6 +594,9 @@ inhold       wake-up with -50 uA or +50 uA present: V(IN) held through
              reset and its step at release, deviation after RSTS falls
 startup      bias current at 95 % of final after an EN edge and after a
              10 us supply ramp with EN high; centre and copy after the ramp
+ramp         supply ramp from 0 V in 100 us with EN high (1 us to 1 ms in
+             make ramps); supply current and centre at zero input, worst
+             copy of 0, +50, -50 and +10 uA
 window       -50 uA held for 1 ms after wake-up
 selftest     the sequencer in Icarus through d_cosim drives TEN and TSGN;
              steps whose copy at STROBE misses 1 uA, every corner
@@ -633,7 +675,8 @@ errors of 1.76 % and 0.71 % of 50 uA.
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
 of the project, and each must fail the row named below. The faults are
-listed in the table.
+listed in the table, with the figures of the `signoff run` that gives the
+README's results.
 
 =====================  ===============  =========================================  ==================
 Fault                  Part             Slip                                       Caught by
@@ -642,9 +685,9 @@ cbat_plate_on_vdd      keiva_phalf      Cbat's lower plate on VDD, not GX       
 vdtn_strong_inversion  keiva_bias       VDTN replica with the strong-inversion     not caught (listed
                                         ratio                                      miss)
 mp7_ratio_4ib          keiva_inloop     GX sink and source written for 4 IB,       vin_excursion
-                                        not 12 IB, in schematic and layout         (34.2 mV at ff_hot)
+                                        not 12 IB, in schematic and layout         (32.7 mV at ff_hot)
 sink_unit_half_width   keiva_inloop     one unit of the sink's reference diode     offset_nominal
-                                        at half width, schematic and layout        (-10.3 uA at tt)
+                                        at half width, schematic and layout        (-10.5 uA at ff_hot)
 c2_unit_open           keiva_ncore      one C2 unit left unconnected               lvs
 selftest_sign_order    keiva_selftest   -50 uA and +50 uA steps swapped            logic_bench (38
                                                                                    failures)
@@ -656,32 +699,44 @@ listed miss in signoff/pending.
 
 The MP7 fault also moves the model. The table below compares the model
 bench at tt on the design and with tests/faults/mp7_ratio_4ib.patch applied
-to a copy (`signoff sim signoff/keiva.toml model --corner tt` in each).
+to a copy (`signoff sim signoff/keiva.toml model --corner tt` there).
 
 =======================================  ==========  ==========
 Model figure at tt                       Design      MP7 at 4 IB
 =======================================  ==========  ==========
-Second pole of the input loop, 0 uA      14.4 MHz    7.2 MHz
-Second pole of the input loop, -50 uA    13.9 MHz    6.6 MHz
-Phase margin of the input loop, -50 uA   51.7 deg    36.6 deg
-r_GX                                     9.5 MOhm    29.0 MOhm
-Loop gain at 100 kHz, 0 uA               35.0 dB     35.0 dB
-Input noise, rms 1 kHz to 1 MHz          48 nA       18 nA
-Offset current at zero input             -109 nA     +68 nA
-THD, 50 uA at 100 kHz                    -48.9 dB    -48.8 dB
+Second pole of the input loop, 0 uA      38.2 MHz    12.0 MHz
+Second pole of the input loop, -50 uA    34.2 MHz    13.5 MHz
+Phase margin of the input loop, -50 uA   67.3 deg    52.3 deg
+r_GX                                     6.3 MOhm    28.6 MOhm
+Loop gain at 100 kHz, 0 uA               35.2 dB     35.3 dB
+Input noise, rms 1 kHz to 1 MHz          14.3 nA     9.8 nA
+Offset current at zero input             +124 nA     +156 nA
+THD, 50 uA at 100 kHz                    -48.8 dB    -49.0 dB
 =======================================  ==========  ==========
 
-The loop gain at 100 kHz does not move, because it is set by the mirror's gm
-and C_GX. The second pole halves, r_GX triples and the noise of the source
-and sink falls with their current, so the fault shows in the margin and in
-the noise estimate rather than in the THD.
+The design column is the model bench of the `signoff run` that gives the
+README's results. The second pole is taken from the phase margin at the
+unity-gain frequency, with one pole at GX and one more. The loop gain at
+100 kHz does not move, because it is set by the mirror's gm and C_GX. The
+second pole falls to a third, r_GX rises four and a half times and the noise
+of the source and sink falls with their current, so the fault shows in the
+margin and in the noise estimate rather than in the THD.
 
 10.4 Solver
 ~~~~~~~~~~~
 
-The solver runs with `method=gear reltol=1e-4 trtol=1 cshunt=1e-16
-rshunt=1e12 vntol=1e-5`, and every bench starts from a supply ramp without an
-operating point. Without the shunts the supply bench stopped with 'timestep
-too small' at ss_cold, and with the default trtol two of 30 gain samples did,
-so both stay. The 1 TOhm shunt gives the smallest floating gate (0.3 pF) a
-time constant of 0.3 s, over 300 times the longest bench.
+The solver runs with `method=gear reltol=1e-4 trtol=1 abstol=1e-10
+cshunt=1e-16 rshunt=1e12 vntol=1e-5`, and every bench starts from a supply
+ramp without an operating point. Without the shunts the supply bench stopped
+with 'timestep too small' at ss_cold, and with the default trtol two of 30
+gain samples did, so both stay. With the default abstol of 1 pA the function
+and input benches stopped with 'timestep too small' at ss_cold as the RSTS
+delay ended, and the ramp bench at tt as the rise detector pulled DET low at
+81.5 us, each time with the step down to 6e-21 s. In the input bench a
+tighter vntol, a gmin of 10 pS, the default trtol or an itl4 of up to 100 stopped
+at the same instant, while a tmax of 1 ns to 4 ns or an abstol of 10 pA ran
+past it. The ramp bench with 10 pA stopped at 90.3 us on the same DET edge,
+and with 100 pA both ran. That current tolerance is 0.1 % of the power-down
+current at ff_hot. The 1 TOhm shunt gives the
+smallest floating gate (0.3 pF) a time constant of 0.3 s, over 300 times the
+longest bench.

@@ -425,6 +425,87 @@ their own notes under doc/blocks.
      - MA21 switched by ENIB, M11 at 12u/1u, MP7's gate left floating low
        through ME1, VB pulled to VSS, 0.5 um inverter PMOS: 90.4 nA.
      - supply at ff_hot; power-down operating point of each block.
+   * - After a 100 us supply ramp with EN high, 372.8 uA of supply current
+       at tt and 565.7 uA at ff_hot at zero input, a centre of 93 uA and
+       181 uA, and a copy error of 2.25 % at ff_hot.
+     - The supply-settled hold sees only ramps faster than about 0.03 V/us,
+       so the reset was released at the detector trip (0.76 V at tt) and
+       nothing reset the gates while VDD rose further.
+     - Supply-rise detector in keiva_wake: VDD is sampled at the end of
+       each reset, and a rise of about 25 mV since then pulls DET low,
+       which repeats the reset with RDY low. With the present block
+       196.1 uA and 5.23 uA at tt, 6.73 uA at ff_hot (signoff run).
+     - ramp at tt, ss_cold and ff_hot (rows slow_ramp_iq, slow_ramp_centre
+       and slow_ramp_copy).
+   * - The first rise detector, a latch of NAND gates set by the comparator
+       and cleared by the precharged timer, stopped the keiva_wake
+       testbench with 'timestep too small' in 2 to 7 of 30 mismatch
+       samples, each time as a compare or timer edge crossed an inverter.
+     - The slow compare edge passed through gate chains into a
+       regenerative latch; the testbench also ran without trtol=1, which
+       every follower bench sets.
+     - The latch is gone: the compare node drives a PMOS onto DET_X, and
+       the sample switch opens only once the timer is precharged, so the
+       repeated reset still runs its full minimum time. trtol=1 in the
+       testbench. 30 of 30 samples ran.
+     - case 10 of wake_tb alone, 30 mismatch samples at tt.
+   * - ipd 109.1 nA at ff_hot with the first rise detector.
+     - Its compare NMOS (l=2u) sat with its drain at VDD in power-down. At
+       ff and 85 C a long sg13_lv_nmos leaks more than a short one: 8 nA/um
+       at l=2u and 13 nA/um at l=0.5u, against 1.9 nA/um at l=0.13u.
+     - The compare node is held at VSS in power-down, the logic gates are
+       gone (each load on a node high in power-down adds gate tunnelling),
+       and the timer mirror switch is 1 um long: keiva_wake 19.7 nA alone
+       (19.3 nA before), ipd 88.8 nA.
+     - supply at ff_hot; power-down device currents of keiva_wake.
+   * - With the rise comparator driving DET from the enable alone, the
+       rising trip of the supply detector was 1.034 V at ss, -40 C
+       (0.955 V before), 46 mV from 1.08 V before any mismatch.
+     - The sample switches pass TIM_G (0.375 V there) with almost no
+       overdrive below 1.05 V, so the sample did not settle at low supply
+       and the comparator read a rise during every reset.
+     - MDB is fed only once RSTS has fallen or while the timer capacitor
+       is low, so the comparator is ignored while the reset is held; the
+       sample capacitor is 0.25 pF. Rising trip 0.957 V.
+     - case 7 of wake_tb alone at 15 crossings.
+   * - After a 1 ms supply ramp at ss_cold, +50 uA copied as 44.3 uA
+       (11.2 % of 50 uA); a release at 0.98 V followed by a ramp to 1.08 V
+       gave 5.4 %.
+     - A repeated reset lasted only the minimum time and the RSTS delay
+       (0.52 us at ss_cold). Resetting GN, GP and their replicas kicks GX
+       through the batteries, and GX was still 17 mV above VXR when RSTF
+       fell, so the batteries stored a GX window too high for +50 uA. A
+       first wake-up is held about 1 us by IBOK and settles.
+     - Timer capacitor of 0.76 pF (22.5 um square), which doubles the
+       minimum time, so a repeated reset lasts as long as the reset of a
+       first wake-up. The 0.98 V case copies within 0.10 %.
+     - make ramps; the 0.98 V case with and without the larger capacitor.
+   * - With the 0.76 pF timer a repeated reset lasted 0.67 us at tt,
+       against 0.89 us of minimum time and RSTS delay.
+     - The 0.5 um precharge PMOS left the timer capacitor short of VDD
+       when MDE2 turned off and DET rose again.
+     - Precharge PMOS of 2 um: 0.83 us at tt, 0.90 us at ss_cold and
+       0.80 us at ff_hot.
+     - case 10 of wake_tb alone.
+   * - The IN hold step at release was 27.6 mV at ff_hot with +50 uA once
+       the minimum time was 0.75 us there (19.8 mV before).
+     - The hold level REF sat 13 mV to 21 mV below V(IN) at zero input. The
+       shorter reset had released V(IN) while it still fell towards REF,
+       which hid the offset.
+     - MC9, the replica of MP7, at 10 um instead of 13.3 um: -0.8 mV to
+       13.5 mV over the six cases.
+     - inhold at tt, ss_cold and ff_hot with ±50 uA (row inhold_step).
+   * - The function and input benches stopped with 'timestep too small' at
+       ss_cold as the RSTS delay ended, and the ramp bench at tt at 81.5 us
+       as the rise detector pulled DET low; the step fell to 6e-21 s.
+     - With the 2 um precharge PMOS (the function bench ran with 0.5 um)
+       the step sequence met a point where no Newton iteration converged
+       with the current tolerance of 1 pA; vntol, gmin, trtol and itl4 did
+       not change it.
+     - abstol of 100 pA in the solver options (10 pA still stopped the ramp
+       bench at 90.3 us); datasheet section 10.4.
+     - signoff run; the input bench to 3.6 us and the ramp bench to 85 us
+       with each option.
 
 2. Layout of keiva_inloop
 -------------------------
@@ -580,5 +661,5 @@ of the bench at tt unless another corner is given.
    * - RDY never rose in the selftest bench.
      - ngspice node names ignore case, so the logic nets rdy, ten and tsgn
        were the follower's RDY, TEN and TSGN.
-     - Logic nets carry a d_ prefix.
+     - Logic nets carry a ``d_`` prefix.
      - selftest.

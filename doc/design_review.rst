@@ -300,7 +300,7 @@ otherwise.
 
 The design with the drawn core was run whole and driven with cases that no
 bench ran then. The table keeps each finding with its case, the fix and the
-run that now covers it. L3, L6, L7 and L8 concern the release and the bias
+run that now covers it. L6, L7 and L8 concern the release and the bias
 loop and stay open.
 
 .. list-table::
@@ -330,16 +330,17 @@ loop and stay open.
      - function, wakeup
      - IN is on VSS only while EN is low. From the EN edge to RSTS a
        two-stage amplifier holds IN at a replica of MP7, and MP7's gate is
-       on VDD. V(IN) steps by 6 mV to 16 mV at release over ±50 uA. RDY
-       still follows RSTS and is open under L2's release part.
+       on VDD. The replica runs at 1.33 times MP7's density, and V(IN)
+       steps by -0.8 mV to 13.5 mV at release over ±50 uA. RDY still
+       follows RSTS and is open under L2's release part.
      - inhold at every corner with ±50 uA (row inhold_step); supply at
        ff_hot (row ipd).
    * - L3
-     - EN tied high through a 100 us supply ramp stores a centre 18 to 34
-       times too large.
+     - 100 us supply ramp with EN high: centre 18 to 34 times too large.
      - iq, class_ab_centre
-     - Open.
-     - none yet
+     - VDD sampled at the end of each reset; a later 25 mV rise repeats the
+       reset.
+     - ramp, every corner (slow_ramp rows); make ramps.
    * - L4
      - The loop rang with sensors above 20 pF: 40 deg at 20 pF, 34 % to
        80 % overshoot at 33 pF to 100 pF.

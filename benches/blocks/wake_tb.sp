@@ -96,8 +96,8 @@ x6 vdd6 vdd6 ens6 ibok6 vbp6 eni6 enib6 rstf6 rstfb6 rsts6 rstsb6 rdy6 tb_cell
 
 * 7  Slow supply triangle with EN tied to VDD, 0 V to 1.32 V and back to
 * 0.3 V at 44 mV/us, for the rising and falling detector trips. The rising
-* trip is read before the first release, since the rise detector pulls DET
-* low again on the rest of the rise.
+* trip is read before the first release above 0.44 V (10 us), since the rise
+* detector pulls DET low again on the rest of the rise.
 vdd7 vdd7 0 pwl(0 0 30u 1.32 53.2u 0.3)
 ven7 ens7 vdd7 0
 bib7 ibok7 0 v = time > 0.5u ? v(vdd7) : 0
@@ -191,7 +191,7 @@ meas tran t_settle6 when v(x6.xdut.ramp_q)=half6 rise=last
 meas tran t_ramp_rstf6 when v(rstf6)=half6 fall=last
 
 * slow triangle, detector trips
-meas tran t_rel7 when v(rstf7)=half7 fall=1
+meas tran t_rel7 when v(rstf7)=half7 fall=1 from=10u
 meas tran v_rise7 find v(vdd7) when v(x7.xdut.det)=half7 rise=last from=0.1u to=$&t_rel7
 meas tran v_fall7 find v(vdd7) when v(x7.xdut.det)=half7 fall=last from=30u
 

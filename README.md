@@ -12,7 +12,7 @@ the IP.
 ## Block diagram
 
 ```
-            EN ──► keiva_wake ──► RSTF/RSTS, ENI, RDY   (supply detector and settled hold of its own)
+            EN ──► keiva_wake ──► RSTF/RSTS, ENI, RDY   (supply detector, settled hold, supply-rise detector)
                         │ IBOK
                    keiva_bias ──► VBN/VBNC, VBP/VBPC, VB, VDTN/VDTP, VNQ/VPQ
 
@@ -40,47 +40,49 @@ outside CI `doc/sweeps/`.
 
 ## Results
 
-The figures below come from `signoff run signoff/keiva.toml` in `.ci/run` on a fresh clone, which runs
-each bench named in the table (`signoff sim signoff/keiva.toml BENCH` alone) at the corners named: tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). The mirror core
-and the input loop are simulated from their extracted layouts and the other blocks from their schematics
-with estimated wire loads. The figures come from runs with C1 at 3.6 pF (the committed value); window,
-selftest, inhold and model come from a run with C1 at 3.4 pF (doc/design_notes.rst).
+The figures below come from one `signoff run signoff/keiva.toml` of the committed design on this
+machine, which runs each bench named in the table (`signoff sim signoff/keiva.toml BENCH` alone) at
+the corners named: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V,
+85 C, passives bcs). The mirror core and the input loop are simulated from their extracted layouts
+and the other blocks from their schematics with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run (bench) |
 |---|---|---|---|---|---|
-| function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.36 | 0.46 | 0.35 | function |
-| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -49.6 | -47.9 | -52.6 | thd |
-| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 10.5 | 4.9 | 19.7 | input |
-| gain_err: mean ± 3 sigma, 30 samples | ±2 % | met | | | gain |
-| offset (own row): mean + 3 sigma, 30 samples | ±1 uA | 1.06 | | | gain |
-| offset_nominal (own row) | ±0.25 uA | 0.140 | 0.198 | 0.123 | gain |
+| function_tt, function_all: worst copy error | ≤ 2 % of 50 uA | 0.37 | 0.47 | 0.38 | function |
+| thd_50u: THD at 50 uA, 100 kHz | ≤ -40 dB | -50.1 | -49.6 | -52.7 | thd |
+| vin_excursion: V(IN) over ±50 uA | ≤ 20 mV | 11.1 | 5.4 | 18.8 | input |
+| gain_err: mean ± 3 sigma, 30 samples | ±2 % | -1.33 to +1.07 | | | gain |
+| offset (own row): mean ± 3 sigma, 30 samples | ±1 uA | -0.53 to +0.92 | | | gain |
+| offset_nominal (own row) | ±0.25 uA | 0.141 | 0.195 | 0.133 | gain |
 | compliance: span at ±10 uA | ≥ 0.55 V | | 0.848 | | compliance |
-| wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.54 | 1.81 | 1.32 | wakeup |
-| iq: quiescent supply current | ≤ 200 uA | 196 | | | supply |
-| ipd: power-down supply current | ≤ 100 nA | | | 88.5 | supply |
-| stability: least phase margin, 10 pF | ≥ 45 deg | 57.3 | 57.1 | 55.8 | stability |
-| stability_csen_2p (own row) | ≥ 45 deg | 57.3 | 54.6 | 55.7 | stability |
-| stability_csen_100p (own row) | ≥ 45 deg | 32.0 | 35.0 | 29.4 | stability |
-| input_loop_gain (own row): 100 kHz, centre | ≥ 34 dB | 34.88 | 33.99 | 35.09 | stability |
-| inhold_step (own row): V(IN) step at release, ±50 uA | ±20 mV | 15.9 | 25.6 | 20.8 | inhold |
+| wakeup: EN to 1 % at 10 uA | ≤ 5 us (stretch 2) | 1.64 | 1.94 | 1.41 | wakeup |
+| iq: quiescent supply current | ≤ 200 uA | 194.6 | | | supply |
+| ipd: power-down supply current | ≤ 100 nA | | | 89.1 | supply |
+| stability: least phase margin, 10 pF | ≥ 45 deg | 55.9 | 58.6 | 55.4 | stability |
+| stability_csen_2p (own row) | ≥ 45 deg | 55.9 | 56.0 | 55.3 | stability |
+| stability_csen_100p (own row) | ≥ 45 deg | 32.0 | 35.1 | 29.4 | stability |
+| input_loop_gain (own row): 100 kHz, centre | ≥ 34 dB | 35.16 | 35.08 | 35.19 | stability |
+| inhold_step (own row): V(IN) step at release, ±50 uA | ±20 mV | 2.6 | 10.0 | 13.5 | inhold |
 | inloop_balance (own row, keiva_inloop alone) | ±0.5 uA | met | met | met | inloop_tb |
-| function_hot_low (own row): 85 C, 1.08 V | ≤ 2 % of 50 uA | 0.91 | 1.16 | 0.88 | function |
-| window_copy (own row): -50 uA held 1 ms | ≤ 2 % of 50 uA | | | 2.06 | window |
+| function_hot_low (own row): 85 C, 1.08 V | ≤ 2 % of 50 uA | 0.92 | 1.17 | 0.89 | function |
+| window_copy (own row): -50 uA held 1 ms | ≤ 2 % of 50 uA | | | 2.24 | window |
 | selftest_copy (own row): steps outside 1 uA | 0 | 0 | 0 | 0 | selftest |
-| class_ab_centre (own row) | 2.5 to 10 uA | 4.41 | 3.11 | 5.34 | supply |
+| class_ab_centre (own row) | 2.5 to 10 uA | 4.59 | 3.63 | 5.40 | supply |
 | startup: bias at 95 % | ≤ 2 us | 0.13 | 0.16 | 0.12 | startup |
-| model_thd: model against transistors | ≤ 3 dB | 1.22 (model) | | | model |
+| ramp_centre, ramp_copy (own rows): 10 us ramp | 2.5 to 10 uA, ≤ 2 % | 4.74, 0.23 | 4.16, 0.33 | 5.43, 0.23 | startup |
+| slow_ramp_iq (own row): 100 us ramp | ≤ 200 uA | 196.1 | | | ramp |
+| slow_ramp_centre, slow_ramp_copy (own rows) | 2.5 to 10 uA, ≤ 2 % | 5.23, 0.33 | 4.17, 0.43 | 6.73, 0.37 | ramp |
+| model_thd: model against transistors | ≤ 3 dB | 1.30 (model) | | | model |
 | logic rows | 0 / ≥ 0 ns | 0, 0, 0, 67.1, 0.19 | | | seqtb, flow |
 
-The offset under mismatch, the stability at 100 pF, the input loop gain at ss_cold, the IN hold step at ss_cold and ff_hot and the
-active window are not met; `signoff/pending` gives their figures, and `doc/attempts/` holds the three attempts
-on the 100 pF row and on the active window. `signoff run signoff/keiva_ncore.toml`, `signoff/keiva_pcore.toml`
-and `signoff/keiva_inloop.toml` sign the drawn cells off alone: DRC, LVS and one row each on the extracted
-cell. Six planted faults are run as patches on a copy: the Cbat plate on VDD (caught by function_tt), MP7 at
-4 IB (vin_excursion), one sink reference unit at half width (offset_nominal), one C2 unit open (lvs), the
-injector sign step out of order (logic_bench), and the VDTN replica at the strong-inversion ratio, which no
-row catches and which stays listed in `signoff/pending`.
+The stability at 100 pF and the active window are not met; `signoff/pending` gives their
+figures, and `doc/attempts/` holds the three attempts on each. `signoff run signoff/keiva_ncore.toml`,
+`signoff/keiva_pcore.toml` and `signoff/keiva_inloop.toml` sign the drawn cells off alone: DRC, LVS
+and one row each on the extracted cell. Six planted faults are run as patches on a copy: the Cbat
+plate on VDD (caught by function_tt), MP7 at 4 IB (vin_excursion), one sink reference unit at half
+width (offset_nominal), one C2 unit open (lvs), the injector sign step out of order (logic_bench),
+and the VDTN replica at the strong-inversion ratio, which no row catches and which stays listed in
+`signoff/pending`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -115,8 +117,9 @@ test` and `make rules`, and then `signoff run` on every configuration in `signof
 | `make sensorcap` | stability, thd and the ±50 uA step at tt and ss_cold with 2 pF to 1 nF of sensor |
 | `make powerdown` | power-down current over 1 ms at ff_hot, split by block |
 | `make centre` | class-AB centre after a 60 mV supply drop, over 2 ms at tt and ff_hot |
+| `make ramps` | power-on by supply ramps of 1 us to 1 ms with EN high, at tt, ss_cold, ff_hot, ff_cold_hv and ss_hot_lv |
 
-The last five write their tables to `doc/sweeps/`, each naming the target that made it.
+The last six write their tables to `doc/sweeps/`, each naming the target that made it.
 
 ## Sign-off
 
