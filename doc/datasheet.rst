@@ -163,7 +163,7 @@ DONE    out   high from the clock after the last STROBE until the next START
 ======  ====  ================================================================
 
 The pattern is off, +50 uA, off, -50 uA, +50 uA, -50 uA and off, so a
-pattern lasts 35 us after RDY. The copy settles within 0.30 us of each step
+pattern lasts 35 us after RDY. The copy settles within 0.11 us of each step
 at every corner (section 10.2), well inside the dwell. RDY is waited for only
 at the start, and RST_N ends a pattern at any time. doc/blocks/keiva_selftest.rst
 gives the timing of every output edge.
@@ -244,7 +244,7 @@ it over 1 ms after EN falls and its split by block, from `make powerdown`
 (doc/sweeps/powerdown.rst), which holds a second copy of the follower in
 power-down with each block on its own supply ammeter. The table was made
 before the input loop was redrawn and is not rerun. On the present design
-the supply bench gives 88.5 nA at ff_hot, and a power-down operating point
+the supply bench gives 89.1 nA at ff_hot, and a power-down operating point
 split by block gave 18.8 nA for keiva_inloop and 18.6 nA for keiva_bias
 after their leaks were cut (design notes, section 1).
 
@@ -654,21 +654,22 @@ logic_hold_slack     worst hold slack, slow and fast        ≥ 0 ns    0.19 ns
 The selftest bench runs the same RTL, compiled by Icarus, against the whole
 follower at transistor level. The copy error at each STROBE is taken against
 the current that enters IN (sensor and injector), as in the function bench.
-The table below gives its figures (`signoff sim signoff/keiva.toml selftest
---corner CORNER`), with the mirror core extracted.
+The table below gives its figures, from the `signoff run` that gives the
+README's results, with the mirror core and the input loop extracted.
 
 =============================  =========  =========  =========
 Figure                         tt         ss_cold    ff_hot
 =============================  =========  =========  =========
 Steps outside 1 uA at STROBE   0          0          0
-Worst copy error at STROBE     0.38 %     0.99 %     0.31 %
-Settling after a step          0.29 us    0.27 us    0.30 us
+Worst copy error at STROBE     0.33 %     0.43 %     0.35 %
+Settling after a step          0.09 us    0.09 us    0.11 us
 Strobes seen                   7          7          7
 =============================  =========  =========  =========
 
-The same bench at tt with 1.08 V at 85 C and at -40 C (`--at vdd=1.08 --at
-temp=85`, and `temp=-40`) also gave no step outside 1 uA, with worst copy
-errors of 1.76 % and 0.71 % of 50 uA.
+The same bench at tt with 1.08 V at 85 C and at -40 C (`signoff sim
+signoff/keiva.toml selftest --corner tt --at vdd=1.08 --at temp=85`, and
+`temp=-40`) also gave no step outside 1 uA, with worst copy errors of 0.87 %
+and 0.39 % of 50 uA.
 
 10.3 Planted faults
 ~~~~~~~~~~~~~~~~~~~
