@@ -479,7 +479,11 @@ its reference diode run near 0.22 V of drain under a regulator that tracks
 that level, and a reset lift holds GX at 0.49 V, so the stack fits and the
 copy holds at every process (0.73 % to 1.36 % of 50 uA in `make crossings`).
 The input loop gain at 100 kHz falls there to 32.6 dB to 33.7 dB, so the
-THD margin to the -46 dB stretch is smaller than at 27 C.
+THD margin to the -46 dB stretch is smaller than at 27 C. With -50 uA
+present at wake-up the IN hold keeps V(IN) below its running level, and
+V(IN) steps by 24 mV (ff) to 89 mV (ss) at release, against the ±20 mV of
+row inhold_step at its corners (`signoff sim signoff/keiva.toml
+inhold --at vdd=1.08 --at temp=85`, signoff/pending).
 
 7.5 Offset
 ~~~~~~~~~~
@@ -738,6 +742,8 @@ tighter vntol, a gmin of 10 pS, the default trtol or an itl4 of up to 100 stoppe
 at the same instant, while a tmax of 1 ns to 4 ns or an abstol of 10 pA ran
 past it. The ramp bench with 10 pA stopped at 90.3 us on the same DET edge,
 and with 100 pA both ran. That current tolerance is 0.1 % of the power-down
-current at ff_hot. The 1 TOhm shunt gives the
+current at ff_hot. It does not mend the DET edge itself: one of three
+mismatch samples of the ramp bench at tt still stopped there, at 97.5 us
+(signoff/pending). The 1 TOhm shunt gives the
 smallest floating gate (0.3 pF) a time constant of 0.3 s, over 300 times the
 longest bench.

@@ -487,6 +487,15 @@ their own notes under doc/blocks.
      - Precharge PMOS of 2 um: 0.83 us at tt, 0.90 us at ss_cold and
        0.80 us at ff_hot.
      - case 10 of wake_tb alone.
+   * - With abstol 100 pA, one of three mismatch samples of the ramp bench
+       at tt still stopped with 'timestep too small' at 97.5 us.
+     - The rise comparator's slow RISE_Q edge drives DET_X, the node of the
+       detector's regenerative hysteresis loop, through MDB; the solver
+       option only moved the failing edge.
+     - Not mended. A 50 fF capacitor on DET_X ran the nominal tt case past
+       its failing edge with abstol 1 pA; listed in signoff/pending
+       (ramp_mismatch).
+     - signoff sim ramp --corner tt --samples 3.
    * - The IN hold step at release was 27.6 mV at ff_hot with +50 uA once
        the minimum time was 0.75 us there (19.8 mV before).
      - The hold level REF sat 13 mV to 21 mV below V(IN) at zero input. The
@@ -495,6 +504,16 @@ their own notes under doc/blocks.
      - MC9, the replica of MP7, at 10 um instead of 13.3 um: -0.8 mV to
        13.5 mV over the six cases.
      - inhold at tt, ss_cold and ff_hot with ±50 uA (row inhold_step).
+   * - Wake-up 1.94 us at ss_cold with the 0.76 pF timer (1.81 us before),
+       against the plan's budget of 1.5 us worst (limit 5 us, stretch
+       2 us); ipd 89.1 nA at ff_hot (88.5 nA before, budget 60 nA).
+     - The first wake-up at ss_cold is now held by the minimum time rather
+       than by IBOK. The rise comparator and its switches add leakage in
+       power-down.
+     - Not mended. A minimum time that is long only for a repeated reset,
+       whose GX kick sets it, would give the first wake-up its former
+       time back.
+     - wakeup and supply in signoff run.
    * - The function and input benches stopped with 'timestep too small' at
        ss_cold as the RSTS delay ended, and the ramp bench at tt at 81.5 us
        as the rise detector pulled DET low; the step fell to 6e-21 s.
