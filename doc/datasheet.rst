@@ -449,11 +449,11 @@ The mirror gates GN and GP are quasi-floating and hold their charge only for
 a limited active window. At 85 C the gate tunnelling of the PMOS mirror pair
 (about 0.33 nA each at 50 uA, ff) moves GX at about 170 mV/ms while a large
 current is held. With -50 uA held at ff_hot the copy error reaches 2.24 %
-of 50 uA after 1 ms (window bench, signoff/pending), and with +50 uA held
-at ff_hot the copy drifts faster and fails the 2 % limit after 1 ms. The
-window bench reads the copy only just after wake-up and after 1 ms. Each
-wake-up resets the charge, so at 85 C the follower is to be woken again
-before an active window reaches 1 ms.
+of 50 uA after 1 ms (window bench, signoff/pending). With +50 uA held at
+ff_hot the copy drifts faster and fails the 2 % limit well before 1 ms. The
+window bench reads the copy only just after wake-up and after 1 ms, so it
+does not establish an active window that holds at 85 C. Each wake-up resets
+the charge.
 
 7.3 Supply steps during an active window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

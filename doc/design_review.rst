@@ -301,7 +301,7 @@ otherwise.
 The design with the drawn core was run whole and driven with cases that no
 bench ran then. The table keeps each finding with its case, the fix and the
 run that now covers it. L6, L7 and L8 concern the release and the bias
-loop and stay open.
+loop and stay open, and L10 the active window.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +384,11 @@ loop and stay open.
        point, 23 nodes a case, and names the worst node.
      - stability at every corner (row stability_pins); tests of
        pin_error in tests/test_post.py.
+   * - L10
+     - With +50 uA held at ff_hot the copy fails 2 % before 1 ms.
+     - window_copy
+     - Open; the datasheet states no window length.
+     - none yet: the window bench holds -50 uA only.
 
 6. Review of the second revised plan
 ------------------------------------
