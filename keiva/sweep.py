@@ -152,8 +152,8 @@ def table(target, out):
         for folder in case_folders(out, bench):
             if bool(spec["samples"]) != ("_sample_" in folder.name):
                 continue
-            if not spec["at"] and ("_temp_" in folder.name or "_vdd_" in folder.name):
-                continue
+            if not spec["at"] and re.sub(r"_sample_\d+$", "", folder.name) not in spec["corners"]:
+                continue    # a row's own condition (temp, vdd, csen) run beside the target's corners
             try:
                 rows.setdefault(folder.name, {})[bench] = run_figures(folder)
             except SweepError as error:

@@ -123,10 +123,12 @@ def test_failed_run_reads_as_no_value(tmp_path):
 def test_rows_with_their_own_crossing_stay_out_of_the_table(tmp_path):
     for case in ("tt_hot_lv", "tt_hot_lv_temp_85_vdd_1.08"):
         run_folder(tmp_path, "function", case, ["copy_err_pct = 0.5"])
-    run_folder(tmp_path, "stability", "tt_hot_lv", ["pm_min_deg = 50"])
+    for case, margin in (("tt_hot_lv", 50), ("tt_hot_lv_csen_100p", 30), ("tt_hot_lv_csen_1n", 17)):
+        run_folder(tmp_path, "stability", case, [f"pm_min_deg = {margin}"])
     run_folder(tmp_path, "startup", "tt_hot_lv", ["t_bias_us = 0.2"])
     title, lines = sweep.table("crossings", tmp_path)
     assert lines[0] == ["Figure", "Bar", "tt_hot_lv"]
+    assert {line[0]: line[2:] for line in lines}["least phase margin, deg"] == ["50"]
 
 
 def ramp_lines(iq, centre, copy):
