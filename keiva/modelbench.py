@@ -92,18 +92,39 @@ def log_errors(text):
     return [line for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
-def run(name, folder, header, netlist):
+def start(name, folder, header, netlist):
+    """ngspice on one deck of the bench, started and not waited for."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(compose(DECKS[name], header, netlist))
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as stream:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+
+
+def finish(name, folder, process):
+    """Wait for a deck started by start(); a non-zero exit or an error line fails it."""
+    code = process.wait()
+    log = Path(folder) / f"{name}.log"
     errors = log_errors(log.read_text(errors="replace"))
-    if done.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {done.returncode}"
+    if code != 0 or errors:
+        first = errors[0] if errors else f"exit status {code}"
         raise SimulationError(f"{name}: ngspice failed ({first.strip()}), see {log}")
+
+
+def run_all(folder, header, netlist):
+    """The decks are independent, so they run side by side (the model deck and
+    the THD deck take about the same time); every one is waited for before the
+    first failure is raised."""
+    running = {name: start(name, folder, header, netlist) for name in DECKS}
+    failures = []
+    for name, process in running.items():
+        try:
+            finish(name, folder, process)
+        except SimulationError as error:
+            failures.append(error)
+    if failures:
+        raise failures[0]
 
 
 # ----------------------------------------------------------------------------
@@ -379,8 +400,7 @@ def main():
         print(f"model: environment of a signoff command is missing or wrong ({error})", file=sys.stderr)
         return 2
     try:
-        for name in DECKS:
-            run(name, folder, header, netlist)
+        run_all(folder, header, netlist)
         found = figures(folder, temp_c, vdd)
     except (SimulationError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)

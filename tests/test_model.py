@@ -262,14 +262,31 @@ def test_log_errors_finds_stops():
     assert modelbench.log_errors("Note: Starting dynamic gmin stepping\n") == []
 
 
-def test_failing_deck_raises(tmp_path, monkeypatch):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+def bench_decks(tmp_path):
+    broken = tmp_path / "broken_deck.sp"
+    broken.write_text("* broken\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+    good = tmp_path / "good_deck.sp"
+    good.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")
-    monkeypatch.setitem(modelbench.DECKS, "broken", deck)
-    with pytest.raises(modelbench.SimulationError):
-        modelbench.run("broken", tmp_path, header, header)
+    return broken, good, header
+
+
+@pytest.mark.parametrize("order", [("broken", "good"), ("good", "broken")])
+def test_failing_deck_raises_after_all_end(tmp_path, monkeypatch, order):
+    broken, good, header = bench_decks(tmp_path)
+    monkeypatch.setattr(modelbench, "DECKS", {name: {"broken": broken, "good": good}[name] for name in order})
+    with pytest.raises(modelbench.SimulationError, match="broken"):
+        modelbench.run_all(tmp_path, header, header)
+    assert "v(a) = 1" in (tmp_path / "good.log").read_text()
+
+
+def test_good_decks_run_side_by_side(tmp_path, monkeypatch):
+    _, good, header = bench_decks(tmp_path)
+    monkeypatch.setattr(modelbench, "DECKS", {"one": good, "two": good})
+    modelbench.run_all(tmp_path, header, header)
+    for name in ("one", "two"):
+        assert "v(a) = 1" in (tmp_path / f"{name}.log").read_text()
 
 
 def test_figures_need_their_records(tmp_path):
