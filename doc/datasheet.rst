@@ -477,8 +477,8 @@ detector starts that reset by itself (section 3.1); a drop does not.
 At 85 C and 1.08 V the source into IN runs without a cascode, the sink and
 its reference diode run near 0.22 V of drain under a regulator that tracks
 that level, and a reset lift holds GX at 0.49 V, so the stack fits and the
-copy holds at every process (0.73 % to 1.36 % of 50 uA in `make crossings`).
-The input loop gain at 100 kHz falls there to 32.6 dB to 33.7 dB, so the
+copy holds at every process (0.73 % to 1.37 % of 50 uA in `make crossings`).
+The input loop gain at 100 kHz falls there to 32.8 dB to 34.8 dB, so the
 THD margin to the -46 dB stretch is smaller than at 27 C. With -50 uA
 present at wake-up the IN hold keeps V(IN) below its running level, and
 V(IN) steps by 24 mV (ff) to 89 mV (ss) at release, against the ±20 mV of
@@ -490,12 +490,15 @@ inhold --at vdd=1.08 --at temp=85`, signoff/pending).
 
 The offset at zero input is I(source) - I(sink) of the class-A path plus the
 mismatch of the mirror halves. The table of section 8 (`make mismatch`)
-gives its spread over 30 samples at tt: sigma 0.31 uA about a mean of
-0.10 uA, so mean plus three sigma is 1.04 uA over those draws, while row
-offset reads 0.92 uA over the 30 draws of `signoff run` (limit 1 uA). One
-sample of 30 copies -50 uA with 2.61 % of 50 uA of error. A system
-that needs the function row on every die must trim or calibrate the offset
-at zero input.
+gives its spread over 30 samples at tt, on the design before the
+supply-rise detector: sigma 0.32 uA about a mean of 0.10 uA, and one sample
+of 30 copied -50 uA with 2.61 % of 50 uA of error. Row offset reads 0.92 uA
+over the 30 draws of `signoff run` (limit 1 uA). On the committed design
+`make mismatch` gave an offset of -0.51 uA to 0.66 uA (sigma 0.24 uA) over
+the 30 samples of the gain bench, and copies above 2 % in 2 of the 29
+samples of the function bench that ran (worst 2.16 %). A system that needs
+the function row on every die must trim or calibrate the offset at zero
+input.
 
 8. Corners, crossings and mismatch
 ----------------------------------
@@ -503,17 +506,28 @@ at zero input.
 The crossings of process, supply, temperature and passives were run with
 `make crossings` on the function, stability and startup benches, with the
 core and the input loop extracted; the table is in doc/sweeps/crossings.rst.
-Every crossing wakes, copies within 1.36 % of 50 uA, holds a least margin of
-57.6 deg or more, starts its bias within 0.21 us and stores a class-AB
+Every crossing wakes, copies within 1.37 % of 50 uA, holds a least margin of
+56.8 deg or more, starts its bias within 0.21 us and stores a class-AB
 centre of 4.1 uA to 5.2 uA after a supply ramp. The misses are the input
-loop gain at 100 kHz at 85 C and 1.08 V (32.6 dB to 33.7 dB, section 7.4)
-and at ff, 85 C with passives wcs (32.55 dB), against the 34 dB of row
-input_loop_gain. Each is listed in signoff/pending.
+loop gain at 100 kHz at 85 C and 1.08 V at ss, sf and tt (32.8 dB to
+33.8 dB, section 7.4) and at ff, 85 C with passives wcs (32.73 dB), against
+the 34 dB of row input_loop_gain. Each is listed in signoff/pending. The
+same run took the stability bench at 100 pF and 1 nF at each crossing as
+well: 28.4 deg to 37.0 deg and 17.1 deg to 24.0 deg of least margin, as
+at the named corners (section 7.1 and signoff/pending).
 
 The copy, the injector, the gain error and the offset over 30 fixed-seed
 samples at tt were run with `make mismatch`. The table below gives the mean,
 the sample sigma, the worst sample and the number of samples outside the
 bar. The locked gain row and the offset row run the same 30 samples in CI.
+The table is from the design before the supply-rise detector and the
+10 um hold replica. Run again on the committed design, `make mismatch`
+wrote no table: the function bench of sample 6 stopped with 'timestep too
+small' at 3.06 us, as the wake-up timer ended (signoff/pending,
+mismatch_stop). The other samples gave a copy error of 0.22 % to 2.16 %
+(mean 0.92 %, sigma 0.52 %, 2 of 29 above 2 %), an injector of 46.1 uA to
+54.5 uA, a gain error of -0.92 % to 0.76 % and an offset of -0.51 uA to
+0.66 uA (30 samples).
 
 .. include:: sweeps/mismatch.rst
    :start-line: 9

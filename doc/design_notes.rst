@@ -487,6 +487,14 @@ their own notes under doc/blocks.
      - Precharge PMOS of 2 um: 0.83 us at tt, 0.90 us at ss_cold and
        0.80 us at ff_hot.
      - case 10 of wake_tb alone.
+   * - The function bench of mismatch sample 6 at tt stopped with 'timestep
+       too small' at 3.06 us, with abstol 100 pA; make mismatch wrote no
+       table.
+     - At the stop the wake-up timer node TIM_C falls at about 1 V/us
+       through the threshold of inverter XT1, and TDONE and the gate XN1
+       switch; nothing else moves fast. Not traced further.
+     - Not mended (signoff/pending, mismatch_stop).
+     - make mismatch; the same deck alone stops at the same time.
    * - With abstol 100 pA, one of three mismatch samples of the ramp bench
        at tt still stopped with 'timestep too small' at 97.5 us.
      - The rise comparator's slow RISE_Q edge drives DET_X, the node of the
@@ -646,6 +654,13 @@ of the bench at tt unless another corner is given.
      - The source is set to zero before the copy is solved, as the enable
        source already was.
      - model --corner ss_cold.
+   * - The model bench took 17.9 min of its 20 min time-out in a run of
+       .ci/run on a fresh clone (43.5 min in all on that host).
+     - Its three decks ran one after another: the copy deck 9.5 min, the
+       bias deck 0.1 min and the THD deck 8.1 min.
+     - The decks are independent and run side by side: 9.0 min for the
+       bench alone at tt (signoff sim model), model_thd unchanged (1.30 dB).
+     - .ci/run (model bench at tt).
    * - BUSY was low and DONE high during the last STROBE.
      - Both were decoded from the end of the last dwell, one clock ahead of
        STROBE.
